@@ -1,0 +1,34 @@
+CORNER ?= tt
+CONFIG := signoff/snapspread.toml
+PYTHON ?= python3
+
+.PHONY: all build test signoff loop fit bench tables clean
+
+all: build
+
+build: build/va/vco_behav.osdi
+
+build/va/%.osdi: va/%.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+loop: build
+	LOOP_STAGE=all signoff sim $(CONFIG) loop --corner $(CORNER)
+
+fit: build
+	LOOP_STAGE=fit signoff sim $(CONFIG) loop --corner $(CORNER)
+
+bench: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+tables:
+	$(PYTHON) model/gmid.py --out model/tables
+
+clean:
+	rm -rf build

@@ -1,0 +1,212 @@
+div4 bench: division range, start states, dropped cycles and clock skew
+
+.param fin=3.2g amp=0.5 start315=0 start45=0
+.param tdrop={13/fin}
+.csparam vsupply={vdd}
+
+* supplies, one each for skew and div4 to read their power
+vdd vdd 0 {vdd}
+vskew vdd_skew 0 {vdd}
+vdiv vdd_div 0 {vdd}
+ven en 0 {vdd}
+
+* tank drive
+* The sine is left out for three cycles from tdrop. The 200 ohm on each side is the tank's
+* parallel resistance (Q times omega L of the 2 nH coil) split over its two ends.
+btankp tankp 0 v = {vdd/2} + {amp}*sin({2*pi*fin}*time)*(1 - u(time - {tdrop})*u({tdrop + 3/fin} - time))
+btankn tankn 0 v = {vdd/2} - {amp}*sin({2*pi*fin}*time)*(1 - u(time - {tdrop})*u({tdrop + 3/fin} - time))
+rtankp tankp inp 200
+rtankn tankn inn 200
+
+xs2c vdd 0 inp inn in s2c
+xskew vdd_skew 0 in clk clkb skew
+xdiv vdd_div 0 clk clkb vbp q div4
+* the pump and corrector sinks return to the supply here
+xbias vdd 0 en vdd vdd vdd vbp bias
+
+* div47 and trim input
+cq q 0 10f
+
+* start state
+* The sine's first half cycle holds CLK low, so the gates into P315 and P45 are shut and those
+* two nodes are the counter's stored bits, while P180 and P270 are rewritten through their open
+* gates. The four combinations of P315 and P45 therefore cover every state of the storage
+* nodes, and start_phases counts the Q phases that they reach. The other nodes agree with them.
+.ic v(xdiv.p315)={start315*vdd} v(xdiv.p135)={(1-start315)*vdd} v(xdiv.p180)={(1-start315)*vdd} v(xdiv.p0)={start315*vdd}
+.ic v(xdiv.p45)={start45*vdd} v(xdiv.p225)={(1-start45)*vdd} v(xdiv.p270)={(1-start45)*vdd} v(xdiv.p90)={start45*vdd} v(xdiv.p90b)={(1-start45)*vdd}
+
+.control
+let vmid = vsupply/2
+let fcentre = 3.2
+let fstep = 0.2
+let fbottom = 2.6
+let ftop = 4.0
+let seen = vector(4)*0
+let tfirst = 0
+let fmin = fcentre
+let fmax = fcentre
+let centre = 1
+let duty = 0
+let skew = 0
+let qdelay = 0
+let pdiv = 0
+let pskew = 0
+
+* walk down, then up, from the centre
+* Steps of 0.2 GHz put both limits and the plan's 2.8 and 3.8 GHz on the grid, and keep the
+* four start states at every frequency within the bench's CPU budget.
+let dir = -1
+while dir lt 2
+  let f = fcentre
+  let last = fcentre
+  let going = centre
+  if dir gt 0
+    let f = fcentre + fstep
+  end
+  while going gt 0
+    let period = 1e-9/f
+    let fhz = 1e9*f
+    alterparam fin = $&fhz
+    let state = 0
+    let pass = 1
+    while state lt 4
+      let bit315 = floor(state/2)
+      let bit45 = state - 2*bit315
+      alterparam start315 = $&bit315
+      alterparam start45 = $&bit45
+      reset
+      let tstop = 25*period
+      tran 1p $&tstop 0 3.125p
+
+      * edges and duty from the first Q edge after each settling time
+      * Two Q periods follow the start and one follows the gap. A window must hold exactly
+      * the edges of division by four, with edges of one kind 4 T apart.
+      let high = v(q) gt vmid
+      let last1 = length(high) - 1
+      let last2 = length(high) - 2
+      let now = high[1,$&last1]
+      let before = high[0,$&last2]
+      let tnow = time[1,$&last1]
+      let dt = tnow - time[0,$&last2]
+      let rise = now gt before
+      let fall = before gt now
+      let window = 0
+      while window lt 2
+        let periods = 2 - window
+        let tsettle = (2 + 16*window)*period
+        let later = tnow gt tsettle
+        let firstrise = vecmin(rise*later*tnow + (1 - rise*later))
+        let firstfall = vecmin(fall*later*tnow + (1 - fall*later))
+        let same = rise
+        let other = fall
+        let tedge = firstrise
+        if firstfall lt firstrise
+          let same = fall
+          let other = rise
+          let tedge = firstfall
+        end
+        let inside = (tnow gt tedge - period/2) and (tnow le tedge + (4*periods + 0.5)*period)
+        let nsame = floor(mean(same*inside)*length(inside) + 0.5)
+        let nother = floor(mean(other*inside)*length(inside) + 0.5)
+        let span = (vecmax(same*inside*tnow) - tedge)/(periods*period)
+        let held = (tnow gt tedge) and (tnow le tedge + 4*periods*period)
+        let dutyw = mean(now*dt*held)*length(held)/(4*periods*period)
+        if tedge gt tsettle + 2.5*period
+          let pass = 0
+        end
+        if nsame ne periods + 1 or nother ne periods or span lt 3.5 or span gt 4.5
+          let pass = 0
+        end
+        if dutyw lt 0.45 or dutyw gt 0.55
+          let pass = 0
+        end
+        if window eq 0
+          let dutya = dutyw
+          let qedge = firstrise
+        end
+        let window = window + 1
+      end
+
+      * figures at the centre
+      if f eq fcentre and pass eq 1
+        if state eq 0
+          let tfirst = qedge
+          let duty = dutya
+          let ta = 2*period
+          let tb = 10*period
+          meas tran clkrise when v(clk)=$&vmid rise=1 td=$&ta
+          meas tran clkbfall when v(clkb)=$&vmid fall=1 td=$&ta
+          meas tran clkfall when v(clk)=$&vmid fall=1 td=$&ta
+          meas tran clkbrise when v(clkb)=$&vmid rise=1 td=$&ta
+          let skewrise = clkbfall - clkrise
+          let skewfall = clkbrise - clkfall
+          let skewrise = abs(skewrise - period*floor(skewrise/period + 0.5))
+          let skewfall = abs(skewfall - period*floor(skewfall/period + 0.5))
+          let skew = skewrise
+          if skewfall gt skew
+            let skew = skewfall
+          end
+
+          * Q delay, traced back through the gate that set it
+          let tback = qedge - 2*period
+          meas tran storefall when v(xdiv.p180)=$&vmid fall=1 td=$&tback
+          let tback = storefall - period
+          meas tran gaterise when v(clkb)=$&vmid rise=1 td=$&tback
+          let tback = gaterise - period
+          meas tran inputrise when v(inp)=$&vmid rise=1 td=$&tback
+          let qdelay = qedge - inputrise
+
+          meas tran idiv avg i(vdiv) from=$&ta to=$&tb
+          meas tran iskew avg i(vskew) from=$&ta to=$&tb
+          let pdiv = -idiv*vsupply
+          let pskew = -iskew*vsupply
+        end
+        let slot = floor((qedge - tfirst)/period + 0.5)
+        let slot = slot - 4*floor(slot/4)
+        let seen[$&slot] = 1
+      end
+
+      if pass eq 0
+        let state = 4
+      end
+      let state = state + 1
+    end
+
+    * next frequency
+    if pass eq 1
+      let last = f
+      let f = f + dir*fstep
+      if f lt fbottom - 1e-6 or f gt ftop + 1e-6
+        let going = 0
+      end
+    else
+      let going = 0
+      if f eq fcentre
+        let centre = 0
+      end
+    end
+  end
+  if dir lt 0
+    let fmin = last
+  else
+    let fmax = last
+  end
+  let dir = dir + 2
+end
+
+let phases = mean(seen)*4
+let dutypct = duty*100
+let skewps = skew*1e12
+let qdelayps = qdelay*1e12
+let pdivmw = pdiv*1e3
+let pskewmw = pskew*1e3
+echo "fmin_ghz = $&fmin"
+echo "fmax_ghz = $&fmax"
+echo "duty_pct = $&dutypct"
+echo "skew_ps = $&skewps"
+echo "start_phases = $&phases"
+echo "q_delay_ps = $&qdelayps"
+echo "div4_power_mw = $&pdivmw"
+echo "skew_power_mw = $&pskewmw"
+.endc
+.end

@@ -1,0 +1,189 @@
+pump bench: bias, pfd, cp and lf with the varactor load
+
+.param off=0 tref=7.5n tedge=50p
+
+* supplies
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vddl vddl 0 {vdd}
+vddt vddt 0 {vdd}
+ven en 0 {vdd}
+vpreset preset 0 0
+vvpre vpre 0 0.6
+
+* clocks through 200 ohm
+vref refs 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
+rref refs ref 200
+vdiv divs 0 pulse(0 {vdd} {1n+off} {tedge} {tedge} {tref/2-tedge} {tref})
+rdiv divs div 200
+
+* loop path
+xbias vddb 0 en icp ivco idcc vbp4 bias
+xpfd vdd 0 ref div up upb dn dnb pfd
+xcp vdd 0 en up upb dn dnb icp preset vpre out cp
+vout out vt 0
+xlf vt 0 lf
+* varactor of the vco
+cvar vt 0 300f
+
+* consumers of the other bias outputs
+xlv ivco ivco vddl vddl sg13_lv_pmos w=10u l=0.5u ng=5 as=3.4p ad=3.4p ps=21u pd=21u
+xld idcc idcc vddl vddl sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+* div4 load gates
+cvbp vbp4 vddl 200f
+
+* pump held at a forced output for the static currents
+xbiast vddt 0 en icpt ivcot idcct vbp4t bias
+xlvt ivcot ivcot vddt vddt sg13_lv_pmos w=10u l=0.5u ng=5 as=3.4p ad=3.4p ps=21u pd=21u
+xldt idcct idcct vddt vddt sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xcpt vddt 0 en upt upbt dnt dnbt icpt preset vpre outt cp
+vupt upt 0 {vdd}
+vupbt upbt 0 0
+vdnt dnt 0 0
+vdnbt dnbt 0 {vdd}
+vforce outt 0 0.6
+
+* filter alone for its values
+xlfa vta 0 lf
+iac 0 vta dc 0 ac 1
+rta vta 0 1g
+
+* the pump output is high impedance at the operating point
+vhold vhold 0 0.6
+rhold vt vhold 1g
+
+.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qub)=1.2 v(xpfd.qdb)=1.2 v(xpfd.rstb)=1.2 v(xpfd.clr)=1.2
+.nodeset v(xbias.nb)=0.45 v(xbias.pb)=0.6 v(xbiast.nb)=0.45 v(xbiast.pb)=0.6
+.ic v(vt)=0.6 v(xlf.vz)=0.6 v(xcp.dump)=0.6
+
+.control
+set num_threads=1
+option klu
+
+* static pump current, up then down, at three outputs
+op
+let vtopv = v(vdd) - 0.3
+set vtop = "$&vtopv"
+let vhalfv = v(vdd)/2
+set vhalf = "$&vhalfv"
+let vddv = v(vdd)
+set vddval = "$&vddv"
+let x = i(vforce)
+set iupa = "$&x"
+alter vforce dc = 0.3
+op
+let x = i(vforce)
+set iupl = "$&x"
+alter vforce dc = $vtop
+op
+let x = i(vforce)
+set iuph = "$&x"
+alter vupt dc = 0
+alter vupbt dc = $vddval
+alter vdnt dc = $vddval
+alter vdnbt dc = 0
+op
+let x = -i(vforce)
+set idnh = "$&x"
+alter vforce dc = 0.3
+op
+let x = -i(vforce)
+set idnl = "$&x"
+alter vforce dc = 0.6
+op
+let x = -i(vforce)
+set idna = "$&x"
+
+* filter values from its admittance
+ac lin 1 100meg 100meg
+let yh = 1/v(vta)
+let r1v = 1/real(yh)
+let c2v = imag(yh)/(2*pi*1e8)
+set filt = ( "$&r1v" "$&c2v" )
+ac lin 1 1k 1k
+let yl = 1/v(vta)
+let c1v = imag(yl)/(2*pi*1e3) - $filt[2]
+
+let iup = vector(3)
+let idn = vector(3)
+let iup[0] = $iupl
+let iup[1] = $iupa
+let iup[2] = $iuph
+let idn[0] = $idnl
+let idn[1] = $idna
+let idn[2] = $idnh
+let mis = 200*(iup-idn)/(iup+idn)
+let up_ua = iup*1e6
+let dn_ua = idn*1e6
+let icp_ua = (iup[1]+idn[1])*0.5e6
+let r1_kohm = $filt[1]*1e-3
+let c2_pf = $filt[2]*1e12
+let c1_pf = c1v*1e12
+let icp_r1_v = icp_ua*r1_kohm*1e-3
+let a = up_ua[0]
+echo "icp_up_ua_0v3 = $&a"
+let a = up_ua[1]
+echo "icp_up_ua_0v6 = $&a"
+let a = up_ua[2]
+echo "icp_up_ua_top = $&a"
+let a = dn_ua[0]
+echo "icp_dn_ua_0v3 = $&a"
+let a = dn_ua[1]
+echo "icp_dn_ua_0v6 = $&a"
+let a = dn_ua[2]
+echo "icp_dn_ua_top = $&a"
+let a = mis[0]
+echo "mismatch_pct_0v3 = $&a"
+let a = mis[1]
+echo "mismatch_pct_0v6 = $&a"
+let a = mis[2]
+echo "mismatch_pct_top = $&a"
+echo "icp_ua = $&icp_ua"
+echo "r1_kohm = $&r1_kohm"
+echo "c1_pf = $&c1_pf"
+echo "c2_pf = $&c2_pf"
+echo "icp_r1_v = $&icp_r1_v"
+set icpua = "$&icp_ua"
+
+* lock, then a phase offset each way, charge over the fourth cycle
+tran 1p 29.5n 0 4p
+meas tran q0 integ i(vout) from=21.5n to=29n
+meas tran wup trig v(up) val=$vhalf rise=4 targ v(up) val=$vhalf fall=4
+meas tran wdn trig v(dn) val=$vhalf rise=4 targ v(dn) val=$vhalf fall=4
+meas tran vtmax max v(vt) from=21.5n to=29n
+meas tran vtmin min v(vt) from=21.5n to=29n
+meas tran iavg avg i(vdd) from=21.5n to=29n
+meas tran ibavg avg i(vddb) from=21.5n to=29n
+let reset_ps = wup*1e12
+let reset_dn_ps = wdn*1e12
+let vt_ripple_uv = (vtmax-vtmin)*1e6
+let pfd_cp_power_uw = -iavg*v(vdd)[0]*1e6
+let bias_power_uw = -ibavg*v(vdd)[0]*1e6
+let dz_q0_fc = q0*1e15
+echo "reset_ps = $&reset_ps"
+echo "reset_dn_ps = $&reset_dn_ps"
+echo "vt_ripple_uv = $&vt_ripple_uv"
+echo "pfd_cp_power_uw = $&pfd_cp_power_uw"
+echo "bias_power_uw = $&bias_power_uw"
+echo "dz_q0_fc = $&dz_q0_fc"
+set q0 = "$&q0"
+
+alterparam off=10p
+reset
+tran 1p 29.5n 0 4p
+meas tran qp integ i(vout) from=21.5n to=29n
+let dz_qp10_fc = qp*1e15
+echo "dz_qp10_fc = $&dz_qp10_fc"
+set qp = "$&qp"
+
+alterparam off=-10p
+reset
+tran 1p 29.5n 0 4p
+meas tran qm integ i(vout) from=21.5n to=29n
+let dz_qm10_fc = qm*1e15
+let dz_gain_pct = 100*($qp - qm)/(2*$icpua*1e-6*10e-12)
+echo "dz_qm10_fc = $&dz_qm10_fc"
+echo "dz_gain_pct = $&dz_gain_pct"
+.endc
+
+.end

@@ -1,0 +1,53 @@
+.subckt cp VDD VSS EN UP UPB DN DNB IREF PRESET VPRE OUT
+
+* enable
+XMI1 ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; static logic, minimum
+XMI2 ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMF1 IREF EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; overrides the 20 uA sink
+XMF2 NB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; holds the nmos gates off
+
+* reference, wide-swing cascode
+XMP0 P0 IREF VDD VDD sg13_lv_pmos w=12u l=0.5u ng=4 as=4.08p ad=4.08p ps=26.72u pd=26.72u  ; unit, 20 uA, vov about 0.13 V
+XMP0C IREF VCP P0 VDD sg13_lv_pmos w=12u l=0.26u ng=4 as=4.08p ad=4.08p ps=26.72u pd=26.72u
+XMPB VCP VCP VDD VDD sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; a fifth of the unit, leaves the source 0.1 V
+XMNB VCP NB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u  ; one nmos unit
+XMP2 P2 IREF VDD VDD sg13_lv_pmos w=12u l=0.5u ng=4 as=4.08p ad=4.08p ps=26.72u pd=26.72u  ; one unit into the nmos side
+XMP2C NB VCP P2 VDD sg13_lv_pmos w=12u l=0.26u ng=4 as=4.08p ad=4.08p ps=26.72u pd=26.72u
+XMN0C NB VCN N0 VSS sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMN0 N0 NB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u  ; unit, 20 uA, vov about 0.13 V
+XMP3 VCN IREF VDD VDD sg13_lv_pmos w=12u l=0.5u ng=4 as=4.08p ad=4.08p ps=26.72u pd=26.72u  ; one unit for the nmos cascode bias
+XMNN VCN VCN VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; a fifth of the unit
+
+* up source and steering
+XMPU PU IREF VDD VDD sg13_lv_pmos w=60u l=0.5u ng=20 as=20.4p ad=20.4p ps=133.6u pd=133.6u  ; five units
+XMPUC PC VCP PU VDD sg13_lv_pmos w=60u l=0.26u ng=20 as=20.4p ad=20.4p ps=133.6u pd=133.6u  ; short, only raises output resistance
+XMPSO OUT UPB PC VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; tens of mV on at 100 uA, little gate charge
+XMPSD DUMP UP PC VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* down source and steering
+XMND ND NB VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u  ; five units
+XMNDC NC VCN ND VSS sg13_lv_nmos w=20u l=0.26u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u  ; short, only raises output resistance
+XMNSO OUT DN NC VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; half the pmos width for a similar on-resistance
+XMNSD DUMP DNB NC VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* dump buffer
+* both pair types in parallel keep DUMP within 35 mV of OUT from 0.3 V to vdd-0.3 V
+XMNT NT NB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u  ; 20 uA tail
+XMNA NA OUT NT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; carries the upper part of the range
+XMNBB DUMP DUMP NT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPLA NA NA VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; long for offset
+XMPLB DUMP NA VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPT PT IREF VDD VDD sg13_lv_pmos w=12u l=0.5u ng=4 as=4.08p ad=4.08p ps=26.72u pd=26.72u  ; 20 uA tail
+XMPA PA OUT PT VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; carries the lower part of the range
+XMPBB DUMP DUMP PT VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNLA PA PA VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; long for offset
+XMNLB DUMP PA VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCD DUMP VSS cap_cmim w=26u l=26u  ; holds the dump node through the pulses
+
+* preset
+XMI3 PRESETB PRESET VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; static logic, minimum
+XMI4 PRESETB PRESET VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTN OUT PRESET VPRE VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; under 4 kOhm at ss, settles the filter in about 1.4 us
+XMTP OUT PRESETB VPRE VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+.ends cp

@@ -1,0 +1,218 @@
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from . import fit
+
+ROOT = Path(__file__).resolve().parent.parent
+COUNTER = ROOT / "build/behav/behav_div.vvp"
+
+T_REF = 1 / fit.F_REF
+FRAC_BITS = 24
+FRAC_BOTTOM = 0.97
+PRESET_OFFSET = 0.030
+PHASE_PRESET = 1e-9
+PRESET_RELEASE = 0.5e-9
+RESET_RELEASE = 2e-9
+FIRST_EDGE = 3e-9
+REF_EDGE = 30e-12
+BIT_EDGE = 10e-12
+TARGET_DELAY = 1.5e-9
+SOURCE_RESISTANCE = 100
+RUN_TIME = 5e-6
+SAMPLE_STEP = 0.25e-9
+
+# a hundredth of the 7.5 ns period of the oscillator's own output, fdiv
+TMAX = 75e-12
+
+# Settled when, over the last WINDOW, the means of the vco's phase error over its thirds agree
+# within a hundredth of the preset phase error, and VTUNE, averaged over each reference cycle,
+# drifts by less than a twentieth of the preset offset over the window. The vco's phase error is
+# the detector's less the divider's own steps, which with the mash swing about 1 ns from cycle to
+# cycle. The bounds leave room for the mash's slow wander, about 5 ps and 0.6 mV at tt.
+WINDOW = 2e-6
+PHASE_BOUND = 0.01 * PHASE_PRESET
+SLOPE_BOUND = 0.05 * PRESET_OFFSET * T_REF / WINDOW
+SMOOTHING = 32
+SETTLE_BAND = 20e-12
+
+MODES = {
+    "off": {"target": fit.TARGET_SPREAD_OFF, "spread": 0, "frac": 0.0, "offset": +PRESET_OFFSET},
+    "ssc": {"target": fit.TARGET_SPREAD_ON, "spread": 1, "frac": FRAC_BOTTOM, "offset": -PRESET_OFFSET},
+}
+
+
+def frac_code(frac):
+    return min(round(frac * 2**FRAC_BITS), 2**FRAC_BITS - 1)
+
+
+def mean_division(mode):
+    return 4 * (6 if not mode["spread"] else 5 + frac_code(mode["frac"]) / 2**FRAC_BITS)
+
+
+# initial phase that puts the first fdiv edge at FIRST_EDGE, the target being 1 after reset
+def initial_phase(frequency, delay):
+    return 1 + (delay - FIRST_EDGE) * frequency / 4
+
+
+def settle_deck(header, netlist, corner, tuning, delay, mode, vpre, ref_start):
+    vdd = corner["vdd"]
+    code = frac_code(mode["frac"])
+    frac_nodes = " ".join("one" if (code >> bit) & 1 else "zero" for bit in reversed(range(FRAC_BITS)))
+    spread_node = "one" if mode["spread"] else "zero"
+    phase0 = initial_phase(fit.tuning(tuning, vpre), delay)
+    return f"""behavioural loop settle, spread {'on' if mode['spread'] else 'off'}, band {tuning['band']}
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vvpre vpre 0 {vpre:.6f}
+vpreset preset 0 pwl 0 {vdd} {PRESET_RELEASE} {vdd} {PRESET_RELEASE + 50e-12} 0
+vrst rst 0 pwl 0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {vdd}
+vref refsrc 0 pulse 0 {vdd} {ref_start - REF_EDGE / 2:.6e} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.9e}
+rref refsrc ref {SOURCE_RESISTANCE}
+
+* oscillator, divide-by-four and divide-by-P
+nvco vdd 0 vtune s5a s4a s3a s2a s1a s0a fdivsrc vco
+.model vco vco_behav f0={tuning['f0']:.6e} vcentre={tuning['vcentre']} k1={tuning['k1']:.6e}
++ k2={tuning['k2']:.6e} k3={tuning['k3']:.6e} delay={delay:.6e} phase0={phase0:.9f}
+rdiv fdivsrc fdiv {SOURCE_RESISTANCE}
+* varactor load
+cvtune vtune 0 {tuning['cvtune']:.4e}
+
+* mash and the count of the next edge, moved after fdiv has been high for TARGET_DELAY
+aadc [fdivsrc rst] [fdivd rstd] adc
+.model adc adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
+aone one high
+.model high d_pullup
+azero zero low
+.model low d_pulldown
+adiv [{frac_nodes} {spread_node} rstd fdivd] [s5 s4 s3 s2 s1 s0] counter
+.model counter d_cosim simulation="ivlng" sim_args=["{COUNTER}"] delay={TARGET_DELAY}
+adac [s5 s4 s3 s2 s1 s0] [s5a s4a s3a s2a s1a s0a] dac
+.model dac dac_bridge out_low=0 out_high={vdd} t_rise={BIT_EDGE} t_fall={BIT_EDGE}
+
+* transistor detector, pump, filter and bias
+xbias vdd 0 en icp ivco idcc vbp4 bias
+xivco ivco ivco vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xidcc idcc idcc vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpfd vdd 0 ref fdiv up upb dn dnb pfd
+xcp vdd 0 en up upb dn dnb icp preset vpre vtune cp
+xlf vtune 0 lf
+
+.ic v(vtune)={vpre:.6f}
+.option method=trap
+
+.control
+set num_threads=1
+save v(vtune) v(fdiv)
+tran {SAMPLE_STEP} {RUN_TIME} 0 {TMAX}
+wrdata fdiv.txt v(fdiv)
+linearize v(vtune)
+wrdata vtune.txt v(vtune)
+.endc
+.end
+"""
+
+
+def rising_crossings(times, values, level):
+    index = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return times[index] + share * (times[index + 1] - times[index])
+
+
+def read_samples(path):
+    data = np.loadtxt(path)
+    return data[:, 0], data[:, 1]
+
+
+# phase error at each reference edge: fdiv's edge less the reference's
+def phase_errors(arrival, ref_start):
+    cycle = np.round((arrival - ref_start) / T_REF).astype(int)
+    keep = np.concatenate(([True], np.diff(cycle) > 0))
+    ref_edges = ref_start + cycle[keep] * T_REF
+    return ref_edges, arrival[keep] - ref_edges
+
+
+# the divider's own steps, sum of (P - mean P) output periods, so that what remains is the vco's phase
+def divider_steps(ref_edges, errors, mode):
+    mean_p = mean_division(mode) / 4
+    period = T_REF / mean_p
+    counts = np.round(np.diff(ref_edges + errors) / period).astype(int)
+    return counts, np.concatenate(([0.0], np.cumsum(counts - mean_p))) * period
+
+
+def cycle_means(times, values, ref_edges):
+    bounds = np.searchsorted(times, ref_edges)
+    return np.array([values[start:stop].mean() for start, stop in zip(bounds[:-1], bounds[1:])])
+
+
+def moving_mean(values, length):
+    return np.convolve(values, np.ones(length) / length, mode="valid")
+
+
+def judge(ref_edges, vco_phase, vtune_cycle):
+    last = ref_edges >= ref_edges[-1] - WINDOW
+    means = [float(np.mean(third)) for third in np.array_split(vco_phase[last], 3)]
+    phase_spread = max(means) - min(means)
+    window_vtune = vtune_cycle[last[:-1]]
+    slope = float(np.polyfit(np.arange(len(window_vtune)), window_vtune, 1)[0])
+
+    smooth = moving_mean(vco_phase, SMOOTHING)
+    away = np.nonzero(np.abs(smooth - means[-1]) > SETTLE_BAND)[0]
+    settle_time = ref_edges[away[-1] + SMOOTHING - 1] if len(away) else ref_edges[0]
+
+    return {"settled": int(phase_spread < PHASE_BOUND and abs(slope) < SLOPE_BOUND),
+            "phase_spread_ps": phase_spread * 1e12,
+            "vtune_slope_uv": slope * 1e6,
+            "vtune_v": float(np.mean(window_vtune)),
+            "settle_us": settle_time * 1e6}
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def settle_run(setup, corner, tuning, delay, mode_name):
+    mode = MODES[mode_name]
+    folder = Path(setup["folder"]) / f"behav_{mode_name}"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    target = mean_division(mode) * fit.F_REF
+    vlock = fit.lock_vtune(tuning, target, fit.WINDOW_EDGE - 0.2, corner["vdd"] - fit.WINDOW_EDGE + 0.2)
+    vpre = vlock + mode["offset"]
+    ref_start = FIRST_EDGE - PHASE_PRESET
+
+    deck = settle_deck(setup["header"], setup["netlist"], corner, tuning, delay, mode, vpre, ref_start)
+    start = child_cpu()
+    fit.run_ngspice(deck, folder, "settle")
+    cpu = child_cpu() - start
+
+    fdiv_edges = rising_crossings(*read_samples(folder / "fdiv.txt"), corner["vdd"] / 2)
+    if len(fdiv_edges) < RUN_TIME / T_REF / 2:
+        raise RuntimeError(f"fdiv gave {len(fdiv_edges)} edges in {folder}")
+    ref_edges, errors = phase_errors(fdiv_edges, ref_start)
+    counts, steps = divider_steps(ref_edges, errors, mode)
+    times, vtune = read_samples(folder / "vtune.txt")
+    vtune_cycle = cycle_means(times, vtune, ref_edges)
+    np.savetxt(folder / "phase_error.txt", np.column_stack((ref_edges, errors, errors - steps)))
+
+    result = judge(ref_edges, errors - steps, vtune_cycle)
+    result.update({"band": tuning["band"], "vlock_fit_v": vlock, "vpre_v": vpre,
+                   "initial_err_ps": errors[0] * 1e12, "n_mean": 4 * float(np.mean(counts)), "cpu_s": cpu})
+    return result
+
+
+# both settling runs from the corner's fit; behav_settled is 1 when both settle
+def settle_both(setup, fitted):
+    corner = {"name": setup["name"], "vdd": setup["vdd"], "temp": fitted["temp"]}
+    figures = {}
+    settled = 1
+    for name in MODES:
+        run = settle_run(setup, corner, fitted["fits"][name], fitted["delay"], name)
+        settled &= run["settled"]
+        figures.update({f"behav_{name}_{key}": value for key, value in run.items()})
+    return {"behav_settled": settled, **figures}

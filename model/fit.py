@@ -1,0 +1,298 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+F_REF = 3.2e9 / 24
+TARGET_SPREAD_OFF = 3.200e9
+TARGET_SPREAD_ON = 3.192e9
+WINDOW_EDGE = 0.3
+LOOP_BANDWIDTH = 1e6
+SPREAD_BOTTOM = 4 * (5 + 0.97) * F_REF
+DELAY_FIGURES = {"div4": ("benches/div4.sp", "q_delay_ps"), "div47": ("benches/div47.sp", "fdiv_delay_ps")}
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def read_figures(path):
+    return read_figures_text(Path(path).read_text())
+
+
+def read_points(path):
+    points = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 4:
+            continue
+        try:
+            band, temp, vtune, f_ghz = (float(field) for field in fields)
+        except ValueError:
+            continue
+        points.append((int(band), temp, vtune, f_ghz * 1e9))
+    if not points:
+        raise ValueError(f"no points in {path}")
+    return points
+
+
+def band_points(points, band, temp):
+    temps = {t for b, t, _, _ in points if b == band}
+    if not temps:
+        raise ValueError(f"band {band} has no points")
+    nearest = min(temps, key=lambda t: abs(t - temp))
+    rows = sorted((v, f) for b, t, v, f in points if b == band and t == nearest)
+    return np.array([v for v, _ in rows]), np.array([f for _, f in rows])
+
+
+def frequency_at(vtune, frequency, v):
+    return float(np.interp(v, vtune, frequency))
+
+
+# the band nearest the target at the preset VTUNE, as the search picks it
+def choose_band(points, target, temp, vcentre):
+    bands = sorted({b for b, _, _, _ in points})
+    return min(bands, key=lambda b: abs(frequency_at(*band_points(points, b, temp), vcentre) - target))
+
+
+# tuning curve f = f0 + k1 dv + k2 dv^2 + k3 dv^3 with dv = vtune - vcentre
+def fit_tuning(vtune, frequency, vcentre):
+    dv = np.asarray(vtune) - vcentre
+    order = min(3, len(dv) - 1)
+    if order < 1:
+        raise ValueError("a tuning fit needs two points at least")
+    coefficients = np.polynomial.polynomial.polyfit(dv, frequency, order)
+    k = list(coefficients) + [0.0] * (4 - len(coefficients))
+    residual = frequency - np.polynomial.polynomial.polyval(dv, coefficients)
+    return {"f0": k[0], "vcentre": vcentre, "k1": k[1], "k2": k[2], "k3": k[3],
+            "fit_err_hz": float(np.max(np.abs(residual)))}
+
+
+def tuning(fit, v):
+    dv = v - fit["vcentre"]
+    return fit["f0"] + dv * (fit["k1"] + dv * (fit["k2"] + dv * fit["k3"]))
+
+
+def kvco(fit, v):
+    dv = v - fit["vcentre"]
+    return fit["k1"] + dv * (2 * fit["k2"] + dv * 3 * fit["k3"])
+
+
+# solve tuning(v) = target by bisection between vlow and vhigh
+def lock_vtune(fit, target, vlow, vhigh):
+    flow, fhigh = tuning(fit, vlow), tuning(fit, vhigh)
+    if (flow - target) * (fhigh - target) > 0:
+        raise ValueError(f"{target / 1e9:.4f} GHz lies outside {flow / 1e9:.4f} to {fhigh / 1e9:.4f} GHz")
+    for _ in range(60):
+        vmid = 0.5 * (vlow + vhigh)
+        if (tuning(fit, vmid) - target) * (flow - target) > 0:
+            vlow, flow = vmid, tuning(fit, vmid)
+        else:
+            vhigh = vmid
+    return 0.5 * (vlow + vhigh)
+
+
+def sweep_deck(header, netlist, band, vtunes, vdd):
+    bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
+    steps = " ".join(f"{v:.4f}" for v in vtunes)
+    return f"""behavioural fit, vco tuning sweep of band {band}
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vt vtune 0 {vtunes[0]}
+vb3 b3 0 {bits[0] * vdd}
+vb2 b2 0 {bits[1] * vdd}
+vb1 b1 0 {bits[2] * vdd}
+vb0 b0 0 {bits[3] * vdd}
+
+xbias vdd 0 en icp ivco idcc vbp4 bias
+xicp icp icp vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xidcc idcc idcc vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvco vdd 0 en vtune b3 b2 b1 b0 ivco outp outn vco
+xcoil outp outn 0 coil
+xs2c vdd 0 outp outn clk s2c
+cskew clk 0 5f
+* est. gate load of the skew block, as in the vco bench
+
+.ic v(outp)={vdd * 0.7} v(outn)={vdd * 0.2}
+.option method=trap
+
+.control
+set num_threads=1
+foreach v {steps}
+  alter vt dc = $v
+  tran 3.125p 12n 0 3.125p
+  let vd = v(outp) - v(outn)
+  meas tran t1 when vd=0 rise=15
+  meas tran t2 when vd=0 rise=35
+  let f = 20 / (t2 - t1)
+  echo "point $v $&f"
+  destroy all
+end
+.endc
+.end
+"""
+
+
+def vtune_deck(header, netlist, band, vtune, vdd):
+    bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
+    return f"""behavioural fit, vco tuning input capacitance of band {band}
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vt vtune 0 {vtune:.4f} ac 1
+vb3 b3 0 {bits[0] * vdd}
+vb2 b2 0 {bits[1] * vdd}
+vb1 b1 0 {bits[2] * vdd}
+vb0 b0 0 {bits[3] * vdd}
+
+xbias vdd 0 en icp ivco idcc vbp4 bias
+xicp icp icp vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xidcc idcc idcc vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvco vdd 0 en vtune b3 b2 b1 b0 ivco outp outn vco
+xcoil outp outn 0 coil
+xs2c vdd 0 outp outn clk s2c
+cskew clk 0 5f
+
+.control
+set num_threads=1
+ac lin 1 {LOOP_BANDWIDTH} {LOOP_BANDWIDTH}
+let c = -imag(i(vt)) / (2 * pi * {LOOP_BANDWIDTH})
+echo "cvtune $&c"
+.endc
+.end
+"""
+
+
+# capacitance at VTUNE near the loop bandwidth, at the bias point of the stopped vco
+def vtune_capacitance(header, netlist, band, vtune, vdd, folder):
+    text = run_ngspice(vtune_deck(header, netlist, band, vtune, vdd), folder, f"cvtune_band{band}")
+    values = [float(line.split()[1]) for line in text.splitlines() if line.startswith("cvtune ")]
+    if len(values) != 1 or not 0 < values[0] < 1e-9:
+        raise RuntimeError(f"no VTUNE capacitance from band {band}: {values}")
+    return values[0]
+
+
+def run_ngspice(deck, folder, name):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, env=spice_environment(folder))
+    text = log.read_text()
+    failed = re.search(r"^\s*(Error|.*failed!|.*simulation\(s\) aborted)", text, re.MULTILINE | re.IGNORECASE)
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"ngspice failed in {log}: {failed.group(0) if failed else result.returncode}")
+    return text
+
+
+# outside signoff the kit's osdi models and ours are loaded from a start-up file of our own
+def spice_environment(folder):
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" in environment:
+        return environment
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    behavioural = ROOT / "build/va/vco_behav.osdi"
+    lines = ["set num_threads=1", "set norefvalue", "set ng_nomodcheck"]
+    lines += [f"osdi '{kit / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines.append(f"osdi '{behavioural}'")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    environment["SPICE_USERINIT_DIR"] = str(Path(folder).resolve())
+    return environment
+
+
+def sweep_band(header, netlist, band, vdd, folder, count=5):
+    vtunes = np.linspace(WINDOW_EDGE, vdd - WINDOW_EDGE, count)
+    text = run_ngspice(sweep_deck(header, netlist, band, vtunes, vdd), folder, f"sweep_band{band}")
+    swept = [tuple(map(float, line.split()[1:3])) for line in text.splitlines() if line.startswith("point ")]
+    if len(swept) != count:
+        raise RuntimeError(f"sweep of band {band} gave {len(swept)} of {count} points")
+    return np.array([v for v, _ in swept]), np.array([f for _, f in swept])
+
+
+# band and tuning curve for one target, with a sweep where the points file is too thin for a cubic
+def fit_band(points, target, temp, vdd, header, netlist, folder):
+    vcentre = vdd / 2
+    band = choose_band(points, target, temp, vcentre)
+    vtune, frequency = band_points(points, band, temp)
+    if len(vtune) < 5:
+        vtune, frequency = sweep_band(header, netlist, band, vdd, folder)
+    fit = fit_tuning(vtune, frequency, vcentre)
+    fit["band"] = band
+    return fit
+
+
+def bench_deck(setup, deck):
+    text = (ROOT / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    return "\n".join([text[0], f".include {Path(setup['header']).resolve()}", f".include {Path(setup['netlist']).resolve()}"] + text[1:]) + "\n"
+
+
+# a plain bench deck run in the loop's folder, as signoff would run it
+def run_bench(setup, deck, name):
+    return read_figures_text(run_ngspice(bench_deck(setup, deck), setup["folder"], name))
+
+
+def read_figures_text(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+# Each bench gives its delay modulo its input period, which moves only the phase that the loop
+# settles at.
+def bench_delays(setup):
+    delays = {}
+    for block, (deck, figure) in DELAY_FIGURES.items():
+        figures = run_bench(setup, deck, f"delay_{block}")
+        if figure not in figures:
+            raise RuntimeError(f"{deck} printed no {figure}")
+        delays[block] = figures[figure] * 1e-12
+    return delays
+
+
+def corner_temperature():
+    return float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+
+# band, tuning curve and lock point for spread off and for the bottom of the spread
+def fit_corner(setup, points_path=None, delays=None):
+    folder = Path(setup["folder"])
+    vdd = setup["vdd"]
+    temp = corner_temperature()
+    if points_path is None:
+        points_path = folder / "vco_points.txt"
+        run_bench(setup, "benches/vco.sp", "fit_vco")
+    points = read_points(points_path)
+    if delays is None:
+        delays = bench_delays(setup)
+    delay = delays["div4"] + delays["div47"]
+
+    fits = {}
+    for mode, target, lock in (("off", TARGET_SPREAD_OFF, TARGET_SPREAD_OFF), ("ssc", TARGET_SPREAD_ON, SPREAD_BOTTOM)):
+        tuning = fit_band(points, target, temp, vdd, setup["header"], setup["netlist"], folder / f"fit_{mode}")
+        tuning["vlock"] = lock_vtune(tuning, lock, WINDOW_EDGE - 0.2, vdd - WINDOW_EDGE + 0.2)
+        tuning["kvco"] = kvco(tuning, tuning["vlock"])
+        tuning["cvtune"] = vtune_capacitance(setup["header"], setup["netlist"], tuning["band"], tuning["vlock"],
+                                             vdd, folder / f"fit_{mode}")
+        fits[mode] = tuning
+
+    figures = {}
+    for mode, tuning in fits.items():
+        figures[f"fit_{mode}_band"] = tuning["band"]
+        figures[f"fit_{mode}_vlock_v"] = tuning["vlock"]
+        figures[f"fit_{mode}_kvco_mhz_v"] = tuning["kvco"] / 1e6
+        figures[f"fit_{mode}_err_mhz"] = tuning["fit_err_hz"] / 1e6
+        figures[f"fit_{mode}_cvtune_pf"] = tuning["cvtune"] * 1e12
+    figures["fit_divider_delay_ps"] = delay * 1e12
+    off = fits["off"]
+    return {"figures": figures, "band": off["band"], "vtune": off["vlock"], "kvco": off["kvco"],
+            "fits": fits, "delay": delay, "temp": temp}

@@ -1,0 +1,147 @@
+"""Edge times, cycle counts and phase-error sequences from ngspice waveforms."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as arrays by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first line is not a vector-name header")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line[:60]!r}") from None
+        if len(row) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(row)} columns where the header has {len(header)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+
+    columns = {"time": data[:, 0]}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name}")
+        columns[name] = data[:, header.index(name)]
+    return columns
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, interpolated linearly between time points."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time and value must be equal one-dimensional arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a time or value is not finite")
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def counts_per_period(divider_edges, fast_edges):
+    """Fast-clock edges in each divider period [edge k, edge k+1)."""
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    if len(divider_edges) < 2:
+        raise MeasureError("fewer than two divider edges")
+    if np.any(np.diff(divider_edges) <= 0) or np.any(np.diff(fast_edges) <= 0):
+        raise MeasureError("edge times do not rise")
+    return np.diff(np.searchsorted(fast_edges, divider_edges))
+
+
+def phase_errors(reference_edges, divider_edges, start, count):
+    """Divider edge less reference edge, for the first count reference edges from start.
+
+    Each reference edge is paired with the nearest divider edge, which must lie within
+    half a reference period of it; otherwise the loop has slipped and this raises.
+    """
+    reference = np.asarray(reference_edges, dtype=float)
+    divider = np.asarray(divider_edges, dtype=float)
+    reference = reference[reference >= start][:count]
+    if len(reference) < count:
+        raise MeasureError(f"only {len(reference)} reference edges after {start:g} s, {count} needed")
+    if len(divider) == 0:
+        raise MeasureError("no divider edges")
+
+    period = np.median(np.diff(reference)) if count > 1 else math.inf
+    nearest = np.clip(np.searchsorted(divider, reference), 1, len(divider) - 1)
+    before, after = divider[nearest - 1], divider[nearest]
+    paired = np.where(np.abs(before - reference) <= np.abs(after - reference), before, after)
+    if len(divider) == 1:
+        paired = np.full_like(reference, divider[0])
+    errors = paired - reference
+    if np.any(np.abs(errors) > period / 2):
+        worst = errors[np.argmax(np.abs(errors))]
+        raise MeasureError(f"a divider edge lies {worst * 1e12:.0f} ps from its reference edge: not in lock")
+    return errors
+
+
+def drift_per_cycle(errors):
+    """Least-squares slope of a phase-error sequence, per reference cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 2:
+        raise MeasureError("drift needs two or more cycles")
+    cycle = np.arange(len(errors))
+    return np.polyfit(cycle, errors, 1)[0]
+
+
+def open_loop_response(kind, size, reference_period, count):
+    """Phase error that a step leaves with no correction: constant for a phase step, a ramp for a frequency step.
+
+    size is the phase step in seconds (reference edges delayed) or the fractional rise of the
+    reference frequency. A later reference edge makes the divider lead, so the error (divider
+    less reference) goes negative; a faster reference leaves the divider further behind each cycle.
+    """
+    cycle = np.arange(count)
+    if kind == "phase":
+        return np.full(count, -size)
+    if kind == "frequency":
+        new_period = reference_period / (1 + size)
+        return (cycle + 1) * (reference_period - new_period)
+    raise MeasureError(f"step kind must be phase or frequency, not {kind!r}")
+
+
+def step_gap_pct(transistor, model, open_loop):
+    """Largest gap between two error sequences, as a share of the largest correction the transistors made."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    open_loop = np.asarray(open_loop, dtype=float)
+    if not (transistor.shape == model.shape == open_loop.shape) or transistor.ndim != 1 or len(transistor) == 0:
+        raise MeasureError("the sequences must be equal and not empty")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasureError("a sequence holds a value that is not finite")
+    correction = np.max(np.abs(open_loop - transistor))
+    if correction <= 0:
+        raise MeasureError("the transistors made no correction")
+    return 100 * np.max(np.abs(transistor - model)) / correction

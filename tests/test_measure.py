@@ -1,0 +1,164 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import measure
+from model.loop import Loop, step_response
+
+CASES = Path(__file__).parent / "cases"
+T_REF = 7.5e-9
+
+
+def sine(frequency, stop, points_per_cycle=100, phase=0.0):
+    time = np.arange(0, stop, 1 / (frequency * points_per_cycle))
+    return time, 0.6 + 0.6 * np.sin(2 * math.pi * frequency * time + phase)
+
+
+# edges
+
+def test_rising_crossings_of_a_sine_fall_on_whole_periods():
+    time, value = sine(3.2e9, 5e-9)
+    edges = measure.crossings(time, value, 0.6)
+    period = 1 / 3.2e9
+    assert len(edges) == 15
+    assert np.allclose(np.diff(edges), period, atol=0.05e-12)
+    assert abs(edges[0] - period) < 0.05e-12
+
+
+def test_falling_crossings_lie_half_a_period_from_rising():
+    time, value = sine(1e9, 4e-9)
+    rise = measure.crossings(time, value, 0.6, "rise")
+    fall = measure.crossings(time, value, 0.6, "fall")
+    assert abs(fall[0] - 0.5e-9) < 1e-13
+    assert abs(rise[0] - 1.0e-9) < 1e-13
+
+
+def test_crossings_refuse_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, float("nan"), 1], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+# counts
+
+def test_counts_per_period_find_24_and_a_slip():
+    vco = (np.arange(0, 1000) + 0.5) / 3.2e9
+    fdiv = np.arange(0, 5) * T_REF
+    assert list(measure.counts_per_period(fdiv, vco)) == [24, 24, 24, 24]
+    halved = np.arange(0, 9) * T_REF / 2
+    assert set(measure.counts_per_period(halved, vco)) == {12}
+    slipped = np.array([0, T_REF, 2 * T_REF + 1 / 3.2e9, 3 * T_REF])
+    assert list(measure.counts_per_period(slipped, vco)) == [24, 25, 23]
+
+
+def test_counts_refuse_too_few_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.counts_per_period([1e-9], [0.5e-9, 1.5e-9])
+
+
+# phase errors
+
+def test_phase_errors_keep_their_sign():
+    reference = np.arange(10) * T_REF
+    late_divider = reference + 30e-12
+    errors = measure.phase_errors(reference, late_divider, 0, 10)
+    assert np.allclose(errors, 30e-12)
+    early_divider = reference - 30e-12
+    assert np.allclose(measure.phase_errors(reference, early_divider, 0, 10), -30e-12)
+
+
+def test_phase_errors_refuse_a_slipped_loop():
+    reference = np.arange(10) * T_REF
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(reference, reference[::2], 0, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(reference, reference, 0, 20)
+
+
+def test_drift_is_the_slope_per_cycle():
+    errors = 3e-12 + 0.7e-12 * np.arange(5)
+    assert abs(measure.drift_per_cycle(errors) - 0.7e-12) < 1e-16
+    assert abs(measure.drift_per_cycle(errors[::-1]) + 0.7e-12) < 1e-16
+
+
+# waveform files
+
+def test_wrdata_reads_named_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a) v(b)\n0 0 1.2\n1e-9 0.6 0.6\n2e-9 1.2 0\n")
+    wave = measure.read_wrdata(path, ["v(b)", "v(a)"])
+    assert list(wave["v(a)"]) == [0, 0.6, 1.2]
+    assert list(wave["v(b)"]) == [1.2, 0.6, 0]
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_time_back.txt",
+                                  "wrdata_short_row.txt", "wrdata_no_header.txt", "missing.txt"])
+def test_wrdata_refuses_bad_files(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / name, ["v(a)"])
+
+
+def test_wrdata_refuses_a_missing_column(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n0 0\n1e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(b)"])
+
+
+# model against transistors
+
+def nominal_loop(gain=1.0):
+    return Loop(icp=100e-6 * gain, r1=8.87e3, c1=72e-12, c2=7.2e-12, kvco=170e6, n=24, tref=T_REF)
+
+
+def test_model_in_lock_has_no_error():
+    assert np.max(np.abs(step_response(nominal_loop(), "none", 0, 40))) < 1e-15
+
+
+def test_model_phase_step_shrinks_and_frequency_step_is_caught():
+    phase = step_response(nominal_loop(), "phase", 200e-12, 40)
+    assert abs(phase[0] + 200e-12) < 1e-12
+    assert abs(phase[-1]) < 0.5 * 200e-12
+    frequency = step_response(nominal_loop(), "frequency", 1e-3, 40)
+    ramp = measure.open_loop_response("frequency", 1e-3, T_REF, 40)
+    assert frequency[0] > 0
+    assert frequency[-1] < 0.5 * ramp[-1]
+
+
+def test_model_bandwidth_and_margin_near_the_hand_calculation():
+    loop = nominal_loop()
+    assert 0.8e6 < loop.bandwidth() < 1.0e6
+    assert 50 < loop.phase_margin() < 62
+
+
+@pytest.mark.parametrize("kind,size", [("phase", 200e-12), ("frequency", 1e-3)])
+def test_gap_reads_a_gain_error_of_two(kind, size):
+    right = step_response(nominal_loop(), kind, size, 40)
+    open_loop = measure.open_loop_response(kind, size, T_REF, 40)
+    assert measure.step_gap_pct(right, right, open_loop) < 1e-9
+    for wrong in (nominal_loop(2.0), nominal_loop(0.5)):
+        gap = measure.step_gap_pct(right, step_response(wrong, kind, size, 40), open_loop)
+        assert gap > 25
+
+
+@pytest.mark.parametrize("kind,size", [("phase", 200e-12), ("frequency", 1e-3)])
+def test_gap_reads_a_swapped_sign(kind, size):
+    right = step_response(nominal_loop(), kind, size, 40)
+    open_loop = measure.open_loop_response(kind, size, T_REF, 40)
+    assert measure.step_gap_pct(right, -right, open_loop) > 100
+
+
+def test_gap_refuses_unequal_or_empty_sequences():
+    with pytest.raises(measure.MeasureError):
+        measure.step_gap_pct([1, 2], [1, 2, 3], [0, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.step_gap_pct([], [], [])
+    with pytest.raises(measure.MeasureError):
+        measure.step_gap_pct([1, float("nan")], [1, 2], [3, 3])
+    with pytest.raises(measure.MeasureError):
+        measure.open_loop_response("ramp", 1e-3, T_REF, 4)

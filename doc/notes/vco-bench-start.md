@@ -1,0 +1,13 @@
+# VCO bench: start-up and the reading window
+
+Starting the tank from `.ic` on OUTP and OUTN stopped ngspice with "timestep too small" on the
+varactor gate node at VTUNE = 0.3 V, at the first few picoseconds. The bench now starts the
+tank with a current kick of 5 mA for 40 ps and leaves the operating point alone.
+
+The varactor gate bias moves when the swing builds up, because the capacitance is
+nonlinear, and it returns with the time constant of its bias resistor and the coupling
+capacitor. With 20 kΩ that was 80 ns, and the frequency moved by 7.7 MHz between 2 ns and
+40 ns after start-up. The bias resistor is now 1.5 kΩ. The frequency that the bench reads
+between 1.2 ns and 3.8 ns lies 4 MHz above a reading at 12.5 ns at tt and 7 MHz below it at
+ss (band 8, mid-window). Decks that need the settled frequency should run the tank for about
+15 ns first.
