@@ -6,11 +6,15 @@ PYTHON ?= python3
 
 all: build
 
-build: build/va/vco_behav.osdi
+build: build/va/vco_behav.osdi build/behav/behav_div.vvp
 
 build/va/%.osdi: va/%.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
+
+build/behav/behav_div.vvp: benches/behav_div.sv rtl/mash.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -132,19 +132,19 @@ def transistor_run(setup, name, **deck):
 
 
 def calibrate(setup, band, vtune, kvco):
-    """VTUNE that puts the open loop's FDIV on the reference period, from two short open runs."""
+    """VTUNE that puts the open loop's FDIV on the reference period, and that run's FDIV edges."""
     stop = (START_NS + 4 * T_REF * 1e9) * 1e-9
     for attempt in range(3):
+        if attempt:
+            vtune += (F_VCO - N_TOTAL / period) / kvco
         run = transistor_run(setup, f"open{attempt}", vtune=vtune, band=band,
                              reference_edges=[], close_at=None, stop=stop)
         edges = run["fdiv"][run["fdiv"] > START_NS * 1e-9]
         if len(edges) < 3:
             raise RuntimeError(f"open run {attempt}: FDIV has {len(edges)} edges after start-up")
         period = np.mean(np.diff(edges))
-        frequency = N_TOTAL / period
         if abs(period - T_REF) < 0.5e-12:
             break
-        vtune += (F_VCO - frequency) / kvco
     return vtune, edges
 
 
@@ -218,6 +218,19 @@ def report(figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def loop_parameters(setup, fitted):
+    """Pump current and filter from the pump bench at this corner, oscillator gain from the fit."""
+    from model import fit
+
+    pump = fit.run_bench(setup, "benches/pump.sp", "model_pump")
+    missing = [name for name in ("icp_ua", "r1_kohm", "c1_pf", "c2_pf") if name not in pump]
+    if missing:
+        raise RuntimeError(f"the pump bench printed no {' '.join(missing)}")
+    tuning = fitted["fits"]["off"]
+    return {"icp": pump["icp_ua"] * 1e-6, "r1": pump["r1_kohm"] * 1e3, "c1": pump["c1_pf"] * 1e-12,
+            "c2": pump["c2_pf"] * 1e-12 + tuning["cvtune"], "kvco": fitted["kvco"]}
+
+
 def main():
     setup = corner()
     stage = os.environ.get("LOOP_STAGE", "all")
@@ -228,15 +241,19 @@ def main():
     if stage == "fit":
         return
 
-    report(behav.settle_both(setup, fitted))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settled = pool.submit(behav.settle_both, setup, fitted)
+        parameters = pool.submit(loop_parameters, setup, fitted) if stage == "all" else None
+        if stage == "all":
+            vtune, edges = calibrate(setup, fitted["band"], fitted["vtune"], fitted["kvco"])
+            runs, close_at = closed_runs(setup, fitted["band"], vtune, edges[0])
+        report(settled.result())
     if stage == "behav":
         return
 
-    vtune, edges = calibrate(setup, fitted["band"], fitted["vtune"], fitted["kvco"])
-    runs, close_at = closed_runs(setup, fitted["band"], vtune, edges[0])
     figures, step = judge(runs, close_at, setup["vdd"], np.sign(fitted["kvco"]))
     report(figures)
-    report(compare(step, fit.loop_parameters(setup, fitted)))
+    report(compare(step, parameters.result()))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 pump bench: bias, pfd, cp and lf with the varactor load
 
-.param off=0 tref=7.5n tedge=50p
+.param off=0 tref=7.5n tedge=50p enlow={vdd} ten=14.95n skip=0
 
 * supplies
 vdd vdd 0 {vdd}
@@ -8,19 +8,24 @@ vddb vddb 0 {vdd}
 vddl vddl 0 {vdd}
 vddt vddt 0 {vdd}
 ven en 0 {vdd}
+vent ent 0 {vdd}
 vpreset preset 0 0
 vvpre vpre 0 0.6
 
 * clocks through 200 ohm
 vref refs 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
 rref refs ref 200
-vdiv divs 0 pulse(0 {vdd} {1n+off} {tedge} {tedge} {tref/2-tedge} {tref})
+vdiv divs 0 pulse(0 {vdd} {1n+off+skip} {tedge} {tedge} {tref/2-tedge} {tref})
 rdiv divs div 200
+
+* pump enable through 1 kohm, held high unless enlow is set to 0
+vcpen cpens 0 pulse({enlow} {vdd} {ten} 100p 100p 1 2)
+rcpen cpens cpen 1k
 
 * loop path
 xbias vddb 0 en icp ivco idcc vbp4 bias
 xpfd vdd 0 ref div up upb dn dnb pfd
-xcp vdd 0 en up upb dn dnb icp preset vpre out cp
+xcp vdd 0 cpen up upb dn dnb icp preset vpre out cp
 vout out vt 0
 xlf vt 0 lf
 * varactor of the vco
@@ -36,7 +41,7 @@ cvbp vbp4 vddl 200f
 xbiast vddt 0 en icpt ivcot idcct vbp4t bias
 xlvt ivcot ivcot vddt vddt sg13_lv_pmos w=10u l=0.5u ng=5 as=3.4p ad=3.4p ps=21u pd=21u
 xldt idcct idcct vddt vddt sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xcpt vddt 0 en upt upbt dnt dnbt icpt preset vpre outt cp
+xcpt vddt 0 ent upt upbt dnt dnbt icpt preset vpre outt cp
 vupt upt 0 {vdd}
 vupbt upbt 0 0
 vdnt dnt 0 0
@@ -94,6 +99,36 @@ op
 let x = -i(vforce)
 set idna = "$&x"
 
+* leakage at the output with the pump disabled, worst of idle, up and down
+alter vent dc = 0
+set lmax = 0
+foreach vo 0.3 0.6 $vtop
+  alter vforce dc = $vo
+  foreach state 0 1 2
+    alter vupt dc = 0
+    alter vupbt dc = $vddval
+    alter vdnt dc = 0
+    alter vdnbt dc = $vddval
+    if $state = 1
+      alter vupt dc = $vddval
+      alter vupbt dc = 0
+    end
+    if $state = 2
+      alter vdnt dc = $vddval
+      alter vdnbt dc = 0
+    end
+    op
+    let x = abs(i(vforce))
+    if x > $lmax
+      set lmax = "$&x"
+    end
+  end
+end
+alter vent dc = $vddval
+alter vdnt dc = 0
+alter vdnbt dc = $vddval
+alter vforce dc = 0.6
+
 * filter values from its admittance
 ac lin 1 100meg 100meg
 let yh = 1/v(vta)
@@ -143,6 +178,8 @@ echo "r1_kohm = $&r1_kohm"
 echo "c1_pf = $&c1_pf"
 echo "c2_pf = $&c2_pf"
 echo "icp_r1_v = $&icp_r1_v"
+let leak_off_na = $lmax*1e9
+echo "leak_off_na = $&leak_off_na"
 set icpua = "$&icp_ua"
 
 * lock, then a phase offset each way, charge over the fourth cycle
@@ -184,6 +221,45 @@ let dz_qm10_fc = qm*1e15
 let dz_gain_pct = 100*($qp - qm)/(2*$icpua*1e-6*10e-12)
 echo "dz_qm10_fc = $&dz_qm10_fc"
 echo "dz_gain_pct = $&dz_gain_pct"
+
+* enable edge 1 ns before a reference edge, div 1 ns late, charge each cycle
+* the first div edge is left out, so the detector reads a lag whatever state the operating point left it in
+alterparam off=1n
+alterparam skip=7.5n
+alterparam enlow=0
+reset
+tran 1p 61n 0 4p
+meas tran qkick integ i(vout) from=14.5n to=15.9n
+let qc = vector(8)
+let k = 0
+while k < 8
+  let ta = k*7.5e-9 + 0.9e-9
+  let tb = ta + 6e-9
+  set ta = "$&ta"
+  set tb = "$&tb"
+  meas tran qk integ i(vout) from=$ta to=$tb
+  let qc[$&k] = qk
+  let k = k + 1
+end
+let qset = qc[7]
+let kgood = 2
+let k = 2
+while k < 8
+  if abs(qc[$&k]/qset - 1) > 0.05
+    let kgood = k + 1
+  end
+  let k = k + 1
+end
+let cp_enable_ns = (1e-9 + kgood*7.5e-9 - 15e-9)*1e9
+let cp_enable_first_pct = 100*qc[2]/qset
+let cp_en_q_fc = qset*1e15
+let cp_off_q_fc = qc[1]*1e15
+let cp_enable_kick_fc = qkick*1e15
+echo "cp_enable_ns = $&cp_enable_ns"
+echo "cp_enable_first_pct = $&cp_enable_first_pct"
+echo "cp_en_q_fc = $&cp_en_q_fc"
+echo "cp_off_q_fc = $&cp_off_q_fc"
+echo "cp_enable_kick_fc = $&cp_enable_kick_fc"
 .endc
 
 .end

@@ -1,10 +1,9 @@
 .subckt cp VDD VSS EN UP UPB DN DNB IREF PRESET VPRE OUT
 
 * enable
+* EN only steers the output, so the bias and the dump buffer run while the pump is disabled
 XMI1 ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; static logic, minimum
 XMI2 ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMF1 IREF EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; overrides the 20 uA sink
-XMF2 NB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; holds the nmos gates off
 
 * reference, wide-swing cascode
 XMP0 P0 IREF VDD VDD sg13_lv_pmos w=12u l=0.5u ng=4 as=4.08p ad=4.08p ps=26.72u pd=26.72u  ; unit, 20 uA, vov about 0.13 V
@@ -18,17 +17,27 @@ XMN0 N0 NB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9
 XMP3 VCN IREF VDD VDD sg13_lv_pmos w=12u l=0.5u ng=4 as=4.08p ad=4.08p ps=26.72u pd=26.72u  ; one unit for the nmos cascode bias
 XMNN VCN VCN VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; a fifth of the unit
 
-* up source and steering
+* cascode bias start-up
+* the bias has a second stable state with VCP high and NB low, so ST injects from VCP into NB until NB is up
+XMS1 ST VSS VDD VDD sg13_lv_pmos w=0.3u l=5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; weak pull-up, about 1 uA
+XMS2 ST NB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; outweighs the pull-up once NB is up
+XMS3 VCP ST NB VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; off in operation
+
+* up source, steering and output enable
 XMPU PU IREF VDD VDD sg13_lv_pmos w=60u l=0.5u ng=20 as=20.4p ad=20.4p ps=133.6u pd=133.6u  ; five units
 XMPUC PC VCP PU VDD sg13_lv_pmos w=60u l=0.26u ng=20 as=20.4p ad=20.4p ps=133.6u pd=133.6u  ; short, only raises output resistance
-XMPSO OUT UPB PC VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; tens of mV on at 100 uA, little gate charge
+XMPSO XU UPB PC VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; tens of mV on at 100 uA, little gate charge
 XMPSD DUMP UP PC VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPEO OUT ENB XU VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u  ; twice the steering switch, keeps up and down charge equal in lock
+XMPED DUMP EN XU VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; as the dump switch, carries the pulses while disabled
 
-* down source and steering
+* down source, steering and output enable
 XMND ND NB VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u  ; five units
 XMNDC NC VCN ND VSS sg13_lv_nmos w=20u l=0.26u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u  ; short, only raises output resistance
-XMNSO OUT DN NC VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; half the pmos width for a similar on-resistance
+XMNSO XD DN NC VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; half the pmos width for a similar on-resistance
 XMNSD DUMP DNB NC VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNEO OUT EN XD VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as the steering switch
+XMNED DUMP ENB XD VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as the dump switch
 
 * dump buffer
 * both pair types in parallel keep DUMP within 35 mV of OUT from 0.3 V to vdd-0.3 V

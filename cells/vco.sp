@@ -1,10 +1,11 @@
 .subckt vco VDD VSS EN VTUNE B3 B2 B1 B0 IBIAS OUTP OUTN
 
 * tail mirror
-XM1 IBIAS IBIAS VDD VDD sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+XM1 IBIAS IBIAS VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 * receives the 50 uA sink of the bias cell
-XM2 TAIL IBIAS VDD VDD sg13_lv_pmos w=400u l=0.26u ng=100 as=136p ad=136p ps=868u pd=868u
-* 50 times the diode, about 2.3 mA at tt with the tail near the triode edge
+XM2 TAIL IBIAS VDD VDD sg13_lv_pmos w=560u l=0.13u ng=140 as=190.4p ad=190.4p ps=1215.2u pd=1215.2u
+* 70 times the diode, so the tank keeps its start-up margin at ss in band 15
+* minimum length cuts the gate load, so the mirror gate no longer lags the start-up step of the tail node
 XM3 IBIAS EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * pulls the mirror gate high when EN is low
 
@@ -24,18 +25,18 @@ XC5 OUTP OUTN cap_cmim w=20.7u l=20.7u
 XC41 OUTP GP cap_cmim w=36.5u l=36.5u
 * 2 pF, four times the varactor
 XC42 OUTN GN cap_cmim w=36.5u l=36.5u
-XR41 GP VB VSS rppd w=1u l=5.5u
-* 1.5 kohm settles the gate bias within 4 ns of start-up, at 10 % of the tank loss
-XR42 GN VB VSS rppd w=1u l=5.5u
+XR41 GP VB VSS rppd w=3u l=5.5u
+* 500 ohm settles the gate bias in about 1.5 ns, at about a quarter of the coil loss
+XR42 GN VB VSS rppd w=3u l=5.5u
 
 * varactor gate bias
-XR45 VDD VB VSS rppd w=1u l=7.42u
-* 2 kohm feeds about 100 uA
-XM30 VB VG VSS VSS sg13_lv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=88u pd=88u
+XR45 VDD VB VSS rppd w=8u l=7.42u
+* 250 ohm, so VB takes back the start-up charge of the coupling capacitors within a few ns
+XM30 VB VG VSS VSS sg13_lv_nmos w=320u l=0.5u ng=32 as=108.8p ad=108.8p ps=704u pd=704u
 * weak inversion, so VB falls about 1 mV/K and follows the varactor threshold
-XR46 VB VG VSS rppd w=1u l=215u
-* 56 kohm over 20 kohm multiplies vgs to 1.0 V at tt, which centres the C-V step in the window
-XR47 VG VSS VSS rppd w=1u l=76.7u
+XR46 VB VG VSS rppd w=8u l=215u
+* 7 kohm over 2.5 kohm multiplies vgs to 1.0 V at tt, which centres the C-V step in the window
+XR47 VG VSS VSS rppd w=8u l=76.7u
 XC46 VB VSS cap_cmim w=20u l=20u
 * holds VB quiet at twice the tank frequency
 
@@ -54,10 +55,13 @@ XM12 P0 B0 N0 VSS sg13_lv_nmos w=11u l=0.13u ng=2 as=3.74p ad=3.74p ps=23.4u pd=
 * switched capacitor Q near 50
 * inverter biases the switch nodes
 XM13 D0 B0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM14 D0 B0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM14 D0 B0 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XR01 P0 D0 VSS rppd w=0.5u l=77u
 * 40 kohm holds an open switch reverse biased
 XR02 N0 D0 VSS rppd w=0.5u l=77u
+XM40 P0 B0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM41 N0 B0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* clamps a closed switch to ground within about 2 ns, where the resistors alone took 15 ns
 
 * bank bit 1
 XC11 OUTP P1 cap_cmim w=8.95u l=8.95u
@@ -65,26 +69,34 @@ XC11 OUTP P1 cap_cmim w=8.95u l=8.95u
 XC12 OUTN N1 cap_cmim w=8.95u l=8.95u
 XM15 P1 B1 N1 VSS sg13_lv_nmos w=22u l=0.13u ng=5 as=7.48p ad=7.48p ps=47.4u pd=47.4u
 XM16 D1 B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM17 D1 B1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XR11 P1 D1 VSS rppd w=0.5u l=77u
-XR12 N1 D1 VSS rppd w=0.5u l=77u
+XM17 D1 B1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XR11 P1 D1 VSS rppd w=0.5u l=38.5u
+* resistor halves as the capacitor doubles, so every open bit settles in about 3 ns
+XR12 N1 D1 VSS rppd w=0.5u l=38.5u
+XM42 P1 B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM43 N1 B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bank bit 2
 XC21 OUTP P2 cap_cmim w=12.7u l=12.7u
 XC22 OUTN N2 cap_cmim w=12.7u l=12.7u
 XM18 P2 B2 N2 VSS sg13_lv_nmos w=44u l=0.13u ng=11 as=15p ad=15p ps=95.5u pd=95.5u
 XM19 D2 B2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM20 D2 B2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XR21 P2 D2 VSS rppd w=0.5u l=77u
-XR22 N2 D2 VSS rppd w=0.5u l=77u
+XM20 D2 B2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XR21 P2 D2 VSS rppd w=0.5u l=19.25u
+XR22 N2 D2 VSS rppd w=0.5u l=19.25u
+XM44 P2 B2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM45 N2 B2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bank bit 3
 XC31 OUTP P3 cap_cmim w=18u l=18u
 XC32 OUTN N3 cap_cmim w=18u l=18u
 XM21 P3 B3 N3 VSS sg13_lv_nmos w=88u l=0.13u ng=22 as=29.9p ad=29.9p ps=191u pd=191u
 XM22 D3 B3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM23 D3 B3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XR31 P3 D3 VSS rppd w=0.5u l=77u
-XR32 N3 D3 VSS rppd w=0.5u l=77u
+XM23 D3 B3 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* well below the 2.5 kohm that the open bit sees
+XR31 P3 D3 VSS rppd w=0.5u l=9.6u
+XR32 N3 D3 VSS rppd w=0.5u l=9.6u
+XM46 P3 B3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM47 N3 B3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .ends vco

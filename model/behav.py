@@ -1,9 +1,9 @@
-import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import fit
+from . import fit, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 COUNTER = ROOT / "build/behav/behav_div.vvp"
@@ -38,8 +38,8 @@ SMOOTHING = 32
 SETTLE_BAND = 20e-12
 
 MODES = {
-    "off": {"target": fit.TARGET_SPREAD_OFF, "spread": 0, "frac": 0.0, "offset": +PRESET_OFFSET},
-    "ssc": {"target": fit.TARGET_SPREAD_ON, "spread": 1, "frac": FRAC_BOTTOM, "offset": -PRESET_OFFSET},
+    "off": {"spread": 0, "frac": 0.0, "offset": +PRESET_OFFSET},
+    "ssc": {"spread": 1, "frac": FRAC_BOTTOM, "offset": -PRESET_OFFSET},
 }
 
 
@@ -117,14 +117,14 @@ wrdata vtune.txt v(vtune)
 """
 
 
-def rising_crossings(times, values, level):
-    index = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
-    share = (level - values[index]) / (values[index + 1] - values[index])
-    return times[index] + share * (times[index + 1] - times[index])
-
-
 def read_samples(path):
-    data = np.loadtxt(path)
+    """Time and value columns of a two-column wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if data.shape[1] != 2 or len(data) < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise measure.MeasureError(f"{path}: not two finite columns over rising time")
     return data[:, 0], data[:, 1]
 
 
@@ -171,11 +171,6 @@ def judge(ref_edges, vco_phase, vtune_cycle):
             "settle_us": settle_time * 1e6}
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def settle_run(setup, corner, tuning, delay, mode_name):
     mode = MODES[mode_name]
     folder = Path(setup["folder"]) / f"behav_{mode_name}"
@@ -187,11 +182,9 @@ def settle_run(setup, corner, tuning, delay, mode_name):
     ref_start = FIRST_EDGE - PHASE_PRESET
 
     deck = settle_deck(setup["header"], setup["netlist"], corner, tuning, delay, mode, vpre, ref_start)
-    start = child_cpu()
     fit.run_ngspice(deck, folder, "settle")
-    cpu = child_cpu() - start
 
-    fdiv_edges = rising_crossings(*read_samples(folder / "fdiv.txt"), corner["vdd"] / 2)
+    fdiv_edges = measure.crossings(*read_samples(folder / "fdiv.txt"), corner["vdd"] / 2)
     if len(fdiv_edges) < RUN_TIME / T_REF / 2:
         raise RuntimeError(f"fdiv gave {len(fdiv_edges)} edges in {folder}")
     ref_edges, errors = phase_errors(fdiv_edges, ref_start)
@@ -202,17 +195,19 @@ def settle_run(setup, corner, tuning, delay, mode_name):
 
     result = judge(ref_edges, errors - steps, vtune_cycle)
     result.update({"band": tuning["band"], "vlock_fit_v": vlock, "vpre_v": vpre,
-                   "initial_err_ps": errors[0] * 1e12, "n_mean": 4 * float(np.mean(counts)), "cpu_s": cpu})
+                   "initial_err_ps": errors[0] * 1e12, "n_mean": 4 * float(np.mean(counts))})
     return result
 
 
 # both settling runs from the corner's fit; behav_settled is 1 when both settle
 def settle_both(setup, fitted):
     corner = {"name": setup["name"], "vdd": setup["vdd"], "temp": fitted["temp"]}
+    with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
+        futures = {name: pool.submit(settle_run, setup, corner, fitted["fits"][name], fitted["delay"], name) for name in MODES}
+        runs = {name: future.result() for name, future in futures.items()}
     figures = {}
     settled = 1
-    for name in MODES:
-        run = settle_run(setup, corner, fitted["fits"][name], fitted["delay"], name)
+    for name, run in runs.items():
         settled &= run["settled"]
         figures.update({f"behav_{name}_{key}": value for key, value in run.items()})
     return {"behav_settled": settled, **figures}

@@ -7,7 +7,7 @@ import numpy as np
 
 F_REF = 3.2e9 / 24
 TARGET_SPREAD_OFF = 3.200e9
-TARGET_SPREAD_ON = 3.192e9
+TARGET_SEARCH = 3.192e9
 WINDOW_EDGE = 0.3
 LOOP_BANDWIDTH = 1e6
 SPREAD_BOTTOM = 4 * (5 + 0.97) * F_REF
@@ -277,8 +277,10 @@ def fit_corner(setup, points_path=None, delays=None):
     delay = delays["div4"] + delays["div47"]
 
     fits = {}
-    for mode, target, lock in (("off", TARGET_SPREAD_OFF, TARGET_SPREAD_OFF), ("ssc", TARGET_SPREAD_ON, SPREAD_BOTTOM)):
-        tuning = fit_band(points, target, temp, vdd, setup["header"], setup["netlist"], folder / f"fit_{mode}")
+    # The search aims at 3.192 GHz in both modes, so a band chosen with spread off still holds the
+    # spread when it is switched on later.
+    for mode, lock in (("off", TARGET_SPREAD_OFF), ("ssc", SPREAD_BOTTOM)):
+        tuning = fit_band(points, TARGET_SEARCH, temp, vdd, setup["header"], setup["netlist"], folder / f"fit_{mode}")
         tuning["vlock"] = lock_vtune(tuning, lock, WINDOW_EDGE - 0.2, vdd - WINDOW_EDGE + 0.2)
         tuning["kvco"] = kvco(tuning, tuning["vlock"])
         tuning["cvtune"] = vtune_capacitance(setup["header"], setup["netlist"], tuning["band"], tuning["vlock"],

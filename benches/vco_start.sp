@@ -1,0 +1,118 @@
+vco start-up from the disabled bias, without a kick
+
+.param ten=20n
+
+* supplies and controls
+vdd vdd 0 {vdd}
+vtune vtune 0 {vdd/2}
+vb3 b3 0 0
+vb2 b2 0 {vdd}
+vb1 b1 0 {vdd}
+vb0 b0 0 {vdd}
+
+* enable edge through 1 kohm, bias and vco together
+ven ens 0 pulse(0 {vdd} {ten} 100p 100p 10u 20u)
+ren ens en 1k
+
+* pump and corrector sinks returned to vdd
+xbias vdd 0 en vdd ibias vdd vbp4 bias
+
+xvco vdd 0 en vtune b3 b2 b1 b0 ibias outp outn vco
+xcoil outp outn 0 coil
+xs2c vdd 0 outp outn clk s2c
+cskew clk 0 12f
+* est. gate load of the skew block input
+
+.option method=trap
+
+.control
+set num_threads=1
+let tedge = 20e-9
+let tstop = 170e-9
+let threshold = @vdd[dc]/2
+
+* run in 10 ns steps until two windows 10 ns apart agree to 0.01 %
+let tcheck = tedge + 20e-9
+stop when time > $&tcheck
+tran 3.125p $&tstop
+let done = 0
+while done = 0
+  let tnow = time[length(time) - 1]
+  let tlate = tnow - 2.5e-9
+  let tearly = tnow - 12.5e-9
+  let ta = 0
+  let tb = 1
+  let tc = 0
+  let td = 1
+  meas tran ta when v(clk)=$&threshold rise=1 td=$&tlate > /dev/null
+  meas tran tb when v(clk)=$&threshold rise=7 td=$&tlate > /dev/null
+  meas tran tc when v(clk)=$&threshold rise=1 td=$&tearly > /dev/null
+  meas tran td when v(clk)=$&threshold rise=7 td=$&tearly > /dev/null
+  let flate = 6/(tb - ta)
+  let fearly = 6/(td - tc)
+  if tnow > tstop - 1e-9
+    let done = 1
+  else
+    if flate > 1e9
+      if abs(flate/fearly - 1) < 1e-4
+        let done = 1
+      end
+    end
+  end
+  if done = 0
+    delete all
+    let tcheck = tnow + 10e-9
+    stop when time > $&tcheck
+    resume
+  end
+end
+
+* final frequency over the last 24 periods
+let tfinal = tnow - 9e-9
+let tfa = 0
+let tfb = 1
+meas tran tfa when v(clk)=$&threshold rise=1 td=$&tfinal > /dev/null
+meas tran tfb when v(clk)=$&threshold rise=25 td=$&tfinal > /dev/null
+let ffinal = 24/(tfb - tfa)
+
+* six-period windows, every 2 ns from the edge
+let nwin = floor((tnow - 3e-9 - tedge)/2e-9)
+let fwin = vector(nwin)*0
+let tsettle = tnow
+let k = 0
+while k < nwin
+  let ts = tedge + 2e-9*k
+  let ta = 0
+  let tb = 0
+  meas tran ta when v(clk)=$&threshold rise=1 td=$&ts > /dev/null
+  meas tran tb when v(clk)=$&threshold rise=7 td=$&ts > /dev/null
+  if tb > ta
+    let fwin[k] = 6/(tb - ta)
+  end
+  let k = k + 1
+end
+
+* last window that misses 0.1 %
+let k = nwin - 1
+let found = 0
+while k >= 0
+  if found = 0
+    if abs(fwin[k]/ffinal - 1) > 1e-3
+      let tsettle = tedge + 2e-9*(k + 1) + 6/ffinal
+      let found = 1
+    end
+  end
+  let k = k - 1
+end
+let vco_start_ns = (tsettle - tedge)*1e9
+if ffinal < 1e9
+  let vco_start_ns = 1e6
+end
+let fstart_ghz = ffinal/1e9
+let run_ns = tnow*1e9
+echo "vco_start_ns = $&vco_start_ns"
+echo "fstart_ghz = $&fstart_ghz"
+echo "run_ns = $&run_ns"
+.endc
+
+.end

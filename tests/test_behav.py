@@ -1,0 +1,103 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import behav, measure
+
+CASES = Path(__file__).parent / "cases"
+T_REF = behav.T_REF
+
+
+def divider_edges(counts, mean_p, vco_phase):
+    """FDIV edges for a sequence of divide counts, with a VCO phase error added at each edge."""
+    period = T_REF / mean_p
+    edges = np.concatenate(([0.0], np.cumsum(counts) * period))
+    return edges + vco_phase
+
+
+def mash_counts(code, length):
+    """Divide counts of a MASH 1-1 of the fraction code / 2**24: 5 + c1 + c2 - c2 delayed."""
+    modulus = 2 ** behav.FRAC_BITS
+    first = second = previous = 0
+    counts = []
+    for _ in range(length):
+        first += code
+        c1, first = divmod(first, modulus)
+        second += first
+        c2, second = divmod(second, modulus)
+        counts.append(5 + c1 + c2 - previous)
+        previous = c2
+    return np.array(counts)
+
+
+def test_phase_errors_pair_each_edge_with_its_reference_and_keep_the_sign():
+    edges = np.arange(10) * T_REF + 25e-12
+    ref_edges, errors = behav.phase_errors(edges, 0.0)
+    assert np.allclose(ref_edges, np.arange(10) * T_REF)
+    assert np.allclose(errors, 25e-12)
+    _, early = behav.phase_errors(np.arange(10) * T_REF - 25e-12, 0.0)
+    assert np.allclose(early, -25e-12)
+
+
+def test_divider_steps_remove_the_mash_and_leave_the_vco_phase():
+    mode = behav.MODES["ssc"]
+    mean_p = behav.mean_division(mode) / 4
+    counts = mash_counts(behav.frac_code(mode["frac"]), 200)
+    vco_phase = 3e-12 * np.arange(201) / 200
+    edges = divider_edges(counts, mean_p, vco_phase)
+    ref_edges, errors = behav.phase_errors(edges, 0.0)
+    found, steps = behav.divider_steps(ref_edges, errors, mode)
+    assert list(found) == list(counts)
+    assert np.allclose(errors - steps, vco_phase, atol=1e-15)
+
+
+def test_divider_steps_are_zero_in_integer_mode():
+    mode = behav.MODES["off"]
+    edges = np.arange(50) * T_REF + 10e-12
+    ref_edges, errors = behav.phase_errors(edges, 0.0)
+    counts, steps = behav.divider_steps(ref_edges, errors, mode)
+    assert set(counts) == {6}
+    assert np.allclose(steps, 0)
+
+
+def test_cycle_means_average_each_reference_cycle():
+    times = np.linspace(0, 4 * T_REF, 4001)[:-1]
+    values = np.floor(times / T_REF)
+    means = behav.cycle_means(times, values, np.arange(5) * T_REF)
+    assert np.allclose(means, [0, 1, 2, 3])
+
+
+def settled_sequence(drift_per_cycle, vtune_slope):
+    cycles = int(4e-6 / T_REF)
+    ref_edges = np.arange(cycles) * T_REF
+    phase = 1e-9 * np.exp(-ref_edges / 0.3e-6) + drift_per_cycle * np.arange(cycles)
+    vtune = 0.6 + vtune_slope * np.arange(cycles - 1)
+    return ref_edges, phase, vtune
+
+
+def test_judge_passes_a_settled_loop_and_fails_a_drifting_one():
+    assert behav.judge(*settled_sequence(0.0, 0.0))["settled"] == 1
+    assert behav.judge(*settled_sequence(0.1e-12, 0.0))["settled"] == 0
+    assert behav.judge(*settled_sequence(-0.1e-12, 0.0))["settled"] == 0
+    assert behav.judge(*settled_sequence(0.0, 2 * behav.SLOPE_BOUND))["settled"] == 0
+    assert behav.judge(*settled_sequence(0.0, -2 * behav.SLOPE_BOUND))["settled"] == 0
+
+
+def test_judge_reports_the_settling_time_near_the_known_answer():
+    result = behav.judge(*settled_sequence(0.0, 0.0))
+    expected = 0.3 * np.log(1e-9 / behav.SETTLE_BAND)
+    assert abs(result["settle_us"] - expected) < 0.25
+
+
+@pytest.mark.parametrize("name", ["samples_garbled.txt", "samples_three_columns.txt", "missing.txt"])
+def test_read_samples_refuses_bad_files(name):
+    with pytest.raises(measure.MeasureError):
+        behav.read_samples(CASES / name)
+
+
+def test_read_samples_reads_two_columns(tmp_path):
+    path = tmp_path / "v.txt"
+    path.write_text("0 0.1\n1e-9 0.2\n2e-9 0.3\n")
+    times, values = behav.read_samples(path)
+    assert list(values) == [0.1, 0.2, 0.3]

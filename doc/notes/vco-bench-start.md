@@ -7,7 +7,7 @@ tank with a current kick of 5 mA for 40 ps and leaves the operating point alone.
 The varactor gate bias moves when the swing builds up, because the capacitance is
 nonlinear, and it returns with the time constant of its bias resistor and the coupling
 capacitor. With 20 kΩ that was 80 ns, and the frequency moved by 7.7 MHz between 2 ns and
-40 ns after start-up. The bias resistor is now 1.5 kΩ. The frequency that the bench reads
-between 1.2 ns and 3.8 ns lies 4 MHz above a reading at 12.5 ns at tt and 7 MHz below it at
-ss (band 8, mid-window). Decks that need the settled frequency should run the tank for about
-15 ns first.
+40 ns after start-up. The resistor was cut to 1.5 kΩ and later to 500 Ω, together with faster
+bank and mirror nodes (see vco-startup-drift.md). The bench's reading between 1.2 ns and 3.8 ns
+still falls inside the start-up transient, so it can differ from the settled frequency by a
+few MHz. Decks that need the settled frequency should run the tank for about 12 ns first.
