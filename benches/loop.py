@@ -2,7 +2,6 @@
 """Loop bench: fit and settle the behavioural loop, then run the whole transistor loop from lock."""
 
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure                      # noqa: E402
+from model import behav, fit, measure          # noqa: E402
 from model.loop import Loop, step_response     # noqa: E402
 
 T_REF = 7.5e-9
@@ -40,20 +39,6 @@ def corner():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "name": os.environ["SIGNOFF_CORNER"],
     }
-
-
-def ngspice(deck, folder):
-    """Run a deck; any error, or a missing output, raises."""
-    log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.split("\n")
-           if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line
-           or "simulation(s) aborted" in line or "interrupted due to error" in line]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {deck}: {(bad or ['exit code %d' % done.returncode])[0]}")
-    return text
 
 
 # transistor deck
@@ -110,14 +95,11 @@ wrdata {name}.txt v(ref) v(fdiv) v(xtop.vcoclk) v(vt) i(vdd)
 .endc
 .end
 """
-    deck = setup["folder"] / f"{name}.sp"
-    deck.write_text(text)
-    return deck
+    return text
 
 
 def transistor_run(setup, name, **deck):
-    path = transistor_deck(setup, name, **deck)
-    ngspice(path, setup["folder"])
+    fit.run_ngspice(transistor_deck(setup, name, **deck), setup["folder"], name)
     columns = ["v(ref)", "v(fdiv)", "v(xtop.vcoclk)", "v(vt)", "i(vdd)"]
     wave = measure.read_wrdata(setup["folder"] / f"{name}.txt", columns)
     half = setup["vdd"] / 2
@@ -220,8 +202,6 @@ def report(figures):
 
 def loop_parameters(setup, fitted):
     """Pump current and filter from the pump bench at this corner, oscillator gain from the fit."""
-    from model import fit
-
     pump = fit.run_bench(setup, "benches/pump.sp", "model_pump")
     missing = [name for name in ("icp_ua", "r1_kohm", "c1_pf", "c2_pf") if name not in pump]
     if missing:
@@ -234,8 +214,6 @@ def loop_parameters(setup, fitted):
 def main():
     setup = corner()
     stage = os.environ.get("LOOP_STAGE", "all")
-    from model import behav, fit
-
     fitted = fit.fit_corner(setup)
     report(fitted["figures"])
     if stage == "fit":

@@ -86,3 +86,58 @@ covers it.
      - The pump current is a voltage over rppd, so ICP·R1 holds; a 3-bit pump trim if KVCO
        still moves it too far.
      - Stretch row ``bandwidth`` (pending row ``model``).
+
+A second review of the plan, also by reading alone, found five more cases. Each held for the
+plan as it stood, and each is entered here under SR.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - No bench changes the modulus on transistors. With p arriving late at ss, retime could
+       take one old and one new bit and the divider count 4 or 7, and every row would still
+       pass.
+     - major
+     - The div47 bench runs P = 4 to 7 and all 16 modulus changes on transistors, with the
+       bits changing at a fixed point of the FDIV cycle. The flow must constrain p's output
+       delay to the load point, and ``ssc_depth_pct`` must fail on a wrong count.
+     - Row ``div47_counts`` at every corner. The flow constraint and the model check are
+       pending rows ``flow`` and ``model_bench``.
+   * - SR-2
+     - The lock detector counts FDIV only. One count in a 2 µs gate is 12 MHz, so a loop
+       slipping a cycle every 4 µs at the end of VTUNE's range reads as locked.
+     - major
+     - A leaf that flags an UP-to-DN width difference above about 2 ns, synchronised into the
+       logic and clear over the whole lock gate; its window must pass the MASH's own
+       1.25 ns phase steps.
+     - Pending row ``lock_detect_widths``.
+   * - SR-3
+     - The duty trim is set once. Its delay is capacitance over IDCC from the constant-gm bias,
+       which rises at least 1.5 times from −40 to 125 °C, so a trim set cold leaves CK 1.7 %
+       off when hot.
+     - major
+     - Trim at one temperature end and measure at the other with the code held. If that
+       misses, feed the trim from the rppd-referenced current or keep stepping after
+       ``ready``.
+     - Pending row ``dcc_bench``.
+   * - SR-4
+     - With spread switched on after a search for 3.200 GHz, the band must reach 3.184 GHz and
+       at ss leaves only 2 MHz for drift where the tuning row reads 0.
+     - major
+     - The search aims at 3.192 GHz in both modes, so ``tune_margin`` covers a mode change.
+     - The loop bench's fit chooses the band for 3.192 GHz in both modes. The logic's search
+       is pending row ``logic``.
+   * - SR-5
+     - No bench starts the bias and VCO from off, so a bias stuck in its zero-current state
+       would meet every row and the sequencer would count a dead VCO.
+     - major
+     - Benches that step EN from a forced zero-current state and print the start time.
+     - Rows ``bias_start`` and ``vco_start`` at every corner. The VCO does not start at ss
+       and −40 °C (pending row ``vco_cold_start``). Feeding the start time into
+       ``lock_us`` is pending row ``model_bench``.

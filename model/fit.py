@@ -1,4 +1,5 @@
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import subprocess
 from pathlib import Path
@@ -21,15 +22,18 @@ def read_figures(path):
 
 
 def read_points(path):
+    """(band, temperature, vtune, frequency in Hz) from the vco bench's points file."""
     points = []
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if len(fields) != 4:
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
             continue
+        fields = line.split()
         try:
             band, temp, vtune, f_ghz = (float(field) for field in fields)
         except ValueError:
-            continue
+            raise ValueError(f"{path}:{number}: not four numbers: {line[:60]!r}") from None
+        if band != int(band) or not 0 <= band <= 15 or not 1 < f_ghz < 10:
+            raise ValueError(f"{path}:{number}: band or frequency out of range: {line[:60]!r}")
         points.append((int(band), temp, vtune, f_ghz * 1e9))
     if not points:
         raise ValueError(f"no points in {path}")
@@ -92,16 +96,12 @@ def lock_vtune(fit, target, vlow, vhigh):
     return 0.5 * (vlow + vhigh)
 
 
-def sweep_deck(header, netlist, band, vtunes, vdd):
+def vco_fixture(band, vtune_source, vdd):
+    """The vco with its coil, s2c load and bias, as in the vco bench."""
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
-    steps = " ".join(f"{v:.4f}" for v in vtunes)
-    return f"""behavioural fit, vco tuning sweep of band {band}
-.include {Path(header).resolve()}
-.include {Path(netlist).resolve()}
-
-vdd vdd 0 {vdd}
+    return f"""vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vt vtune 0 {vtunes[0]}
+vt vtune 0 {vtune_source}
 vb3 b3 0 {bits[0] * vdd}
 vb2 b2 0 {bits[1] * vdd}
 vb1 b1 0 {bits[2] * vdd}
@@ -113,9 +113,18 @@ xidcc idcc idcc vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68
 xvco vdd 0 en vtune b3 b2 b1 b0 ivco outp outn vco
 xcoil outp outn 0 coil
 xs2c vdd 0 outp outn clk s2c
-cskew clk 0 5f
 * est. gate load of the skew block, as in the vco bench
+cskew clk 0 5f
+"""
 
+
+def sweep_deck(header, netlist, band, vtunes, vdd):
+    steps = " ".join(f"{v:.4f}" for v in vtunes)
+    return f"""behavioural fit, vco tuning sweep of band {band}
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
+
+{vco_fixture(band, vtunes[0], vdd)}
 .ic v(outp)={vdd * 0.7} v(outn)={vdd * 0.2}
 .option method=trap
 
@@ -137,27 +146,11 @@ end
 
 
 def vtune_deck(header, netlist, band, vtune, vdd):
-    bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     return f"""behavioural fit, vco tuning input capacitance of band {band}
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
 
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vt vtune 0 {vtune:.4f} ac 1
-vb3 b3 0 {bits[0] * vdd}
-vb2 b2 0 {bits[1] * vdd}
-vb1 b1 0 {bits[2] * vdd}
-vb0 b0 0 {bits[3] * vdd}
-
-xbias vdd 0 en icp ivco idcc vbp4 bias
-xicp icp icp vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidcc idcc idcc vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvco vdd 0 en vtune b3 b2 b1 b0 ivco outp outn vco
-xcoil outp outn 0 coil
-xs2c vdd 0 outp outn clk s2c
-cskew clk 0 5f
-
+{vco_fixture(band, f"{vtune:.4f} ac 1", vdd)}
 .control
 set num_threads=1
 ac lin 1 {LOOP_BANDWIDTH} {LOOP_BANDWIDTH}
@@ -249,14 +242,12 @@ def read_figures_text(text):
 
 # Each bench gives its delay modulo its input period, which moves only the phase that the loop
 # settles at.
-def bench_delays(setup):
-    delays = {}
-    for block, (deck, figure) in DELAY_FIGURES.items():
-        figures = run_bench(setup, deck, f"delay_{block}")
-        if figure not in figures:
-            raise RuntimeError(f"{deck} printed no {figure}")
-        delays[block] = figures[figure] * 1e-12
-    return delays
+def bench_delay(setup, block):
+    deck, figure = DELAY_FIGURES[block]
+    figures = run_bench(setup, deck, f"delay_{block}")
+    if figure not in figures:
+        raise RuntimeError(f"{deck} printed no {figure}")
+    return figures[figure] * 1e-12
 
 
 def corner_temperature():
@@ -268,12 +259,17 @@ def fit_corner(setup, points_path=None, delays=None):
     folder = Path(setup["folder"])
     vdd = setup["vdd"]
     temp = corner_temperature()
-    if points_path is None:
-        points_path = folder / "vco_points.txt"
-        run_bench(setup, "benches/vco.sp", "fit_vco")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        vco_run = None
+        if points_path is None:
+            points_path = folder / "vco_points.txt"
+            vco_run = pool.submit(run_bench, setup, "benches/vco.sp", "fit_vco")
+        if delays is None:
+            runs = {block: pool.submit(bench_delay, setup, block) for block in DELAY_FIGURES}
+            delays = {block: run.result() for block, run in runs.items()}
+        if vco_run is not None:
+            vco_run.result()
     points = read_points(points_path)
-    if delays is None:
-        delays = bench_delays(setup)
     delay = delays["div4"] + delays["div47"]
 
     fits = {}

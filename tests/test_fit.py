@@ -1,0 +1,66 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import fit
+
+CASES = Path(__file__).parent / "cases"
+
+
+def band_line(band, vtune):
+    """A made-up bank: 36 MHz a band, 200 MHz/V, band 0 the highest."""
+    return 3.5e9 - 36e6 * band + 200e6 * (vtune - 0.6)
+
+
+def points(temp=27.0):
+    return [(band, temp, v, band_line(band, v)) for band in range(16) for v in (0.3, 0.6, 0.9)]
+
+
+def test_choose_band_takes_the_nearest_centre():
+    assert fit.choose_band(points(), 3.192e9, 27, 0.6) == 9
+    assert fit.choose_band(points(), 3.5e9, 27, 0.6) == 0
+    assert fit.choose_band(points(), 2.0e9, 27, 0.6) == 15
+
+
+def test_band_points_take_the_nearest_temperature():
+    rows = points(27.0) + [(b, -40.0, v, f + 20e6) for b, _, v, f in points()]
+    vtune, frequency = fit.band_points(rows, 3, -30)
+    assert np.allclose(frequency, [band_line(3, v) + 20e6 for v in (0.3, 0.6, 0.9)])
+
+
+def test_fit_tuning_recovers_a_cubic_and_its_slope():
+    vtune = np.linspace(0.3, 0.9, 6)
+    frequency = 3.2e9 + 250e6 * (vtune - 0.6) - 80e6 * (vtune - 0.6) ** 2 + 30e6 * (vtune - 0.6) ** 3
+    curve = fit.fit_tuning(vtune, frequency, 0.6)
+    assert abs(curve["k1"] - 250e6) < 1
+    assert abs(curve["k2"] + 80e6) < 1
+    assert curve["fit_err_hz"] < 1
+    assert abs(fit.kvco(curve, 0.8) - (250e6 - 2 * 80e6 * 0.2 + 3 * 30e6 * 0.04)) < 10
+    assert abs(fit.tuning(curve, 0.45) - (3.2e9 - 37.5e6 - 1.8e6 - 0.10125e6)) < 10
+
+
+def test_lock_vtune_solves_for_the_target_and_refuses_one_out_of_reach():
+    curve = fit.fit_tuning(np.array([0.3, 0.6, 0.9]), np.array([3.14e9, 3.2e9, 3.26e9]), 0.6)
+    assert abs(fit.lock_vtune(curve, 3.17e9, 0.1, 1.1) - 0.45) < 1e-9
+    falling = fit.fit_tuning(np.array([0.3, 0.6, 0.9]), np.array([3.26e9, 3.2e9, 3.14e9]), 0.6)
+    assert abs(fit.lock_vtune(falling, 3.17e9, 0.1, 1.1) - 0.75) < 1e-9
+    with pytest.raises(ValueError):
+        fit.lock_vtune(curve, 3.5e9, 0.1, 1.1)
+
+
+def test_read_points_reads_the_bench_file(tmp_path):
+    path = tmp_path / "vco_points.txt"
+    path.write_text("# band temp vtune f_ghz\n3 27 0.3 3.1\n3 27 0.9 3.3\n")
+    assert fit.read_points(path) == [(3, 27.0, 0.3, 3.1e9), (3, 27.0, 0.9, 3.3e9)]
+
+
+@pytest.mark.parametrize("name", ["points_garbled.txt", "points_short_row.txt", "points_in_hz.txt", "missing.txt"])
+def test_read_points_refuses_bad_files(name):
+    with pytest.raises((ValueError, OSError)):
+        fit.read_points(CASES / name)
+
+
+def test_read_figures_takes_name_equals_number_lines():
+    text = "noise\nfmin_ghz = 3.05\n  overlap_mhz = -12.5\nnot = a number\n"
+    assert fit.read_figures_text(text) == {"fmin_ghz": 3.05, "overlap_mhz": -12.5}
