@@ -73,7 +73,7 @@ make signoff    # builds, then runs `signoff run signoff/snapspread.toml` over e
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list, `signoff/pending`, which CI prints.
-A whole run takes about 45 minutes on 8 cores.
+A whole run took 48 minutes on 8 cores (360 CPU-minutes), most of it the loop bench.
 
 While designing, one bench runs at one corner with `make bench BENCH=vco CORNER=ss`.
 `make fit CORNER=tt` runs the loop bench's fit stage alone, and `make loop CORNER=tt` runs the
