@@ -113,7 +113,7 @@ xidcc idcc idcc vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68
 xvco vdd 0 en vtune b3 b2 b1 b0 ivco outp outn vco
 xcoil outp outn 0 coil
 xs2c vdd 0 outp outn clk s2c
-* est. gate load of the skew block, as in the vco bench
+* est. gate load of the skew block, lighter than the vco bench's 12 fF
 cskew clk 0 5f
 """
 
