@@ -11,8 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import behav, fit, measure          # noqa: E402
-from model.loop import Loop, step_response     # noqa: E402
+from model import behav, fit, measure, spice  # noqa: E402
+from model.loop import Loop, step_response  # noqa: E402
 
 T_REF = 7.5e-9
 N_TOTAL = 24
@@ -99,7 +99,7 @@ wrdata {name}.txt v(ref) v(fdiv) v(xtop.vcoclk) v(vt) i(vdd)
 
 
 def transistor_run(setup, name, **deck):
-    fit.run_ngspice(transistor_deck(setup, name, **deck), setup["folder"], name)
+    spice.run(transistor_deck(setup, name, **deck), setup["folder"], name)
     columns = ["v(ref)", "v(fdiv)", "v(xtop.vcoclk)", "v(vt)", "i(vdd)"]
     wave = measure.read_wrdata(setup["folder"] / f"{name}.txt", columns)
     half = setup["vdd"] / 2

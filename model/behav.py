@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, measure
+from . import fit, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 COUNTER = ROOT / "build/behav/behav_div.vvp"
@@ -182,7 +182,7 @@ def settle_run(setup, corner, tuning, delay, mode_name):
     ref_start = FIRST_EDGE - PHASE_PRESET
 
     deck = settle_deck(setup["header"], setup["netlist"], corner, tuning, delay, mode, vpre, ref_start)
-    fit.run_ngspice(deck, folder, "settle")
+    spice.run(deck, folder, "settle")
 
     fdiv_edges = measure.crossings(*read_samples(folder / "fdiv.txt"), corner["vdd"] / 2)
     if len(fdiv_edges) < RUN_TIME / T_REF / 2:

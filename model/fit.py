@@ -1,10 +1,10 @@
 import os
 from concurrent.futures import ThreadPoolExecutor
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
+
+from . import spice
 
 F_REF = 3.2e9 / 24
 TARGET_SPREAD_OFF = 3.200e9
@@ -14,11 +14,10 @@ LOOP_BANDWIDTH = 1e6
 SPREAD_BOTTOM = 4 * (5 + 0.97) * F_REF
 DELAY_FIGURES = {"div4": ("benches/div4.sp", "q_delay_ps"), "div47": ("benches/div47.sp", "fdiv_delay_ps")}
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def read_figures(path):
-    return read_figures_text(Path(path).read_text())
+    return spice.read_figures(Path(path).read_text())
 
 
 def read_points(path):
@@ -163,46 +162,16 @@ echo "cvtune $&c"
 
 # capacitance at VTUNE near the loop bandwidth, at the bias point of the stopped vco
 def vtune_capacitance(header, netlist, band, vtune, vdd, folder):
-    text = run_ngspice(vtune_deck(header, netlist, band, vtune, vdd), folder, f"cvtune_band{band}")
+    text = spice.run(vtune_deck(header, netlist, band, vtune, vdd), folder, f"cvtune_band{band}")
     values = [float(line.split()[1]) for line in text.splitlines() if line.startswith("cvtune ")]
     if len(values) != 1 or not 0 < values[0] < 1e-9:
         raise RuntimeError(f"no VTUNE capacitance from band {band}: {values}")
     return values[0]
 
 
-def run_ngspice(deck, folder, name):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, env=spice_environment(folder))
-    text = log.read_text()
-    failed = re.search(r"^\s*(Error|.*failed!|.*simulation\(s\) aborted)", text, re.MULTILINE | re.IGNORECASE)
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"ngspice failed in {log}: {failed.group(0) if failed else result.returncode}")
-    return text
-
-
-# outside signoff the kit's osdi models and ours are loaded from a start-up file of our own
-def spice_environment(folder):
-    environment = dict(os.environ)
-    if "SPICE_USERINIT_DIR" in environment:
-        return environment
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    behavioural = ROOT / "build/va/vco_behav.osdi"
-    lines = ["set num_threads=1", "set norefvalue", "set ng_nomodcheck"]
-    lines += [f"osdi '{kit / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    lines.append(f"osdi '{behavioural}'")
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
-    environment["SPICE_USERINIT_DIR"] = str(Path(folder).resolve())
-    return environment
-
-
 def sweep_band(header, netlist, band, vdd, folder, count=5):
     vtunes = np.linspace(WINDOW_EDGE, vdd - WINDOW_EDGE, count)
-    text = run_ngspice(sweep_deck(header, netlist, band, vtunes, vdd), folder, f"sweep_band{band}")
+    text = spice.run(sweep_deck(header, netlist, band, vtunes, vdd), folder, f"sweep_band{band}")
     swept = [tuple(map(float, line.split()[1:3])) for line in text.splitlines() if line.startswith("point ")]
     if len(swept) != count:
         raise RuntimeError(f"sweep of band {band} gave {len(swept)} of {count} points")
@@ -228,16 +197,7 @@ def bench_deck(setup, deck):
 
 # a plain bench deck run in the loop's folder, as signoff would run it
 def run_bench(setup, deck, name):
-    return read_figures_text(run_ngspice(bench_deck(setup, deck), setup["folder"], name))
-
-
-def read_figures_text(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return spice.read_figures(spice.run(bench_deck(setup, deck), setup["folder"], name))
 
 
 # Each bench gives its delay modulo its input period, which moves only the phase that the loop

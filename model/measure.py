@@ -11,13 +11,17 @@ class MeasureError(ValueError):
 
 
 def read_wrdata(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as arrays by name."""
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as arrays by name.
+
+    The scale (time, or a swept source) is the first column and must rise. Names match without
+    regard to case, as ngspice prints some vectors in lower case.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no waveform file {path}")
     lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if not header or header[0] != "time":
+    header = [title.lower() for title in lines[0].split()]
+    if not header or any(_is_number(title) for title in header):
         raise MeasureError(f"{path}: first line is not a vector-name header")
 
     rows = []
@@ -32,20 +36,28 @@ def read_wrdata(path, names):
             raise MeasureError(f"{path}:{number}: {len(row)} columns where the header has {len(header)}")
         rows.append(row)
     if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
+        raise MeasureError(f"{path}: fewer than two points")
 
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
+        raise MeasureError(f"{path}: {header[0]} does not rise")
 
-    columns = {"time": data[:, 0]}
+    columns = {header[0]: data[:, 0]}
     for name in names:
-        if name not in header:
+        if name.lower() not in header:
             raise MeasureError(f"{path}: no column {name}")
-        columns[name] = data[:, header.index(name)]
+        columns[name] = data[:, header.index(name.lower())]
     return columns
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
 
 
 def crossings(time, value, level, edge="rise"):

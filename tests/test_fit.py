@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import fit
+from model import fit, spice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -63,4 +63,4 @@ def test_read_points_refuses_bad_files(name):
 
 def test_read_figures_takes_name_equals_number_lines():
     text = "noise\nfmin_ghz = 3.05\n  overlap_mhz = -12.5\nnot = a number\n"
-    assert fit.read_figures_text(text) == {"fmin_ghz": 3.05, "overlap_mhz": -12.5}
+    assert spice.read_figures(text) == {"fmin_ghz": 3.05, "overlap_mhz": -12.5}

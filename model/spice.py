@@ -1,0 +1,69 @@
+"""ngspice in batch mode for the model, the fit and the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+BEHAVIOURAL = ROOT / "build" / "va" / "vco_behav.osdi"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILED = re.compile(r"^\s*(error|fatal|.*failed!|.*simulation\(s\) aborted)", re.MULTILINE | re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_osdi():
+    # the kit's file names its libraries through $PDK, which points at another kit on this machine
+    paths = []
+    for line in (KIT / ".spiceinit").read_text().splitlines():
+        if line.strip().startswith("osdi"):
+            path = line.split(None, 1)[1].strip().strip("'\"")
+            paths.append(path.replace("$PDK_ROOT/$PDK/libs.tech/ngspice", str(KIT)))
+    if not paths:
+        raise SimulationError(f"no osdi lines in {KIT / '.spiceinit'}")
+    return paths
+
+
+def environment(folder):
+    """Environment for one run in folder: signoff's start-up file where signoff set one, else our own."""
+    variables = dict(os.environ)
+    if "SPICE_USERINIT_DIR" in variables:
+        return variables
+    lines = ["set num_threads=1", "set norefvalue", "set ng_nomodcheck"]
+    lines += [f"osdi '{path}'" for path in kit_osdi()]
+    if BEHAVIOURAL.is_file():
+        lines.append(f"osdi '{BEHAVIOURAL}'")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    variables["SPICE_USERINIT_DIR"] = str(Path(folder).resolve())
+    return variables
+
+
+def run(deck, folder, name):
+    """Runs deck as folder/name.sp and returns its log; any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, env=environment(folder))
+    text = log.read_text()
+    failed = FAILED.search(text)
+    if result.returncode != 0 or failed:
+        reason = failed.group(0).strip() if failed else f"exit {result.returncode}"
+        raise SimulationError(f"ngspice failed in {log}: {reason}")
+    return text
+
+
+def read_figures(text):
+    """The name = number lines of a log, as a bench prints its figures."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
