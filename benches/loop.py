@@ -202,7 +202,7 @@ def report(figures):
 
 def loop_parameters(setup, fitted):
     """Pump current and filter from the pump bench at this corner, oscillator gain from the fit."""
-    pump = fit.run_bench(setup, "benches/pump.sp", "model_pump")
+    pump = spice.run_bench(setup, "benches/pump.sp", "model_pump")
     missing = [name for name in ("icp_ua", "r1_kohm", "c1_pf", "c2_pf") if name not in pump]
     if missing:
         raise RuntimeError(f"the pump bench printed no {' '.join(missing)}")

@@ -1,3 +1,4 @@
+* whole PLL without its coil (VDD VSS EN REF B3 B2 B1 B0 PI1 PI0 CPEN PRESET VPRE T6 T5 T4 T3 T2 T1 T0 CMPCLK CHOP OUTP OUTN CK CKB D FDIV VT)
 .subckt snapspread VDD VSS EN REF B3 B2 B1 B0 PI1 PI0 CPEN PRESET VPRE
 + T6 T5 T4 T3 T2 T1 T0 CMPCLK CHOP OUTP OUTN CK CKB D FDIV VT
 xbias VDD VSS EN icp ivco idcc vbp4 bias

@@ -190,21 +190,11 @@ def fit_band(points, target, temp, vdd, header, netlist, folder):
     return fit
 
 
-def bench_deck(setup, deck):
-    text = (ROOT / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    return "\n".join([text[0], f".include {Path(setup['header']).resolve()}", f".include {Path(setup['netlist']).resolve()}"] + text[1:]) + "\n"
-
-
-# a plain bench deck run in the loop's folder, as signoff would run it
-def run_bench(setup, deck, name):
-    return spice.read_figures(spice.run(bench_deck(setup, deck), setup["folder"], name))
-
-
 # Each bench gives its delay modulo its input period, which moves only the phase that the loop
 # settles at.
 def bench_delay(setup, block):
     deck, figure = DELAY_FIGURES[block]
-    figures = run_bench(setup, deck, f"delay_{block}")
+    figures = spice.run_bench(setup, deck, f"delay_{block}")
     if figure not in figures:
         raise RuntimeError(f"{deck} printed no {figure}")
     return figures[figure] * 1e-12
@@ -223,7 +213,7 @@ def fit_corner(setup, points_path=None, delays=None):
         vco_run = None
         if points_path is None:
             points_path = folder / "vco_points.txt"
-            vco_run = pool.submit(run_bench, setup, "benches/vco.sp", "fit_vco")
+            vco_run = pool.submit(spice.run_bench, setup, "benches/vco.sp", "fit_vco")
         if delays is None:
             runs = {block: pool.submit(bench_delay, setup, block) for block in DELAY_FIGURES}
             delays = {block: run.result() for block, run in runs.items()}

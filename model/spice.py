@@ -67,3 +67,15 @@ def read_figures(text):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def bench_deck(setup, deck):
+    """A plain bench deck with the corner's header and netlist, as signoff would run it."""
+    text = (ROOT / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    includes = [f".include {Path(setup['header']).resolve()}", f".include {Path(setup['netlist']).resolve()}"]
+    return "\n".join([text[0]] + includes + text[1:]) + "\n"
+
+
+def run_bench(setup, deck, name):
+    """Runs a bench deck in the corner's folder and returns the figures that it printed."""
+    return read_figures(run(bench_deck(setup, deck), setup["folder"], name))
