@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG := signoff/snapspread.toml
 PYTHON ?= python3
 
-.PHONY: all build test signoff loop fit bench tables clean
+.PHONY: all build test signoff loop fit bench logic bands ssc tables clean
 
 all: build
 
@@ -30,6 +30,15 @@ fit: build
 
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+bands:
+	$(PYTHON) model/bands.py --simulate
+
+ssc:
+	$(PYTHON) doc/ssc.py --out doc/ssc_tt.png
 
 tables:
 	$(PYTHON) model/gmid.py --out model/tables

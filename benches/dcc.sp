@@ -1,19 +1,24 @@
-duty corrector closed on its own search
+duty corrector trimmed by the logic's search
 
 .include $ROOT/cells/dcc.sp
 
-.param duty_in=50
 .param period=1.25n
+.param cycle=7.5n
+.param decision=22.5n
 .param edge=30p
-.param start=64
-.param wait=6
-.func bit(n) {vdd*(floor(start/2**n) - 2*floor(start/2**(n+1)))}
+.param code=64
+.func bit(n) {vdd*(floor(code/2**n) - 2*floor(code/2**(n+1)))}
 
 vdd vdd 0 {vdd}
-vq q 0 pulse(0 {vdd} 0 {edge} {edge} {duty_in/100*period-edge} {period})
-rq q in 50
-* stands in for the bias cell's IDCC sink
-iidcc ib 0 10u
+
+* div4 Q through its output inverter, crossing VDD/2 at duty_in, about 50 ps edges into its load
+bq q 0 v={vdd/2*(1 + tanh((sin(2*pi*time/period) - cos(pi*duty_in/100))/0.07))}
+rq q in 1k
+* div47 input and wire, estimated
+cdiv in 0 20f
+
+* bias cell for the starving current, pump and vco sinks returned to the supply
+xbias vdd 0 vdd vdd vdd idcc vbp4 bias
 
 * trim code and chopper from the logic
 vt6 t6d 0 {bit(6)}
@@ -23,7 +28,6 @@ vt3 t3d 0 {bit(3)}
 vt2 t2d 0 {bit(2)}
 vt1 t1d 0 {bit(1)}
 vt0 t0d 0 {bit(0)}
-vchop chopd 0 0
 rt6 t6d t6 1k
 rt5 t5d t5 1k
 rt4 t4d t4 1k
@@ -31,105 +35,96 @@ rt3 t3d t3 1k
 rt2 t2d t2 1k
 rt1 t1d t1 1k
 rt0 t0d t0 1k
+
+* one comparator clock a decision, every third reference cycle, and CHOP inverted between decisions
+vclk clkd 0 pulse(0 {vdd} {decision-cycle/2} {edge} {edge} {cycle/2-edge} {decision})
+rclk clkd clk 1k
+vchop chopd 0 pulse(0 {vdd} {decision+1n} 100p 100p {decision-100p} {2*decision})
 rchop chopd chop 1k
 
-* comparator clock, a sixth of CK, gated to one pulse a decision
-vclk clkd 0 pulse(0 {vdd} {5.1n+wait*6*period} {edge} {edge} 3.7n {(wait+1)*6*period})
-rclk clkd clk 50
+xdcc vdd 0 in t6 t5 t4 t3 t2 t1 t0 idcc clk chop ck ckb d dcc
 
-xdcc vdd 0 in t6 t5 t4 t3 t2 t1 t0 ib clk chop ck ckb d dcc
-* clock tree input and logic input
+* clock tree and logic inputs
 ctree ck 0 100f
 ctreeb ckb 0 100f
 cd d 0 2f
 
-* integrators start near their settled values
-.ic v(xdcc.xdet.mp)={vdd*duty_in/100} v(xdcc.vp)={vdd*duty_in/100}
-+ v(xdcc.xdet.mn)={vdd*(1-duty_in/100)} v(xdcc.vn)={vdd*(1-duty_in/100)}
+* integrators start at the input duty, which code 64 passes nearly unchanged, and settle for one
+* decision before the first sample
+.ic v(xdcc.xdet.mp)={vdd*duty_in/100} v(xdcc.xdet.lp)={vdd*duty_in/100} v(xdcc.vp)={vdd*duty_in/100}
++ v(xdcc.xdet.mn)={vdd*(1-duty_in/100)} v(xdcc.xdet.ln)={vdd*(1-duty_in/100)} v(xdcc.vn)={vdd*(1-duty_in/100)}
 
 .control
-* the comparator is read 3 ns after each CLK rising edge
-* a stop on time equal to a value can be stepped over, so each stop is on time past it
-* wait is the deck's .param wait, in CLK cycles
-let cycle = 7.5e-9
-let wait = 6
-let t_read = 8.1e-9 + wait*cycle
-let t_end = t_read + 13*(wait + 1)*cycle + 5e-9
+let period = 1.25e-9
+let decision = 22.5e-9
+let t_read = decision - 3.75e-9 + 3.7e-9
+let t_end = t_read + 6*decision + 5e-9
 stop when time gt $&t_read
-tran 10p $&t_end 0 20p
+
+* 25 ps and reltol 2e-3 read the duty within 0.07 % of a 5 ps run at a quarter of the cost
+option reltol=2e-3
+tran 25p $&t_end 0 25p
 
 let high = v(vdd)[0]
 let half = high/2
-meas tran t_raw_up when v(ck)=$&half rise=1 td=4n
+meas tran t_raw_up when v(ck)=$&half rise=1 td=15n
 meas tran t_raw_down when v(ck)=$&half fall=1 td=$&t_raw_up
-let duty_raw_pct = (t_raw_down - t_raw_up)/1.25e-9*100
+let duty_raw_pct = (t_raw_down - t_raw_up)/period*100
 
-* one search at each CHOP state, then the mean code cancels the comparator offset
-let found = vector(2)
-let pass = 0
-while pass le 1
-  let code = 0
-  let step = 64
-  while step ge 1
-    let trial = code + step
-    let sample = v(d)[length(v(d))-1] gt half
-
-* a high CK duty sets D, and CHOP inverts D
-    let duty_high = sample*(1 - pass) + (1 - sample)*pass
-    if duty_high eq 0
-      let code = trial
-    end
-    echo "chop $&pass decision $&step: trial $&trial duty high $&duty_high, code $&code"
-
-    let step = step/2
-    let next = code + step*(step ge 1)
-    if step lt 1
-      let found[pass] = code
-      let pass = pass + 1
-      let next = 64
-      if pass eq 1
-        alter vchop dc = $&high
-      end
-      if pass eq 2
-        let next = floor((found[0] + found[1] + 1)/2)
-      end
-    end
-    let level6 = high*(floor(next/64) - 2*floor(next/128))
-    let level5 = high*(floor(next/32) - 2*floor(next/64))
-    let level4 = high*(floor(next/16) - 2*floor(next/32))
-    let level3 = high*(floor(next/8) - 2*floor(next/16))
-    let level2 = high*(floor(next/4) - 2*floor(next/8))
-    let level1 = high*(floor(next/2) - 2*floor(next/4))
-    let level0 = high*(next - 2*floor(next/2))
-    alter vt6 dc = $&level6
-    alter vt5 dc = $&level5
-    alter vt4 dc = $&level4
-    alter vt3 dc = $&level3
-    alter vt2 dc = $&level2
-    alter vt1 dc = $&level1
-    alter vt0 dc = $&level0
-    delete all
-    if pass le 1
-      let t_read = t_read + (wait + 1)*cycle
-      stop when time gt $&t_read
-    end
-    resume
+* search, as the logic runs it
+* each decision sets one trial code, samples the comparator once, 18.75 ns later, and reads D
+* before CLK falls. CHOP is low for the first decision and inverted for each one after, and D
+* is inverted while CHOP is high, so that D high always means a CK duty above 50 %. That
+* clears the trial bit; D low keeps it.
+let code = 0
+let step = 64
+let chop_state = 0
+while step ge 1
+  let trial = code + step
+  meas tran d_read find v(d) at=$&t_read
+  let above = (d_read gt half)*(1 - chop_state) + (d_read lt half)*chop_state
+  if above eq 0
+    let code = trial
   end
-end
-let code = next
+  echo "decision $&step: trial $&trial chop $&chop_state above $&above code $&code"
+  let step = floor(step/2)
+  let chop_state = 1 - chop_state
 
-* final code settles for a few CK cycles before its duty is read
-let t_final = t_end - 2.5*1.25e-9
+  let next = code + step
+  let level6 = high*(floor(next/64) - 2*floor(next/128))
+  let level5 = high*(floor(next/32) - 2*floor(next/64))
+  let level4 = high*(floor(next/16) - 2*floor(next/32))
+  let level3 = high*(floor(next/8) - 2*floor(next/16))
+  let level2 = high*(floor(next/4) - 2*floor(next/8))
+  let level1 = high*(floor(next/2) - 2*floor(next/4))
+  let level0 = high*(next - 2*floor(next/2))
+  alter vt6 dc = $&level6
+  alter vt5 dc = $&level5
+  alter vt4 dc = $&level4
+  alter vt3 dc = $&level3
+  alter vt2 dc = $&level2
+  alter vt1 dc = $&level1
+  alter vt0 dc = $&level0
+
+* a stop condition stays true once met, so the old one is deleted before the next is set
+  delete all
+  if step ge 1
+    let t_read = t_read + decision
+  else
+    let t_read = t_read + 4*period
+  end
+  stop when time gt $&t_read
+  resume
+end
+
+let t_final = t_read - 2*period
 meas tran t_up when v(ck)=$&half rise=1 td=$&t_final
 meas tran t_down when v(ck)=$&half fall=1 td=$&t_up
-meas tran supply avg i(vdd) from=$&t_read to=$&t_end
-let duty_pct = (t_down - t_up)/1.25e-9*100
+let duty_pct = (t_down - t_up)/period*100
 let duty_err_pct = abs(duty_pct - 50)
-let power_mw = -supply*high*1e3
 echo "trim_code = $&code"
 echo "duty_pct = $&duty_pct"
 echo "duty_err_pct = $&duty_err_pct"
 echo "duty_raw_pct = $&duty_raw_pct"
-echo "dcc_power_mw = $&power_mw"
 .endc
 .end

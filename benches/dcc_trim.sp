@@ -1,15 +1,21 @@
-duty trim range and step at the corner
+duty trim range and step at the corner, and a trimmed code held at the other end of the temperature range
 
-.param code=64
 .param period=1.25n
-.param edge=30p
+.param duty_in=50
+.param code=64
 .func bit(n) {vdd*(floor(code/2**n) - 2*floor(code/2**(n+1)))}
 
 vdd vdd 0 {vdd}
-vq q 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
-rq q in 50
-* stands in for the bias cell's IDCC sink
-iidcc ib 0 10u
+vddb vddb 0 {vdd}
+
+* div4 Q through its output inverter, crossing VDD/2 at duty_in, about 50 ps edges into its load
+bq q 0 v={vdd/2*(1 + tanh((sin(2*pi*time/period) - cos(pi*duty_in/100))/0.07))}
+rq q in 1k
+* div47 input and wire, estimated
+cdiv in 0 20f
+
+* the bias cell on its own supply, so that the trim power is read alone
+xbias vddb 0 vddb vddb vddb idcc vbp4 bias
 
 vt6 t6 0 {bit(6)}
 vt5 t5 0 {bit(5)}
@@ -19,52 +25,150 @@ vt2 t2 0 {bit(2)}
 vt1 t1 0 {bit(1)}
 vt0 t0 0 {bit(0)}
 
-xtrim vdd 0 in t6 t5 t4 t3 t2 t1 t0 ib trimmed dcc_trim
+xtrim vdd 0 in t6 t5 t4 t3 t2 t1 t0 idcc trimmed dcc_trim
 xbuf vdd 0 trimmed ck ckb ckbuf
 xdet vdd 0 ck ckb vp vn dcc_det
+
 * clock tree input
 ctree ck 0 100f
 ctreeb ckb 0 100f
 
+btemp temp 0 v={temper}
+
 .control
+let period = 1.25e-9
+op
+let top = v(vdd)
+set supply = "$&top"
+let middle = top/2
+set half = "$&middle"
+let corner_temp = v(temp)
+set trim_temp = "$&corner_temp"
+
+* high time at the codes on each side of every major carry
 set codes = ( 0 1 2 31 32 33 63 64 65 95 96 126 127 )
-let high = vector(13)
-let index = 0
 foreach c $codes
-  alterparam code = $c
-  reset
-  tran 5p 9n 0 5p
-  let half = v(vdd)[0]/2
-  meas tran t_high trig v(ck) val=$&half rise=6 targ v(ck) val=$&half fall=6
-  let high[index] = t_high
+  let level6 = $supply*(floor($c/64) - 2*floor($c/128))
+  let level5 = $supply*(floor($c/32) - 2*floor($c/64))
+  let level4 = $supply*(floor($c/16) - 2*floor($c/32))
+  let level3 = $supply*(floor($c/8) - 2*floor($c/16))
+  let level2 = $supply*(floor($c/4) - 2*floor($c/8))
+  let level1 = $supply*(floor($c/2) - 2*floor($c/4))
+  let level0 = $supply*($c - 2*floor($c/2))
+  alter vt6 dc = $&level6
+  alter vt5 dc = $&level5
+  alter vt4 dc = $&level4
+  alter vt3 dc = $&level3
+  alter vt2 dc = $&level2
+  alter vt1 dc = $&level1
+  alter vt0 dc = $&level0
+  tran 10p 5n 0 10p
+  meas tran t_up when v(ck)=$half rise=1 td=2.5n
+  meas tran t_down when v(ck)=$half fall=1 td=$&t_up
+  let t_high = t_down - t_up
+  set high_$c = "$&t_high"
   if $c = 64
-    meas tran supply avg i(vdd) from=5n to=8.75n
-    let power_mw = -supply*v(vdd)[0]*1e3
-    echo "trim_power_mw = $&power_mw"
+    meas tran supply avg i(vdd) from=2.5n to=5n
+    let power_mw = -supply*$supply*1e3
+    set trim_power = "$&power_mw"
   end
-  let index = index + 1
 end
 
-* adjacent pairs measured: 0-1 1-2 31-32 32-33 63-64 64-65 95-96 126-127
-let step = vector(8)
-let step[0] = high[1] - high[0]
-let step[1] = high[2] - high[1]
-let step[2] = high[4] - high[3]
-let step[3] = high[5] - high[4]
-let step[4] = high[7] - high[6]
-let step[5] = high[8] - high[7]
-let step[6] = high[10] - high[9]
-let step[7] = high[12] - high[11]
-let trim_step_ps = vecmax(abs(step))*1e12
-let trim_step_min_ps = vecmin(step)*1e12
-let trim_range_ps = (high[12] - high[0])/2*1e12
-let lsb = (high[12] - high[0])/127
-let trim_inl_ps = (high[7] - high[0] - 64*lsb)*1e12
-let duty_raw_pct = high[7]/1.25e-9*100
-echo "trim_range_ps = $&trim_range_ps"
-echo "trim_step_ps = $&trim_step_ps"
-echo "trim_step_min_ps = $&trim_step_min_ps"
-echo "trim_inl_ps = $&trim_inl_ps"
-echo "duty_raw_pct = $&duty_raw_pct"
+let steps = vector(8)
+let steps[0] = $high_1 - $high_0
+let steps[1] = $high_2 - $high_1
+let steps[2] = $high_32 - $high_31
+let steps[3] = $high_33 - $high_32
+let steps[4] = $high_64 - $high_63
+let steps[5] = $high_65 - $high_64
+let steps[6] = $high_96 - $high_95
+let steps[7] = $high_127 - $high_126
+let trim_step_ps = vecmax(abs(steps))*1e12
+let trim_step_min_ps = vecmin(steps)*1e12
+let trim_range_ps = ($high_127 - $high_0)/2*1e12
+let trim_inl_ps = ($high_64 - $high_0 - 64*($high_127 - $high_0)/127)*1e12
+let duty_mid_pct = $high_64/period*100
+set range = "$&trim_range_ps"
+set step_max = "$&trim_step_ps"
+set step_min = "$&trim_step_min_ps"
+set inl = "$&trim_inl_ps"
+set mid = "$&duty_mid_pct"
+
+* trim 45 and 55 % inputs at the corner by a binary search on the CK duty itself, then read the
+* same code at the other end of the temperature range
+let hot = $trim_temp gt 50
+if hot
+  set held_temp = -40
+else
+  set held_temp = 125
+end
+set held_worst = 0
+foreach input 45 55
+  alterparam duty_in = $input
+  reset
+  set code = 0
+  foreach step 64 32 16 8 4 2 1 0
+    let next = $code + $step
+    set trial = "$&next"
+    let level6 = $supply*(floor(next/64) - 2*floor(next/128))
+    let level5 = $supply*(floor(next/32) - 2*floor(next/64))
+    let level4 = $supply*(floor(next/16) - 2*floor(next/32))
+    let level3 = $supply*(floor(next/8) - 2*floor(next/16))
+    let level2 = $supply*(floor(next/4) - 2*floor(next/8))
+    let level1 = $supply*(floor(next/2) - 2*floor(next/4))
+    let level0 = $supply*(next - 2*floor(next/2))
+    alter vt6 dc = $&level6
+    alter vt5 dc = $&level5
+    alter vt4 dc = $&level4
+    alter vt3 dc = $&level3
+    alter vt2 dc = $&level2
+    alter vt1 dc = $&level1
+    alter vt0 dc = $&level0
+    tran 10p 5n 0 10p
+    meas tran t_up when v(ck)=$half rise=1 td=2.5n
+    meas tran t_down when v(ck)=$half fall=1 td=$&t_up
+    let duty = (t_down - t_up)/period*100
+    if $step = 0
+      set trimmed_$input = "$&duty"
+    else
+      if duty lt 50
+        set code = $trial
+      end
+    end
+  end
+  set code_$input = $code
+
+  option temp=$held_temp
+  tran 10p 5n 0 10p
+
+* a clock that stops or loses its edges at the held temperature counts as 50 % off
+  let t_held_up = 0
+  let t_held_down = 0
+  meas tran t_held_up when v(ck)=$half rise=1 td=2.5n
+  meas tran t_held_down when v(ck)=$half fall=1 td=$&t_held_up
+  let held_ok = (t_held_up gt 0)*(t_held_down gt t_held_up)
+  let duty_held = held_ok*(t_held_down - t_held_up)/period*100
+  let error_held = held_ok*abs(duty_held - 50) + (1 - held_ok)*50
+  let held_temp_c = v(temp)[0]
+  set held_$input = "$&duty_held"
+  let worst = max($held_worst, error_held)
+  set held_worst = "$&worst"
+  set held_at = "$&held_temp_c"
+end
+
+echo "trim_range_ps = $range"
+echo "trim_step_ps = $step_max"
+echo "trim_step_min_ps = $step_min"
+echo "trim_inl_ps = $inl"
+echo "duty_mid_pct = $mid"
+echo "trim_power_mw = $trim_power"
+echo "trim_code_45 = $code_45"
+echo "trim_code_55 = $code_55"
+echo "duty_trimmed_45_pct = $trimmed_45"
+echo "duty_trimmed_55_pct = $trimmed_55"
+echo "held_temp_c = $held_at"
+echo "duty_held_45_pct = $held_45"
+echo "duty_held_55_pct = $held_55"
+echo "duty_err_held_pct = $held_worst"
 .endc
 .end

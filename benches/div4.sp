@@ -21,11 +21,28 @@ rtankn tankn inn 200
 xs2c vdd 0 inp inn in s2c
 xskew vdd_skew 0 in clk clkb skew
 xdiv vdd_div 0 clk clkb vbp q div4
-* the pump and corrector sinks return to the supply here
-xbias vdd 0 en vdd vdd vdd vbp bias
+* the pump and VCO sinks return to the supply here
+xbias vdd 0 en vdd vdd idcc vbp bias
 
-* div47 and trim input
-cq q 0 10f
+* next stages on Q
+* Of div47 only the first 2/3 cell is placed, as Q drives its clock alone, and the second cell
+* is its estimated clock load. The whole div47 added about 30 % to the run time for the same
+* load on Q.
+xfirst vdd 0 q 0 0 mo half div23
+xtrim vdd 0 q vdd 0 0 0 0 0 0 idcc trimmed dcc_trim
+* estimated: route from Q to both loads
+cwire q 0 8f
+* estimated: second 2/3 cell's clock
+chalf half 0 10f
+* estimated: pfd DIV input and the logic's input pin
+cmo mo 0 8f
+* estimated: ckbuf input
+ctrimmed trimmed 0 12f
+
+* operating point hint
+* Under its full load the deck's operating point failed at ss and -40 C, stuck on the s2c's
+* self-biased input node, so both input nodes start from half the supply.
+.nodeset v(xs2c.a)={vdd/2} v(xs2c.ad)={vdd/2}
 
 * start state
 * The sine's first half cycle holds CLK low, so the gates into P315 and P45 are shut and those
@@ -39,8 +56,8 @@ cq q 0 10f
 let vmid = vsupply/2
 let fcentre = 3.2
 let fstep = 0.2
-let fbottom = 2.6
-let ftop = 4.0
+let fbottom = 2.8
+let ftop = 3.8
 let seen = vector(4)*0
 let tfirst = 0
 let fmin = fcentre
@@ -53,8 +70,8 @@ let pdiv = 0
 let pskew = 0
 
 * walk down, then up, from the centre
-* Steps of 0.2 GHz put both limits and the plan's 2.8 and 3.8 GHz on the grid, and keep the
-* four start states at every frequency within the bench's CPU budget.
+* Steps of 0.2 GHz put both limits on the grid, and the walk stops at the plan's 2.8 and
+* 3.8 GHz to keep the four start states at every frequency within the bench's CPU budget.
 let dir = -1
 while dir lt 2
   let f = fcentre
@@ -76,7 +93,7 @@ while dir lt 2
       alterparam start45 = $&bit45
       reset
       let tstop = 25*period
-      tran 1p $&tstop 0 3.125p
+      tran 1p $&tstop 0 6.25p
 
       * edges and duty from the first Q edge after each settling time
       * Two Q periods follow the start and one follows the gap. A window must hold exactly
@@ -154,7 +171,9 @@ while dir lt 2
           meas tran gaterise when v(clkb)=$&vmid rise=1 td=$&tback
           let tback = gaterise - period
           meas tran inputrise when v(inp)=$&vmid rise=1 td=$&tback
-          let qdelay = qedge - inputrise
+          let tback = qedge - period
+          meas tran qcross when v(q)=$&vmid rise=1 td=$&tback
+          let qdelay = qcross - inputrise
 
           meas tran idiv avg i(vdiv) from=$&ta to=$&tb
           meas tran iskew avg i(vskew) from=$&ta to=$&tb

@@ -7,22 +7,45 @@ div47 bench: fixed moduli and every modulus transition at 800 MHz
 
 .include $ROOT/cells/div47.sp
 
-* supply
+* supplies, the divider's own for its power
 Vdd vdd 0 {vdd}
+Vdiv vdd_div 0 {vdd}
 
-* clock from div4 Q, 40 ps edges through its output resistance
-Vck ckx 0 pulse(0 {vdd} 0.3n 40p 40p {tck/2-40p} {tck})
-Rck ckx ck 300
+* clock through a copy of div4's output stage
+* The pulse stands in for the ring's storage node P180, whose edges are about 45 ps from 20 to
+* 80 % at tt.
+Vck ckx 0 pulse(0 {vdd} 0.3n 75p 75p {tck/2-75p} {tck})
+Rck ckx store 300
+XMB1N qa store 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMB1P qa store vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMB2N qb qa 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMB2P qb qa vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMB3N ck qb 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMB3P ck qb vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
 
-* divider and its load
-Xdut vdd 0 ck pi1 pi0 fdiv div47
-* pfd div input and logic clock
-Cload fdiv 0 5f
+* divider and the rest of Q's load
+Xdut vdd_div 0 ck pi1 pi0 fdiv div47
+* estimated: dcc_trim's input inverter, which the div4 bench holds on transistors
+Ctrim ck 0 6f
+* estimated: route from Q to both loads
+Cwire ck 0 8f
+
+* FDIV load, the pfd with its reference running
+Vref refx 0 pulse(0 {vdd} 1n 50p 50p {3.75n-50p} 7.5n)
+Rref refx ref 200
+Xpfd vdd 0 ref fdiv up upb dn dnb pfd
+* estimated: the logic's FDIV input and route
+Cfdiv fdiv 0 5f
+* estimated: pump steering switch gates
+Cup up 0 10f
+Cupb upb 0 10f
+Cdn dn 0 5f
+Cdnb dnb 0 5f
 
 * modulus sequencer on fdiv
 * Each value is held for one FDIV cycle and changes a fixed time after the FDIV edge, as the MASH's
-* registered output would. Counts 0 to 3 hold P=4, then 5, 6 and 7 follow for three cycles each,
-* then a sequence that holds every ordered pair of moduli once.
+* registered output would. After the start, a de Bruijn sequence holds every ordered pair of
+* moduli once, so every modulus and every modulus change is counted.
 Asense [fdiv] [fdivd] sense
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2})
 
@@ -49,8 +72,8 @@ Anext5 [c0 c1 c2 c3 c4 c5] [n5] next5
 
 Amod1 [c0 c1 c2 c3 c4 c5] [m1] mod1
 Amod0 [c0 c1 c2 c3 c4 c5] [m0] mod0
-.model mod1 d_genlut(rise_delay=[{tpi1}] fall_delay=[{tpi1}] table_values="0000000111111000010100101111100000000000000000000000000000000000")
-.model mod0 d_genlut(rise_delay=[{tpi0}] fall_delay=[{tpi0}] table_values="0000111000111001000111011001100000000000000000000000000000000000")
+.model mod1 d_genlut(rise_delay=[{tpi1}] fall_delay=[{tpi1}] table_values="0000001010010111110000000000000000000000000000000000000000000000")
+.model mod0 d_genlut(rise_delay=[{tpi0}] fall_delay=[{tpi0}] table_values="0000100011101100110000000000000000000000000000000000000000000000")
 
 * logic output drive
 Adrive [m1 m0] [pi1x pi0x] drive
@@ -59,7 +82,7 @@ Rpi1 pi1x pi1 1k
 Rpi0 pi0x pi0 1k
 
 .options method=trap
-.tran 5p 212n 0 5p
+.tran 5p 137n 0 6.25p
 
 .control
 set num_threads=1
@@ -67,10 +90,10 @@ run
 
 let vh = 0.5*v(vdd)[0]
 let tcyc = @vck[pulse][6]
-compose expected values 4 4 4 4 5 5 5 6 6 6 7 7 7 4 4 5 4 6 4 7 5 5 6 5 7 6 6 7 7 4 4
+compose expected values 4 4 4 4 5 4 6 4 7 5 5 6 5 7 6 6 7 7 4 4
 
 * fdiv rising edges
-let nrise = 31
+let nrise = 20
 let edges = vector(nrise + 1)
 let k = 1
 while k <= nrise
@@ -105,10 +128,10 @@ end
 let delay_ps = mean(delays)*1e12
 let spread_ps = (vecmax(delays) - vecmin(delays))*1e12
 
-* power in the steady P=6 run
-let tfrom = edges[8]
-let tto = edges[11]
-meas tran isupply avg i(vdd) from=$&tfrom to=$&tto
+* power over the judged periods
+let tfrom = edges[3]
+let tto = edges[nrise]
+meas tran isupply avg i(vdiv) from=$&tfrom to=$&tto
 let power_uw = -isupply*v(vdd)[0]*1e6
 
 echo "count_errors = $&errors"

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: fit and settle the behavioural loop, then run the whole transistor loop from lock."""
-
+import importlib
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,23 +11,29 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import behav, fit, measure, spice  # noqa: E402
-from model.loop import Loop, step_response  # noqa: E402
+from model.loop import Loop, fit_gain, gain_error_pct, lock_checks, simulate  # noqa: E402
 
 T_REF = 7.5e-9
 N_TOTAL = 24
 F_VCO = N_TOTAL / T_REF
-T_MAX = 3.125e-12
+T_MAX = fit.T_STEP
 EDGE = 50e-12
 START_NS = 10.0
+OPEN_CYCLES = 2
+CALIBRATION_RUNS = 4
+PERIOD_TOLERANCE = 0.5e-12
+JUMP_WINDOW = (6e-9, 10e-9)
+JUMP_TOLERANCE = 0.3e-3
 PREROLL_CYCLES = 2
-CLOSED_CYCLES = 40
-LOCK_CYCLES = 10
+CLOSED_CYCLES = 20
 PHASE_STEP = 200e-12
 FREQ_STEP = 1e-3
+BLOCK_BENCHES = {"vco": "benches/vco.sp", "div4": "benches/div4.sp", "div47": "benches/div47.sp"}
+MODES = ("model", "loop")
 
 
 def corner():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         sys.exit(f"loop: run under signoff, {' '.join(missing)} not set")
@@ -38,7 +43,53 @@ def corner():
         "folder": Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "name": os.environ["SIGNOFF_CORNER"],
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
     }
+
+
+def report(figures):
+    for name, value in figures.items():
+        if isinstance(value, (bool, int, float, np.integer, np.floating)):
+            print(f"{name} = {float(value):.6g}", flush=True)
+
+
+# block benches and fit
+
+def block_benches(setup):
+    with ThreadPoolExecutor(max_workers=len(BLOCK_BENCHES)) as pool:
+        runs = {block: pool.submit(spice.run_bench, setup, deck, block) for block, deck in BLOCK_BENCHES.items()}
+        benches = {block: run.result() for block, run in runs.items()}
+    return benches, fit.read_points(Path(setup["folder"]) / "vco_points.txt")
+
+
+# The detector's gain at lock is the pump measurement's charge slope around the null, about
+# 1.22 times the static pump current, which the transistors' frequency step follows.
+def loop_model(pump, fitted, slope):
+    """Detector gain (A), filter from the pump measurement, VTUNE load and gain from the fit."""
+    missing = [name for name in ("r1_kohm", "c1_pf", "c2_pf") if name not in pump]
+    if missing:
+        raise RuntimeError(f"the pump measurement gave no {' '.join(missing)}")
+    if not slope > 0:
+        raise RuntimeError(f"the detector gain {slope} A is not positive")
+    tuning = fitted["fits"]["off"]
+    return Loop(icp=slope, r1=pump["r1_kohm"] * 1e3, c1=pump["c1_pf"] * 1e-12,
+                c2=pump["c2_pf"] * 1e-12 + tuning["cvtune"], kvco=tuning["kvco"], n=N_TOTAL, tref=T_REF)
+
+
+def detector_gain(spur, pump, vtune, vdd):
+    """The pump measurement's charge slope, interpolated to the locked VTUNE."""
+    slopes = spur.charge_slopes(pump)
+    levels = [fit.WINDOW_EDGE, vdd / 2, vdd - fit.WINDOW_EDGE]
+    return float(np.interp(vtune, levels, [slopes[point] for point in ("low", "mid", "high")]))
+
+
+def model_figures(loop):
+    return {"bw_mhz": loop.bandwidth() / 1e6, "pm_deg": loop.phase_margin()}
+
+
+def project_module(name):
+    """One of the model's parts that other blocks provide; a missing one stops the bench."""
+    return importlib.import_module(f"model.{name}")
 
 
 # transistor deck
@@ -47,13 +98,14 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
+# Each ramp is centred on its edge time, so that the clock crosses half the supply there.
 def clock_points(edges, vdd, stop):
-    """A reference clock of 50 % duty from rising-edge times, with real edges."""
     points = [(0.0, 0.0)]
-    for rise in edges:
+    for edge in edges:
+        rise = edge - EDGE / 2
         fall = rise + T_REF / 2
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-    points.append((stop, 0.0))
+    points.append((max(stop, points[-1][0] + EDGE), 0.0))
     return points
 
 
@@ -61,10 +113,10 @@ def band_pins(band):
     return " ".join("VDD" if band >> bit & 1 else "0" for bit in (3, 2, 1, 0))
 
 
-def transistor_deck(setup, name, vtune, band, reference_edges, close_at, stop):
+def transistor_deck(setup, name, vtune, jump, band, reference_edges, close_at, stop):
     vdd = setup["vdd"]
     cpen = [(0.0, 0.0), (stop, 0.0)] if close_at is None else [(0.0, 0.0), (close_at, 0.0), (close_at + EDGE, vdd), (stop, vdd)]
-    text = f"""* transistor loop {name}
+    return f"""* transistor loop {name}
 .include {setup['header']}
 .include {setup['netlist']}
 .include {ROOT}/cells/div47.sp
@@ -83,7 +135,8 @@ xtop VDD 0 VDD ref {band_pins(band)} VDD 0 cpen 0 0
 + VDD 0 0 0 0 0 0 0 0 outp outn ck ckb d fdiv vt snapspread
 xcoil outp outn 0 coil
 
-.ic v(vt)={vtune:.6f} v(outp)={vdd / 2 + 0.2:.3f} v(outn)={vdd / 2 - 0.2:.3f}
+* VTUNE starts below C1 by the step that the tank's start-up puts on it
+.ic v(vt)={vtune - jump:.6f} v(xtop.xlf.vz)={vtune:.6f} v(outp)={vdd / 2 + 0.2:.3f} v(outn)={vdd / 2 - 0.2:.3f}
 * the whole loop's operating point fails gmin and source stepping without a shunt; 1 Gohm loads no node
 .options method=trap rshunt=1e9
 .tran 1p {stop:.6e} 0 {T_MAX:.4e}
@@ -91,16 +144,15 @@ xcoil outp outn 0 coil
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.txt v(ref) v(fdiv) v(xtop.vcoclk) v(vt) i(vdd)
+wrdata {name}.txt v(ref) v(fdiv) v(xtop.vcoclk) v(vt) v(xtop.xlf.vz) v(xtop.up) v(xtop.dn) i(vdd)
 .endc
 .end
 """
-    return text
 
 
 def transistor_run(setup, name, **deck):
     spice.run(transistor_deck(setup, name, **deck), setup["folder"], name)
-    columns = ["v(ref)", "v(fdiv)", "v(xtop.vcoclk)", "v(vt)", "i(vdd)"]
+    columns = ["v(ref)", "v(fdiv)", "v(xtop.vcoclk)", "v(vt)", "v(xtop.xlf.vz)", "v(xtop.up)", "v(xtop.dn)", "i(vdd)"]
     wave = measure.read_wrdata(setup["folder"] / f"{name}.txt", columns)
     half = setup["vdd"] / 2
     return {
@@ -109,129 +161,231 @@ def transistor_run(setup, name, **deck):
         "fdiv": measure.crossings(wave["time"], wave["v(fdiv)"], half),
         "vco": measure.crossings(wave["time"], wave["v(xtop.vcoclk)"], half),
         "vt": wave["v(vt)"],
+        "vz": wave["v(xtop.xlf.vz)"],
+        "up": measure.pulse_widths(wave["time"], wave["v(xtop.up)"], half),
+        "dn": measure.pulse_widths(wave["time"], wave["v(xtop.dn)"], half),
         "idd": wave["i(vdd)"],
     }
 
 
+# The tank's start-up lifts VTUNE by a few mV in its first 6 ns while C1 holds, and the two
+# then share charge through R1 for about 60 ns, which a closed run would read as a frequency
+# step. Each open run measures that lift so that the next starts VTUNE below C1 by it.
 def calibrate(setup, band, vtune, kvco):
-    """VTUNE that puts the open loop's FDIV on the reference period, and that run's FDIV edges."""
-    stop = (START_NS + 4 * T_REF * 1e9) * 1e-9
-    for attempt in range(3):
-        if attempt:
-            vtune += (F_VCO - N_TOTAL / period) / kvco
-        run = transistor_run(setup, f"open{attempt}", vtune=vtune, band=band,
-                             reference_edges=[], close_at=None, stop=stop)
+    """VTUNE and its start-up lift that put the open loop's FDIV on the reference period.
+
+    Every run after the first has REF on the previous run's FDIV edges, for the detector's skew.
+    """
+    stop = START_NS * 1e-9 + (OPEN_CYCLES + 1.2) * T_REF
+    jump = 0.0
+    reference = []
+    for attempt in range(CALIBRATION_RUNS):
+        run = transistor_run(setup, f"open{attempt}", vtune=vtune, jump=jump, band=band,
+                             reference_edges=reference, close_at=None, stop=stop)
         edges = run["fdiv"][run["fdiv"] > START_NS * 1e-9]
-        if len(edges) < 3:
+        if len(edges) < OPEN_CYCLES + 1:
             raise RuntimeError(f"open run {attempt}: FDIV has {len(edges)} edges after start-up")
-        period = np.mean(np.diff(edges))
-        if abs(period - T_REF) < 0.5e-12:
-            break
-    return vtune, edges
+        period = (edges[OPEN_CYCLES] - edges[0]) / OPEN_CYCLES
+        left = measure.window_mean(run["time"], run["vt"] - run["vz"], *JUMP_WINDOW)
+        if reference and abs(period - T_REF) < PERIOD_TOLERANCE and abs(left) < JUMP_TOLERANCE:
+            return vtune, jump, edges, detector_skew(run), attempt + 1
+        seen = measure.window_mean(run["time"], run["vt"], edges[0], edges[OPEN_CYCLES])
+        vtune = seen + (F_VCO - N_TOTAL / period) / kvco
+        jump += left
+        reference = list(edges[: OPEN_CYCLES + 1])
+    raise RuntimeError(f"FDIV period {period * 1e12:.1f} ps and VTUNE {left * 1e3:.2f} mV off C1 "
+                       f"after {CALIBRATION_RUNS} open runs")
 
 
-def closed_runs(setup, band, vtune, first_edge):
-    """Pre-roll and three closed runs from the same state: no step, phase step, frequency step."""
-    total = PREROLL_CYCLES + CLOSED_CYCLES + 1
-    close_at = first_edge + (PREROLL_CYCLES - 0.5) * T_REF
-    stop = first_edge + (total + 0.5) * T_REF
-    plain = first_edge + np.arange(total) * T_REF
-    after = np.arange(total) >= PREROLL_CYCLES
-    phase = np.where(after, plain + PHASE_STEP, plain)
-    last_plain = first_edge + (PREROLL_CYCLES - 1) * T_REF
-    frequency = np.where(after, last_plain + (np.arange(total) - PREROLL_CYCLES + 1) * T_REF / (1 + FREQ_STEP), plain)
-    runs = {"none": plain, "phase": phase, "frequency": frequency}
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        futures = {kind: pool.submit(transistor_run, setup, f"closed_{kind}", vtune=vtune, band=band,
+def detector_skew(run):
+    """UP width less DN width less FDIV's delay behind REF, the mean over an open run's cycles."""
+    skews = []
+    for edge in run["ref"]:
+        up = run["up"][1][np.abs(run["up"][0] - edge) < T_REF / 2]
+        down = run["dn"][1][np.abs(run["dn"][0] - edge) < T_REF / 2]
+        divider = run["fdiv"][np.abs(run["fdiv"] - edge) < T_REF / 2]
+        if len(up) == len(down) == len(divider) == 1:
+            skews.append(up[0] - down[0] - (divider[0] - edge))
+    if not skews:
+        raise measure.MeasureError("no whole UP and DN pulse pair in the open run")
+    return float(np.mean(skews))
+
+
+def reference_plan(first_edge, offset):
+    """Reference edges of the three closed runs, placed so that FDIV trails each by the static offset."""
+    count = PREROLL_CYCLES + CLOSED_CYCLES
+    index = np.arange(count)
+    plain = first_edge - offset + index * T_REF
+    after = index >= PREROLL_CYCLES
+    last_plain = plain[PREROLL_CYCLES - 1]
+    return {
+        "none": plain,
+        "phase": np.where(after, plain + PHASE_STEP, plain),
+        "frequency": np.where(after, last_plain + (index - PREROLL_CYCLES + 1) * T_REF / (1 + FREQ_STEP), plain),
+    }
+
+
+def closed_runs(setup, band, vtune, jump, first_edge, offset):
+    plan = reference_plan(first_edge, offset)
+    close_at = plan["none"][PREROLL_CYCLES - 1] + T_REF / 2
+    stop = max(edges[-1] for edges in plan.values()) + T_REF / 2
+    with ThreadPoolExecutor(max_workers=len(plan)) as pool:
+        futures = {kind: pool.submit(transistor_run, setup, f"closed_{kind}", vtune=vtune, jump=jump, band=band,
                                      reference_edges=list(edges), close_at=close_at, stop=stop)
-                   for kind, edges in runs.items()}
+                   for kind, edges in plan.items()}
         return {kind: future.result() for kind, future in futures.items()}, close_at
 
 
-def judge(runs, close_at, vdd, kvco_sign):
-    """tx_locked, power and the step sequences from the closed runs."""
+def last_period_mean(run):
+    """Mean VTUNE over the last reference period of a closed run."""
+    end = run["ref"][-1]
+    return measure.window_mean(run["time"], run["vt"], end - T_REF, end)
+
+
+def judge(runs, close_at, vdd, loop):
     quiet = runs["none"]
     start = close_at - T_REF / 2
     preroll = measure.phase_errors(quiet["ref"], quiet["fdiv"], start - PREROLL_CYCLES * T_REF, PREROLL_CYCLES)
-    drift = abs(preroll[-1] - preroll[0]) / max(1, PREROLL_CYCLES - 1)
+    drift = measure.drift_per_cycle(preroll)
 
     errors = {kind: measure.phase_errors(run["ref"], run["fdiv"], close_at, CLOSED_CYCLES) for kind, run in runs.items()}
     step = {kind: errors[kind] - errors["none"] for kind in ("phase", "frequency")}
+    counts = np.concatenate([measure.counts_per_period(run["fdiv"][run["fdiv"] > start], run["vco"])
+                             for run in runs.values()])
 
-    fdiv = quiet["fdiv"][quiet["fdiv"] > close_at - T_REF][: LOCK_CYCLES + 1]
-    counts = measure.counts_per_period(fdiv, quiet["vco"])
-    counts_ok = len(counts) == LOCK_CYCLES and bool(np.all(counts == N_TOTAL))
+    phase_model, _ = simulate(loop, "phase", PHASE_STEP, CLOSED_CYCLES)
+    _, vt_model = simulate(loop, "frequency", FREQ_STEP, CLOSED_CYCLES)
+    vt_shift = last_period_mean(runs["frequency"]) - last_period_mean(quiet)
+    checks = lock_checks(counts, errors["none"], step["phase"], phase_model, PHASE_STEP,
+                         vt_shift, vt_model, drift, N_TOTAL)
 
-    phase_shrinks = abs(step["phase"][-1]) < 0.9 * abs(step["phase"][0])
-    vt_gap = np.interp(runs["frequency"]["time"][-1], runs["frequency"]["time"], runs["frequency"]["vt"]) \
-        - np.interp(quiet["time"][-1], quiet["time"], quiet["vt"])
-    toward = np.sign(vt_gap) == kvco_sign
+    power = -vdd * measure.window_mean(quiet["time"], quiet["idd"], close_at, quiet["time"][-1])
 
-    window = quiet["time"] > close_at
-    power = -vdd * np.trapezoid(quiet["idd"][window], quiet["time"][window]) / np.ptp(quiet["time"][window])
-
-    return {
+    figures = {
         "preroll_drift_ps": drift * 1e12,
-        "tx_counts_min": int(counts.min()) if len(counts) else 0,
-        "tx_counts_max": int(counts.max()) if len(counts) else 0,
-        "tx_phase_err_first_ps": step["phase"][0] * 1e12,
+        "tx_counts_min": int(counts.min()),
+        "tx_counts_max": int(counts.max()),
+        "tx_quiet_first_ps": errors["none"][0] * 1e12,
+        "tx_quiet_span_ps": np.ptp(errors["none"]) * 1e12,
         "tx_phase_err_last_ps": step["phase"][-1] * 1e12,
-        "tx_vt_step_mv": vt_gap * 1e3,
-        "tx_locked": int(counts_ok and phase_shrinks and toward and drift < 1e-12),
+        "model_phase_err_last_ps": phase_model[-1] * 1e12,
+        "tx_vt_step_mv": vt_shift * 1e3,
+        "model_vt_step_mv": vt_model * 1e3,
+        "tx_locked": int(checks["locked"]),
         "tx_power_mw": power * 1e3,
-    }, step
+    }
+    figures.update({f"tx_check_{name}": int(value) for name, value in checks.items() if name != "locked"})
+    return figures, step
 
 
-def compare(step, parameters):
-    """Gaps between the transistors' and the model's step sequences."""
-    loop = Loop(**parameters, n=N_TOTAL, tref=T_REF)
-    gaps = {}
-    for kind, size, name in (("phase", PHASE_STEP, "phase_step_err_pct"), ("frequency", FREQ_STEP, "freq_step_err_pct")):
-        model = step_response(loop, kind, size, CLOSED_CYCLES)
-        open_loop = measure.open_loop_response(kind, size, T_REF, CLOSED_CYCLES)
-        gaps[name] = measure.step_gap_pct(step[kind], model, open_loop)
-    gaps["model_bw_mhz"] = loop.bandwidth() / 1e6
-    gaps["model_pm_deg"] = loop.phase_margin()
-    return gaps
+def compare(step, loop):
+    """Loop gain fitted to each transistor step, against the model's own."""
+    figures = {}
+    for kind, size, short in (("phase", PHASE_STEP, "phase"), ("frequency", FREQ_STEP, "freq")):
+        fitted = fit_gain(loop, kind, size, step[kind])
+        figures[f"{short}_fit_gain"] = fitted["gain"]
+        figures[f"{short}_fit_rms_ps"] = fitted["rms"] * 1e12
+        figures[f"{short}_step_err_pct"] = gain_error_pct(fitted)
+    return figures
 
 
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
+def static_offset(pump, vtune, vdd, skew):
+    """FDIV less REF at which the pump's net charge is nil in the loop, at the locked VTUNE.
 
-
-def loop_parameters(setup, fitted):
-    """Pump current and filter from the pump bench at this corner, oscillator gain from the fit."""
-    pump = spice.run_bench(setup, "benches/pump.sp", "model_pump")
-    missing = [name for name in ("icp_ua", "r1_kohm", "c1_pf", "c2_pf") if name not in pump]
+    The pump measurement gives the DIV delay that nulls the charge on its own clock sources, and
+    the UP and DN widths with DIV on REF. The loop's detector sees other edges, so the null is
+    moved by the difference of UP less DN widths between that bench and the open run (skew).
+    """
+    names = [f"spur_offset_ps_{point}" for point in ("low", "mid", "high")] + ["reset_ps", "reset_dn_ps"]
+    missing = [name for name in names if name not in pump]
     if missing:
-        raise RuntimeError(f"the pump bench printed no {' '.join(missing)}")
+        raise RuntimeError(f"the pump measurement gave no {' '.join(missing)}")
+    levels = [fit.WINDOW_EDGE, vdd / 2, vdd - fit.WINDOW_EDGE]
+    null = np.interp(vtune, levels, [pump[name] for name in names[:3]]) * 1e-12
+    bench_skew = (pump["reset_ps"] - pump["reset_dn_ps"]) * 1e-12
+    return float(null + bench_skew - skew)
+
+
+def transistor_loop(setup, fitted, pump):
     tuning = fitted["fits"]["off"]
-    return {"icp": pump["icp_ua"] * 1e-6, "r1": pump["r1_kohm"] * 1e3, "c1": pump["c1_pf"] * 1e-12,
-            "c2": pump["c2_pf"] * 1e-12 + tuning["cvtune"], "kvco": fitted["kvco"]}
+    vtune, jump, edges, skew, attempts = calibrate(setup, tuning["band"], tuning["vlock"], tuning["kvco"])
+    offset = static_offset(pump.result(), vtune, setup["vdd"], skew)
+    runs, close_at = closed_runs(setup, tuning["band"], vtune, jump, edges[0], offset)
+    return runs, close_at, {"tx_vtune_v": vtune, "tx_vtune_lift_mv": jump * 1e3, "tx_open_runs": attempts,
+                            "tx_detector_skew_ps": skew * 1e12, "tx_static_offset_ps": offset * 1e12}
+
+
+# modes
+
+def is_settle_run(path):
+    return path.parent.name.startswith("behav_")
+
+
+def is_pump_run(path):
+    return path.name.startswith("spur_")
+
+
+def is_open_run(path):
+    return path.name.startswith("open")
+
+
+def is_closed_run(path):
+    return path.name.startswith("closed_")
+
+
+def run_model(setup, fitted):
+    spur, noise, ssc, lock = (project_module(name) for name in ("spur", "noise", "ssc", "lock"))
+    pump = spur.measure(setup, fitted["fits"]["off"])
+    loop = loop_model(pump, fitted, detector_gain(spur, pump, fitted["vtune"], setup["vdd"]))
+    report(model_figures(loop))
+    report(pump)
+    report(noise.budget(setup, fitted, loop))
+    report(ssc.spread(setup, fitted, loop, fitted["benches"]["div47"]))
+    start = spice.run_bench(setup, "benches/vco_start.sp", "vco_start")
+    if "vco_start_ns" not in start:
+        raise RuntimeError("the vco start bench printed no vco_start_ns")
+    report(lock.lock_time(setup, fitted, loop, start["vco_start_ns"]))
+
+
+def run_loop(setup, fitted):
+    spur = project_module("spur")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pump = pool.submit(spur.measure, setup, fitted["fits"]["off"])
+        transistors = pool.submit(transistor_loop, setup, fitted, pump)
+        runs, close_at, calibration = transistors.result()
+        slope = detector_gain(spur, pump.result(), calibration["tx_vtune_v"], setup["vdd"])
+        loop = loop_model(pump.result(), fitted, slope)
+    report(calibration)
+    report({"model_detector_gain_ua": slope * 1e6})
+    figures, step = judge(runs, close_at, setup["vdd"], loop)
+    report(figures)
+    report(compare(step, loop))
+    report({f"model_{name}": value for name, value in model_figures(loop).items()})
+    report(behav.settle_both(setup, fitted))
 
 
 def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "loop"
+    if mode not in MODES:
+        sys.exit(f"loop: mode must be one of {', '.join(MODES)}, not {mode}")
     setup = corner()
-    stage = os.environ.get("LOOP_STAGE", "all")
-    fitted = fit.fit_corner(setup)
+    benches, points = block_benches(setup)
+    fitted = fit.fit_corner(setup, benches, points)
     report(fitted["figures"])
-    if stage == "fit":
-        return
+    cpu = {"cpu_blocks_fit_s": spice.cpu_seconds()}
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settled = pool.submit(behav.settle_both, setup, fitted)
-        parameters = pool.submit(loop_parameters, setup, fitted) if stage == "all" else None
-        if stage == "all":
-            vtune, edges = calibrate(setup, fitted["band"], fitted["vtune"], fitted["kvco"])
-            runs, close_at = closed_runs(setup, fitted["band"], vtune, edges[0])
-        report(settled.result())
-    if stage == "behav":
-        return
-
-    figures, step = judge(runs, close_at, setup["vdd"], np.sign(fitted["kvco"]))
-    report(figures)
-    report(compare(step, parameters.result()))
+    # make fit stops here
+    if os.environ.get("LOOP_STAGE") != "fit":
+        if mode == "model":
+            run_model(setup, fitted)
+        else:
+            run_loop(setup, fitted)
+            cpu["cpu_pump_s"] = spice.cpu_seconds(is_pump_run)
+            cpu["cpu_settle_s"] = spice.cpu_seconds(is_settle_run)
+            cpu["cpu_open_s"] = spice.cpu_seconds(is_open_run)
+            cpu["cpu_closed_s"] = spice.cpu_seconds(is_closed_run)
+    cpu["cpu_total_s"] = spice.cpu_seconds()
+    report(cpu)
 
 
 if __name__ == "__main__":

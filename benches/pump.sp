@@ -1,14 +1,12 @@
 pump bench: bias, pfd, cp and lf with the varactor load
 
-.param off=0 tref=7.5n tedge=50p enlow={vdd} ten=14.95n skip=0
+.param off=0 vtic=0.6 tref=7.5n tedge=50p enlow={vdd} ten=14.95n skip=0
 
 * supplies
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vddl vddl 0 {vdd}
-vddt vddt 0 {vdd}
 ven en 0 {vdd}
-vent ent 0 {vdd}
 vpreset preset 0 0
 vvpre vpre 0 0.6
 
@@ -28,7 +26,7 @@ xpfd vdd 0 ref div up upb dn dnb pfd
 xcp vdd 0 cpen up upb dn dnb icp preset vpre out cp
 vout out vt 0
 xlf vt 0 lf
-* varactor of the vco
+* tuning input of the vco, its least capacitance over the window (0.3 to 1.2 pF)
 cvar vt 0 300f
 
 * consumers of the other bias outputs
@@ -37,16 +35,15 @@ xld idcc idcc vddl vddl sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u 
 * div4 load gates
 cvbp vbp4 vddl 200f
 
-* pump held at a forced output for the static currents
-xbiast vddt 0 en icpt ivcot idcct vbp4t bias
-xlvt ivcot ivcot vddt vddt sg13_lv_pmos w=10u l=0.5u ng=5 as=3.4p ad=3.4p ps=21u pd=21u
-xldt idcct idcct vddt vddt sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xcpt vddt 0 ent upt upbt dnt dnbt icpt preset vpre outt cp
-vupt upt 0 {vdd}
-vupbt upbt 0 0
-vdnt dnt 0 0
-vdnbt dnbt 0 {vdd}
-vforce outt 0 0.6
+* pump inputs forced for the static currents, open in the transients
+vfu fu 0 {vdd}
+rfu up fu 1e12
+vfub fub 0 0
+rfub upb fub 1e12
+vfd fd 0 0
+rfd dn fd 1e12
+vfdb fdb 0 {vdd}
+rfdb dnb fdb 1e12
 
 * filter alone for its values
 xlfa vta 0 lf
@@ -54,80 +51,94 @@ iac 0 vta dc 0 ac 1
 rta vta 0 1g
 
 * the pump output is high impedance at the operating point
-vhold vhold 0 0.6
+vhold vhold 0 {vtic}
 rhold vt vhold 1g
 
-.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qub)=1.2 v(xpfd.qdb)=1.2 v(xpfd.rstb)=1.2 v(xpfd.clr)=1.2
-.nodeset v(xbias.nb)=0.45 v(xbias.pb)=0.6 v(xbiast.nb)=0.45 v(xbiast.pb)=0.6
-.ic v(vt)=0.6 v(xlf.vz)=0.6 v(xcp.dump)=0.6
+.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qub)=1.2 v(xpfd.qdb)=1.2 v(xpfd.clr)=1.2
+.nodeset v(xbias.nb)=0.45 v(xbias.pb)=0.6
+* the operating point can leave a detector flip-flop set at ss, so the transients start both reset
+.ic v(vt)={vtic} v(xlf.vz)={vtic} v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qub)={vdd} v(xpfd.qdb)={vdd}
+
+* The charges are a few fC against the default chgtol of 10 fC, so the step control is
+* tightened instead of fixing a small maximum step. This deck times no oscillator.
+.options klu method=trap reltol=1e-4 chgtol=1e-18
 
 .control
 set num_threads=1
-option klu
 
-* static pump current, up then down, at three outputs
+* static pump current at a forced output, up then down
+* all four pump inputs are held through 1 ohm against the detector
+alter rhold = 1
+alter rfu = 1
+alter rfub = 1
+alter rfd = 1
+alter rfdb = 1
 op
+let vddv = v(vdd)
+set vddval = "$&vddv"
 let vtopv = v(vdd) - 0.3
 set vtop = "$&vtopv"
 let vhalfv = v(vdd)/2
 set vhalf = "$&vhalfv"
-let vddv = v(vdd)
-set vddval = "$&vddv"
-let x = i(vforce)
+let x = i(vout)
 set iupa = "$&x"
-alter vforce dc = 0.3
+alter vhold dc = 0.3
 op
-let x = i(vforce)
+let x = i(vout)
 set iupl = "$&x"
-alter vforce dc = $vtop
+alter vhold dc = $vtop
 op
-let x = i(vforce)
+let x = i(vout)
 set iuph = "$&x"
-alter vupt dc = 0
-alter vupbt dc = $vddval
-alter vdnt dc = $vddval
-alter vdnbt dc = 0
+alter vfu dc = 0
+alter vfub dc = $vddval
+alter vfd dc = $vddval
+alter vfdb dc = 0
 op
-let x = -i(vforce)
+let x = -i(vout)
 set idnh = "$&x"
-alter vforce dc = 0.3
+alter vhold dc = 0.3
 op
-let x = -i(vforce)
+let x = -i(vout)
 set idnl = "$&x"
-alter vforce dc = 0.6
+alter vhold dc = 0.6
 op
-let x = -i(vforce)
+let x = -i(vout)
 set idna = "$&x"
 
 * leakage at the output with the pump disabled, worst of idle, up and down
-alter vent dc = 0
+alterparam enlow = 0
+reset
+alter rhold = 1
+alter rfu = 1
+alter rfub = 1
+alter rfd = 1
+alter rfdb = 1
 set lmax = 0
 foreach vo 0.3 0.6 $vtop
-  alter vforce dc = $vo
+  alter vhold dc = $vo
   foreach state 0 1 2
-    alter vupt dc = 0
-    alter vupbt dc = $vddval
-    alter vdnt dc = 0
-    alter vdnbt dc = $vddval
+    alter vfu dc = 0
+    alter vfub dc = $vddval
+    alter vfd dc = 0
+    alter vfdb dc = $vddval
     if $state = 1
-      alter vupt dc = $vddval
-      alter vupbt dc = 0
+      alter vfu dc = $vddval
+      alter vfub dc = 0
     end
     if $state = 2
-      alter vdnt dc = $vddval
-      alter vdnbt dc = 0
+      alter vfd dc = $vddval
+      alter vfdb dc = 0
     end
     op
-    let x = abs(i(vforce))
+    let x = abs(i(vout))
     if x > $lmax
       set lmax = "$&x"
     end
   end
 end
-alter vent dc = $vddval
-alter vdnt dc = 0
-alter vdnbt dc = $vddval
-alter vforce dc = 0.6
+alterparam enlow = $vddval
+reset
 
 * filter values from its admittance
 ac lin 1 100meg 100meg
@@ -182,57 +193,68 @@ let leak_off_na = $lmax*1e9
 echo "leak_off_na = $&leak_off_na"
 set icpua = "$&icp_ua"
 
-* lock, then a phase offset each way, charge over the fourth cycle
-tran 1p 29.5n 0 4p
-meas tran q0 integ i(vout) from=21.5n to=29n
-meas tran wup trig v(up) val=$vhalf rise=4 targ v(up) val=$vhalf fall=4
-meas tran wdn trig v(dn) val=$vhalf rise=4 targ v(dn) val=$vhalf fall=4
-meas tran vtmax max v(vt) from=21.5n to=29n
-meas tran vtmin min v(vt) from=21.5n to=29n
-meas tran iavg avg i(vdd) from=21.5n to=29n
-meas tran ibavg avg i(vddb) from=21.5n to=29n
-let reset_ps = wup*1e12
-let reset_dn_ps = wdn*1e12
-let vt_ripple_uv = (vtmax-vtmin)*1e6
-let pfd_cp_power_uw = -iavg*v(vdd)[0]*1e6
-let bias_power_uw = -ibavg*v(vdd)[0]*1e6
-let dz_q0_fc = q0*1e15
-echo "reset_ps = $&reset_ps"
-echo "reset_dn_ps = $&reset_dn_ps"
-echo "vt_ripple_uv = $&vt_ripple_uv"
-echo "pfd_cp_power_uw = $&pfd_cp_power_uw"
-echo "bias_power_uw = $&bias_power_uw"
-echo "dz_q0_fc = $&dz_q0_fc"
-set q0 = "$&q0"
+* charge of the second cycle with REF and DIV aligned, at the window ends and mid-window
+set points = ( low mid high )
+set levels = ( 0.3 $vhalf $vtop )
+set idx = 1
+foreach point $points
+  alterparam vtic = $levels[$idx]
+  reset
+  tran 1p 15n 0 20p
+  meas tran qz integ i(vout) from=7.5n to=15n
+  let q0_fc = qz*1e15
+  echo "q0_fc_$point = $&q0_fc"
+  if $idx = 2
+    set qmid = "$&qz"
+    meas tran wup trig v(up) val=$vhalf rise=2 targ v(up) val=$vhalf fall=2
+    meas tran wdn trig v(dn) val=$vhalf rise=2 targ v(dn) val=$vhalf fall=2
+    meas tran iavg avg i(vdd) from=7.5n to=15n
+    meas tran ibavg avg i(vddb) from=7.5n to=15n
+    let reset_ps = wup*1e12
+    let reset_dn_ps = wdn*1e12
+    let pfd_cp_power_uw = -iavg*v(vdd)[0]*1e6
+    let bias_power_uw = -ibavg*v(vdd)[0]*1e6
+    echo "reset_ps = $&reset_ps"
+    echo "reset_dn_ps = $&reset_dn_ps"
+    echo "pfd_cp_power_uw = $&pfd_cp_power_uw"
+    echo "bias_power_uw = $&bias_power_uw"
+  end
+  let n = $idx + 1
+  set idx = "$&n"
+end
 
-alterparam off=10p
+* dead zone, DIV 10 ps late and 10 ps early at mid-window
+alterparam vtic = $vhalf
+alterparam off = 10p
 reset
-tran 1p 29.5n 0 4p
-meas tran qp integ i(vout) from=21.5n to=29n
-let dz_qp10_fc = qp*1e15
-echo "dz_qp10_fc = $&dz_qp10_fc"
+tran 1p 15n 0 20p
+meas tran qp integ i(vout) from=7.5n to=15n
 set qp = "$&qp"
-
-alterparam off=-10p
+alterparam off = -10p
 reset
-tran 1p 29.5n 0 4p
-meas tran qm integ i(vout) from=21.5n to=29n
+tran 1p 15n 0 20p
+meas tran qm integ i(vout) from=7.5n to=15n
+let dz_q0_fc = $qmid*1e15
+let dz_qp10_fc = $qp*1e15
 let dz_qm10_fc = qm*1e15
 let dz_gain_pct = 100*($qp - qm)/(2*$icpua*1e-6*10e-12)
+echo "dz_q0_fc = $&dz_q0_fc"
+echo "dz_qp10_fc = $&dz_qp10_fc"
 echo "dz_qm10_fc = $&dz_qm10_fc"
 echo "dz_gain_pct = $&dz_gain_pct"
 
 * enable edge 1 ns before a reference edge, div 1 ns late, charge each cycle
 * the first div edge is left out, so the detector reads a lag whatever state the operating point left it in
-alterparam off=1n
-alterparam skip=7.5n
-alterparam enlow=0
+alterparam vtic = 0.6
+alterparam off = 1n
+alterparam skip = 7.5n
+alterparam enlow = 0
 reset
-tran 1p 61n 0 4p
+tran 1p 37n 0 20p
 meas tran qkick integ i(vout) from=14.5n to=15.9n
-let qc = vector(8)
+let qc = vector(5)
 let k = 0
-while k < 8
+while k < 5
   let ta = k*7.5e-9 + 0.9e-9
   let tb = ta + 6e-9
   set ta = "$&ta"
@@ -241,10 +263,10 @@ while k < 8
   let qc[$&k] = qk
   let k = k + 1
 end
-let qset = qc[7]
+let qset = qc[4]
 let kgood = 2
 let k = 2
-while k < 8
+while k < 5
   if abs(qc[$&k]/qset - 1) > 0.05
     let kgood = k + 1
   end

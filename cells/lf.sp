@@ -1,11 +1,16 @@
+* passive second-order loop filter, R1 in series with C1 and C2 across (VT VSS)
 .subckt lf VT VSS
 
-* open loop gain is ICP*KVCO*Z(s)/(N*s) with KVCO in Hz/V, so fc = 1 MHz needs ICP*R1 = 2*pi*fc*N/KVCO = 0.89 V before C2 takes its share
-* R1 = 9.5 kOhm sets ICP*R1 = 0.95 V at 100 uA, which brings the crossover back to 0.96 MHz against C2 and the varactor
-* C1 = 1/(2*pi*R1*fz) = 67 pF for a zero at fz = 250 kHz, a quarter of the bandwidth
-* C2 = C1/11 = 6.1 pF puts the pole at 2.9 MHz, phase margin 56.9 deg at tt with 0.3 pF of varactor
-XR1 VT VZ VSS rppd w=2u l=73.2u
-XC1 VZ VSS cap_cmim w=211.4u l=211.4u
-XC2 VT VSS cap_cmim w=63.7u l=63.7u
+* The open-loop gain is ICP*KVCO*Z(s)/(N*s) with KVCO in Hz/V. With b = C1/(C2 + Cvar), a zero at
+* fc/sqrt(b+1) and a pole at fc*sqrt(b+1) put the peak of the phase margin,
+* atan(sqrt(b+1)) - atan(1/sqrt(b+1)), at the crossover fc.
+* Sized at tt for fc = 1 MHz, N = 24, ICP = 101 uA, b = 12, and the tuning fit's KVCO = 267 MHz/V
+* and Cvar = 0.82 pF at the lock point (band 10, VTUNE 0.56 V): 59 deg of phase margin.
+XR1 VT VZ VSS rppd w=2u l=46.8u  ; R1 = 2*pi*fc*N*(b+1)/(ICP*KVCO*b) = 6.04 kOhm
+XC1 VZ VSS cap_cmim w=251.5u l=251.5u  ; C1 = sqrt(b+1)/(2*pi*fc*R1) = 94.9 pF
+XC2 VT VSS cap_cmim w=68.65u l=68.65u  ; C2 = C1/b - Cvar = 7.09 pF
+
+* est. wire load
+CW1 VT VSS 10f
 
 .ends lf

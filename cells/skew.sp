@@ -1,19 +1,16 @@
+* clock skew reduction, two inverters to CLK and one matched inverter to CLKB (VDD VSS IN CLK CLKB)
 .subckt skew VDD VSS IN CLK CLKB
 
 * true clock
-XMN1 MID IN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
-* minimum-length unit inverter, the kit's inv_1 widths
+XMN1 MID IN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u  ; minimum-length unit inverter, the kit's inv_1 widths
 XMP1 MID IN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
-XMN2 CLK MID VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
-* same unit inverter
+XMN2 CLK MID VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u  ; same unit inverter
 XMP2 CLK MID VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
 
 * complement
 * One inverter must take as long as the two above, or CLKB leads CLK by a stage. Each channel
 * is lengthened on its own, so both edges match (skew_ps of the div4 bench).
-XMN3 CLKB IN VSS VSS sg13_lv_nmos w=0.6u l=0.38u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* falls with the rise of CLK
-XMP3 CLKB IN VDD VDD sg13_lv_pmos w=2u l=0.32u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* rises with the fall of CLK
+XMN3 CLKB IN VSS VSS sg13_lv_nmos w=0.6u l=0.38u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; falls with the rise of CLK
+XMP3 CLKB IN VDD VDD sg13_lv_pmos w=2u l=0.32u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; rises with the fall of CLK
 
 .ends skew

@@ -13,11 +13,16 @@ FRAC_BITS = 24
 FRAC_BOTTOM = 0.97
 PRESET_OFFSET = 0.030
 PHASE_PRESET = 1e-9
-PRESET_RELEASE = 0.5e-9
 RESET_RELEASE = 2e-9
 FIRST_EDGE = 3e-9
+CLEAR_DELAY = 1e-9
+CLEAR_WIDTH = 2e-9
+PRESET_LEAD = 1e-9
+CLOSE_LEAD = 0.1e-9
 REF_EDGE = 30e-12
-BIT_EDGE = 10e-12
+ENABLE_EDGE = 50e-12
+# the target bits only shape fdiv's falling edge, which the detector ignores
+BIT_EDGE = 100e-12
 TARGET_DELAY = 1.5e-9
 SOURCE_RESISTANCE = 100
 RUN_TIME = 5e-6
@@ -56,12 +61,36 @@ def initial_phase(frequency, delay):
     return 1 + (delay - FIRST_EDGE) * frequency / 4
 
 
+# The detector's latches leave the operating point in any state, and one with DN set pairs every
+# divider edge with the next reference edge, a cycle slip away from the intended start. A clearing
+# reference edge after the first divider edge leaves the detector idle from any state, and the
+# pump is enabled only just before the first measured reference edge.
+def reference_points(ref_start, vdd):
+    clear = FIRST_EDGE + CLEAR_DELAY
+    points = [(0.0, 0.0), (clear, 0.0), (clear + REF_EDGE, vdd), (clear + CLEAR_WIDTH, vdd),
+              (clear + CLEAR_WIDTH + REF_EDGE, 0.0)]
+    rise = ref_start
+    while rise < RUN_TIME:
+        fall = rise + T_REF / 2
+        points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd), (fall - REF_EDGE / 2, vdd),
+                   (fall + REF_EDGE / 2, 0.0)]
+        rise += T_REF
+    return points
+
+
+def pwl(points):
+    pairs = [f"{time:.9e} {value:.6g}" for time, value in points]
+    return "pwl(" + "\n+ ".join(" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)) + ")"
+
+
 def settle_deck(header, netlist, corner, tuning, delay, mode, vpre, ref_start):
     vdd = corner["vdd"]
     code = frac_code(mode["frac"])
     frac_nodes = " ".join("one" if (code >> bit) & 1 else "zero" for bit in reversed(range(FRAC_BITS)))
     spread_node = "one" if mode["spread"] else "zero"
     phase0 = initial_phase(fit.tuning(tuning, vpre), delay)
+    release = ref_start - PRESET_LEAD
+    close = ref_start - CLOSE_LEAD - ENABLE_EDGE
     return f"""behavioural loop settle, spread {'on' if mode['spread'] else 'off'}, band {tuning['band']}
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
@@ -69,9 +98,11 @@ def settle_deck(header, netlist, corner, tuning, delay, mode, vpre, ref_start):
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vvpre vpre 0 {vpre:.6f}
-vpreset preset 0 pwl 0 {vdd} {PRESET_RELEASE} {vdd} {PRESET_RELEASE + 50e-12} 0
+vpreset preset 0 pwl 0 {vdd} {release:.6e} {vdd} {release + ENABLE_EDGE:.6e} 0
+vcpen cpensrc 0 pwl 0 0 {close:.6e} 0 {close + ENABLE_EDGE:.6e} {vdd}
+rcpen cpensrc cpen {SOURCE_RESISTANCE}
 vrst rst 0 pwl 0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {vdd}
-vref refsrc 0 pulse 0 {vdd} {ref_start - REF_EDGE / 2:.6e} {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.9e}
+vref refsrc 0 {pwl(reference_points(ref_start, vdd))}
 rref refsrc ref {SOURCE_RESISTANCE}
 
 * oscillator, divide-by-four and divide-by-P
@@ -99,7 +130,7 @@ xbias vdd 0 en icp ivco idcc vbp4 bias
 xivco ivco ivco vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xidcc idcc idcc vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpfd vdd 0 ref fdiv up upb dn dnb pfd
-xcp vdd 0 en up upb dn dnb icp preset vpre vtune cp
+xcp vdd 0 cpen up upb dn dnb icp preset vpre vtune cp
 xlf vtune 0 lf
 
 .ic v(vtune)={vpre:.6f}
@@ -128,8 +159,9 @@ def read_samples(path):
     return data[:, 0], data[:, 1]
 
 
-# phase error at each reference edge: fdiv's edge less the reference's
+# phase error at each reference edge from ref_start on: fdiv's edge less the reference's
 def phase_errors(arrival, ref_start):
+    arrival = arrival[arrival > ref_start - T_REF / 2]
     cycle = np.round((arrival - ref_start) / T_REF).astype(int)
     keep = np.concatenate(([True], np.diff(cycle) > 0))
     ref_edges = ref_start + cycle[keep] * T_REF
@@ -179,10 +211,15 @@ def settle_run(setup, corner, tuning, delay, mode_name):
     target = mean_division(mode) * fit.F_REF
     vlock = fit.lock_vtune(tuning, target, fit.WINDOW_EDGE - 0.2, corner["vdd"] - fit.WINDOW_EDGE + 0.2)
     vpre = vlock + mode["offset"]
-    ref_start = FIRST_EDGE - PHASE_PRESET
+    ref_start = FIRST_EDGE - PHASE_PRESET + T_REF
 
+    # d_cosim only warns when it cannot load the counter, and the oscillator then divides by 64
+    if not COUNTER.is_file():
+        raise RuntimeError(f"no behavioural counter {COUNTER}: build it first")
     deck = settle_deck(setup["header"], setup["netlist"], corner, tuning, delay, mode, vpre, ref_start)
-    spice.run(deck, folder, "settle")
+    log = spice.run(deck, folder, "settle")
+    if "mismatched XSPICE/co-simulator" in log:
+        raise RuntimeError(f"the counter did not load in {folder}")
 
     fdiv_edges = measure.crossings(*read_samples(folder / "fdiv.txt"), corner["vdd"] / 2)
     if len(fdiv_edges) < RUN_TIME / T_REF / 2:

@@ -1,5 +1,4 @@
 import os
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,12 +11,11 @@ TARGET_SEARCH = 3.192e9
 WINDOW_EDGE = 0.3
 LOOP_BANDWIDTH = 1e6
 SPREAD_BOTTOM = 4 * (5 + 0.97) * F_REF
-DELAY_FIGURES = {"div4": ("benches/div4.sp", "q_delay_ps"), "div47": ("benches/div47.sp", "fdiv_delay_ps")}
-ROOT = Path(__file__).resolve().parent.parent
+DELAY_FIGURES = {"div4": "q_delay_ps", "div47": "fdiv_delay_ps"}
 
-
-def read_figures(path):
-    return spice.read_figures(Path(path).read_text())
+# the vco bench's step, fifty to a VCO cycle, so that trap detunes the sweep as it does the bench
+T_STEP = 6.25e-12
+SWEEP_POINTS = 5
 
 
 def read_points(path):
@@ -112,8 +110,8 @@ xidcc idcc idcc vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68
 xvco vdd 0 en vtune b3 b2 b1 b0 ivco outp outn vco
 xcoil outp outn 0 coil
 xs2c vdd 0 outp outn clk s2c
-* est. gate load of the skew block, lighter than the vco bench's 12 fF
-cskew clk 0 5f
+* est. gate load of the skew block input, as in the vco bench
+cskew clk 0 12f
 """
 
 
@@ -124,14 +122,15 @@ def sweep_deck(header, netlist, band, vtunes, vdd):
 .include {Path(netlist).resolve()}
 
 {vco_fixture(band, vtunes[0], vdd)}
-.ic v(outp)={vdd * 0.7} v(outn)={vdd * 0.2}
+* start-up kick, as in the vco bench
+ikick outn outp pulse(0 5m 0 10p 10p 40p 1)
 .option method=trap
 
 .control
 set num_threads=1
 foreach v {steps}
   alter vt dc = $v
-  tran 3.125p 12n 0 3.125p
+  tran {T_STEP:.4g} 12n 0 {T_STEP:.4g}
   let vd = v(outp) - v(outn)
   meas tran t1 when vd=0 rise=15
   meas tran t2 when vd=0 rise=35
@@ -169,7 +168,7 @@ def vtune_capacitance(header, netlist, band, vtune, vdd, folder):
     return values[0]
 
 
-def sweep_band(header, netlist, band, vdd, folder, count=5):
+def sweep_band(header, netlist, band, vdd, folder, count=SWEEP_POINTS):
     vtunes = np.linspace(WINDOW_EDGE, vdd - WINDOW_EDGE, count)
     text = spice.run(sweep_deck(header, netlist, band, vtunes, vdd), folder, f"sweep_band{band}")
     swept = [tuple(map(float, line.split()[1:3])) for line in text.splitlines() if line.startswith("point ")]
@@ -178,58 +177,52 @@ def sweep_band(header, netlist, band, vdd, folder, count=5):
     return np.array([v for v, _ in swept]), np.array([f for _, f in swept])
 
 
-# band and tuning curve for one target, with a sweep where the points file is too thin for a cubic
-def fit_band(points, target, temp, vdd, header, netlist, folder):
-    vcentre = vdd / 2
-    band = choose_band(points, target, temp, vcentre)
+# The vco bench gives each band at the window's ends only, so the chosen band is swept once
+# more for a cubic.
+def band_curve(points, band, temp, vdd, header, netlist, folder):
     vtune, frequency = band_points(points, band, temp)
-    if len(vtune) < 5:
+    if len(vtune) < SWEEP_POINTS:
         vtune, frequency = sweep_band(header, netlist, band, vdd, folder)
-    fit = fit_tuning(vtune, frequency, vcentre)
-    fit["band"] = band
-    return fit
+    return vtune, frequency
 
 
 # Each bench gives its delay modulo its input period, which moves only the phase that the loop
 # settles at.
-def bench_delay(setup, block):
-    deck, figure = DELAY_FIGURES[block]
-    figures = spice.run_bench(setup, deck, f"delay_{block}")
-    if figure not in figures:
-        raise RuntimeError(f"{deck} printed no {figure}")
-    return figures[figure] * 1e-12
+def divider_delay(benches):
+    delay = 0.0
+    for block, figure in DELAY_FIGURES.items():
+        if figure not in benches.get(block, {}):
+            raise RuntimeError(f"the {block} bench printed no {figure}")
+        delay += benches[block][figure] * 1e-12
+    return delay
 
 
 def corner_temperature():
     return float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 
-# band, tuning curve and lock point for spread off and for the bottom of the spread
-def fit_corner(setup, points_path=None, delays=None):
+def fit_corner(setup, benches, points):
+    """Band, tuning curve, gain and VTUNE load for spread off and for the bottom of the spread.
+
+    benches holds the figures that the vco, div4 and div47 benches printed at this corner and
+    points the vco bench's points; both are kept in the result for the model's other parts.
+    """
     folder = Path(setup["folder"])
     vdd = setup["vdd"]
-    temp = corner_temperature()
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        vco_run = None
-        if points_path is None:
-            points_path = folder / "vco_points.txt"
-            vco_run = pool.submit(spice.run_bench, setup, "benches/vco.sp", "fit_vco")
-        if delays is None:
-            runs = {block: pool.submit(bench_delay, setup, block) for block in DELAY_FIGURES}
-            delays = {block: run.result() for block, run in runs.items()}
-        if vco_run is not None:
-            vco_run.result()
-    points = read_points(points_path)
-    delay = delays["div4"] + delays["div47"]
+    temp = setup.get("temp", corner_temperature())
+    delay = divider_delay(benches)
 
-    fits = {}
     # The search aims at 3.192 GHz in both modes, so a band chosen with spread off still holds the
     # spread when it is switched on later.
+    band = choose_band(points, TARGET_SEARCH, temp, vdd / 2)
+    vtune, frequency = band_curve(points, band, temp, vdd, setup["header"], setup["netlist"], folder / "fit")
+    fits = {}
     for mode, lock in (("off", TARGET_SPREAD_OFF), ("ssc", SPREAD_BOTTOM)):
-        tuning = fit_band(points, TARGET_SEARCH, temp, vdd, setup["header"], setup["netlist"], folder / f"fit_{mode}")
+        tuning = fit_tuning(vtune, frequency, vdd / 2)
+        tuning["band"] = band
         tuning["vlock"] = lock_vtune(tuning, lock, WINDOW_EDGE - 0.2, vdd - WINDOW_EDGE + 0.2)
         tuning["kvco"] = kvco(tuning, tuning["vlock"])
-        tuning["cvtune"] = vtune_capacitance(setup["header"], setup["netlist"], tuning["band"], tuning["vlock"],
+        tuning["cvtune"] = vtune_capacitance(setup["header"], setup["netlist"], band, tuning["vlock"],
                                              vdd, folder / f"fit_{mode}")
         fits[mode] = tuning
 
@@ -243,4 +236,4 @@ def fit_corner(setup, points_path=None, delays=None):
     figures["fit_divider_delay_ps"] = delay * 1e12
     off = fits["off"]
     return {"figures": figures, "band": off["band"], "vtune": off["vlock"], "kvco": off["kvco"],
-            "fits": fits, "delay": delay, "temp": temp}
+            "fits": fits, "delay": delay, "temp": temp, "benches": benches, "points": points}

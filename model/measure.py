@@ -81,6 +81,15 @@ def crossings(time, value, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def pulse_widths(time, value, level):
+    """Start and width of every whole high pulse, from a rising crossing of level to the next falling one."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    ends = np.searchsorted(falls, rises)
+    whole = ends < len(falls)
+    return rises[whole], falls[ends[whole]] - rises[whole]
+
+
 def counts_per_period(divider_edges, fast_edges):
     """Fast-clock edges in each divider period [edge k, edge k+1)."""
     divider_edges = np.asarray(divider_edges, dtype=float)
@@ -128,32 +137,17 @@ def drift_per_cycle(errors):
     return np.polyfit(cycle, errors, 1)[0]
 
 
-def open_loop_response(kind, size, reference_period, count):
-    """Phase error that a step leaves with no correction: constant for a phase step, a ramp for a frequency step.
-
-    size is the phase step in seconds (reference edges delayed) or the fractional rise of the
-    reference frequency. A later reference edge makes the divider lead, so the error (divider
-    less reference) goes negative; a faster reference leaves the divider further behind each cycle.
-    """
-    cycle = np.arange(count)
-    if kind == "phase":
-        return np.full(count, -size)
-    if kind == "frequency":
-        new_period = reference_period / (1 + size)
-        return (cycle + 1) * (reference_period - new_period)
-    raise MeasureError(f"step kind must be phase or frequency, not {kind!r}")
-
-
-def step_gap_pct(transistor, model, open_loop):
-    """Largest gap between two error sequences, as a share of the largest correction the transistors made."""
-    transistor = np.asarray(transistor, dtype=float)
-    model = np.asarray(model, dtype=float)
-    open_loop = np.asarray(open_loop, dtype=float)
-    if not (transistor.shape == model.shape == open_loop.shape) or transistor.ndim != 1 or len(transistor) == 0:
-        raise MeasureError("the sequences must be equal and not empty")
-    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
-        raise MeasureError("a sequence holds a value that is not finite")
-    correction = np.max(np.abs(open_loop - transistor))
-    if correction <= 0:
-        raise MeasureError("the transistors made no correction")
-    return 100 * np.max(np.abs(transistor - model)) / correction
+def window_mean(time, value, start, stop):
+    """Time average of value over start to stop, by the trapezoid rule on the samples inside."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasureError("time and value must be equal one-dimensional arrays")
+    if not stop > start:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is empty")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples between {start:g} and {stop:g} s")
+    if not np.all(np.isfinite(value[inside])):
+        raise MeasureError("a value in the window is not finite")
+    return float(np.trapezoid(value[inside], time[inside]) / np.ptp(time[inside]))

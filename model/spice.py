@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +15,20 @@ FAILED = re.compile(r"^\s*(error|fatal|.*failed!|.*simulation\(s\) aborted)", re
 
 class SimulationError(RuntimeError):
     pass
+
+
+# CPU seconds of every run in this process, by the path of its deck less .sp
+USAGE = {}
+_usage_lock = threading.Lock()
+
+# at most three ngspice runs at once from one bench, however its stages are threaded
+_slots = threading.BoundedSemaphore(3)
+
+
+def cpu_seconds(select=lambda path: True):
+    """CPU time of the runs so far whose path (folder / name) select accepts."""
+    with _usage_lock:
+        return sum(seconds for path, seconds in USAGE.items() if select(path))
 
 
 def kit_osdi():
@@ -48,13 +63,18 @@ def run(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, env=environment(folder))
+    with _slots, open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, env=environment(folder))
+        # wait4 rather than wait, for this run's own CPU time
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with _usage_lock:
+        USAGE[folder.resolve() / name] = usage.ru_utime + usage.ru_stime
     text = log.read_text()
     failed = FAILED.search(text)
-    if result.returncode != 0 or failed:
-        reason = failed.group(0).strip() if failed else f"exit {result.returncode}"
+    if process.returncode != 0 or failed:
+        reason = failed.group(0).strip() if failed else f"exit {process.returncode}"
         raise SimulationError(f"ngspice failed in {log}: {reason}")
     return text
 

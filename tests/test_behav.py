@@ -101,3 +101,54 @@ def test_read_samples_reads_two_columns(tmp_path):
     path.write_text("0 0.1\n1e-9 0.2\n2e-9 0.3\n")
     times, values = behav.read_samples(path)
     assert list(values) == [0.1, 0.2, 0.3]
+
+
+# start of the settle
+
+TUNING = {"band": 8, "f0": 3.19e9, "vcentre": 0.6, "k1": 250e6, "k2": 0.0, "k3": 0.0, "cvtune": 0.8e-12}
+REF_START = behav.FIRST_EDGE - behav.PHASE_PRESET + T_REF
+
+
+def test_phase_errors_skip_the_clearing_edge():
+    edges = np.concatenate(([behav.FIRST_EDGE], REF_START + np.arange(10) * T_REF + 1e-9))
+    ref_edges, errors = behav.phase_errors(edges, REF_START)
+    assert len(errors) == 10 and ref_edges[0] == REF_START
+    assert np.allclose(errors, 1e-9)
+
+
+def test_reference_clears_the_detector_before_the_first_measured_edge():
+    times, values = (np.array(column) for column in zip(*behav.reference_points(REF_START, 1.2)))
+    rising = measure.crossings(times, values, 0.6)
+    falling = measure.crossings(times, values, 0.6, "fall")
+    assert behav.FIRST_EDGE < rising[0] < falling[0] < REF_START - 1e-9
+    assert abs(rising[1] - REF_START) < 1e-15
+    assert np.allclose(np.diff(rising[1:]), T_REF)
+    assert np.allclose(falling[1:] - rising[1:len(falling)], T_REF / 2)
+
+
+def test_settle_deck_closes_the_loop_just_before_the_first_measured_edge():
+    deck = behav.settle_deck("header", "netlist", {"vdd": 1.2}, TUNING, 0.5e-9, behav.MODES["ssc"], 0.55, REF_START)
+    lines = {line.split()[0]: line.split() for line in deck.splitlines() if line.strip()}
+    enable = [float(word) for word in lines["vcpen"][4:]]
+    preset = [float(word) for word in lines["vpreset"][4:]]
+    assert enable[3] == 0 and enable[5] == 1.2 and REF_START - 0.3e-9 < enable[2] < enable[4] < REF_START
+    assert preset[3] == 1.2 and preset[5] == 0 and preset[4] < enable[2]
+    assert lines["xcp"][3] == "cpen" and lines["rcpen"][1:3] == ["cpensrc", "cpen"]
+
+
+def test_settle_refuses_a_missing_counter(monkeypatch, tmp_path):
+    monkeypatch.setattr(behav, "COUNTER", tmp_path / "absent.vvp")
+    setup = {"folder": tmp_path, "header": "header", "netlist": "netlist"}
+    with pytest.raises(RuntimeError, match="no behavioural counter"):
+        behav.settle_run(setup, {"vdd": 1.2}, TUNING, 0.5e-9, "ssc")
+
+
+def test_settle_refuses_a_counter_that_did_not_load(monkeypatch, tmp_path):
+    counter = tmp_path / "counter.vvp"
+    counter.write_text("")
+    monkeypatch.setattr(behav, "COUNTER", counter)
+    monkeypatch.setattr(behav.spice, "run", lambda deck, folder, name:
+                        "Instance: adiv   Message: Warning: mismatched XSPICE/co-simulator input counts: 27/0.\n")
+    setup = {"folder": tmp_path, "header": "header", "netlist": "netlist"}
+    with pytest.raises(RuntimeError, match="did not load"):
+        behav.settle_run(setup, {"vdd": 1.2}, TUNING, 0.5e-9, "off")

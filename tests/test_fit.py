@@ -64,3 +64,23 @@ def test_read_points_refuses_bad_files(name):
 def test_read_figures_takes_name_equals_number_lines():
     text = "noise\nfmin_ghz = 3.05\n  overlap_mhz = -12.5\nnot = a number\n"
     assert spice.read_figures(text) == {"fmin_ghz": 3.05, "overlap_mhz": -12.5}
+
+
+def test_divider_delay_adds_both_benches_in_seconds():
+    benches = {"div4": {"q_delay_ps": 35.0}, "div47": {"fdiv_delay_ps": 410.0, "count_errors": 0}}
+    assert abs(fit.divider_delay(benches) - 445e-12) < 1e-18
+
+
+@pytest.mark.parametrize("benches", [{"div4": {"q_delay_ps": 35.0}},
+                                     {"div4": {"skew_ps": 5.0}, "div47": {"fdiv_delay_ps": 410.0}}])
+def test_divider_delay_refuses_a_missing_figure(benches):
+    with pytest.raises(RuntimeError):
+        fit.divider_delay(benches)
+
+
+def test_sweep_deck_uses_the_vco_bench_step_and_load():
+    deck = fit.sweep_deck("h.spice", "n.spice", 7, [0.3, 0.6, 0.9], 1.2)
+    assert "tran 6.25e-12 12n 0 6.25e-12" in deck
+    assert "cskew clk 0 12f" in deck
+    assert "ikick outn outp pulse(0 5m 0 10p 10p 40p 1)" in deck
+    assert ".ic" not in deck

@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 from model import measure
-from model.loop import Loop, step_response
 
 CASES = Path(__file__).parent / "cases"
 T_REF = 7.5e-9
@@ -42,6 +41,21 @@ def test_crossings_refuse_garbled_input():
         measure.crossings([0, 1, 2], [0, float("nan"), 1], 0.5)
     with pytest.raises(measure.MeasureError):
         measure.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_pulse_widths_measure_high_time_and_skip_a_cut_pulse():
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.where(((time > 1e-9) & (time < 1.25e-9)) | ((time > 5e-9) & (time < 5.3e-9)) | (time > 9e-9), 1.2, 0.0)
+    starts, widths = measure.pulse_widths(time, value, 0.6)
+    assert np.allclose(starts, [1.0005e-9, 5.0005e-9], atol=1e-12)
+    assert np.allclose(widths, [0.25e-9, 0.3e-9], atol=2e-12)
+    starts, widths = measure.pulse_widths(time, 1.2 - value, 0.6)
+    assert np.allclose(widths, [3.75e-9, 3.7e-9], atol=2e-12)
+
+
+def test_pulse_widths_refuse_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_widths([0, 1e-9], [0, float("nan")], 0.6)
 
 
 # counts
@@ -110,55 +124,22 @@ def test_wrdata_refuses_a_missing_column(tmp_path):
         measure.read_wrdata(path, ["v(b)"])
 
 
-# model against transistors
+# window means
 
-def nominal_loop(gain=1.0):
-    return Loop(icp=100e-6 * gain, r1=8.87e3, c1=72e-12, c2=7.2e-12, kvco=170e6, n=24, tref=T_REF)
-
-
-def test_model_in_lock_has_no_error():
-    assert np.max(np.abs(step_response(nominal_loop(), "none", 0, 40))) < 1e-15
-
-
-def test_model_phase_step_shrinks_and_frequency_step_is_caught():
-    phase = step_response(nominal_loop(), "phase", 200e-12, 40)
-    assert abs(phase[0] + 200e-12) < 1e-12
-    assert abs(phase[-1]) < 0.5 * 200e-12
-    frequency = step_response(nominal_loop(), "frequency", 1e-3, 40)
-    ramp = measure.open_loop_response("frequency", 1e-3, T_REF, 40)
-    assert frequency[0] > 0
-    assert frequency[-1] < 0.5 * ramp[-1]
+def test_window_mean_of_a_ramp_is_its_middle():
+    time = np.linspace(0, 10e-9, 101)
+    value = 0.2 + 0.05e9 * time
+    assert abs(measure.window_mean(time, value, 2e-9, 6e-9) - 0.4) < 1e-9
+    assert abs(measure.window_mean(time, -value, 2e-9, 6e-9) + 0.4) < 1e-9
 
 
-def test_model_bandwidth_and_margin_near_the_hand_calculation():
-    loop = nominal_loop()
-    assert 0.8e6 < loop.bandwidth() < 1.0e6
-    assert 50 < loop.phase_margin() < 62
-
-
-@pytest.mark.parametrize("kind,size", [("phase", 200e-12), ("frequency", 1e-3)])
-def test_gap_reads_a_gain_error_of_two(kind, size):
-    right = step_response(nominal_loop(), kind, size, 40)
-    open_loop = measure.open_loop_response(kind, size, T_REF, 40)
-    assert measure.step_gap_pct(right, right, open_loop) < 1e-9
-    for wrong in (nominal_loop(2.0), nominal_loop(0.5)):
-        gap = measure.step_gap_pct(right, step_response(wrong, kind, size, 40), open_loop)
-        assert gap > 25
-
-
-@pytest.mark.parametrize("kind,size", [("phase", 200e-12), ("frequency", 1e-3)])
-def test_gap_reads_a_swapped_sign(kind, size):
-    right = step_response(nominal_loop(), kind, size, 40)
-    open_loop = measure.open_loop_response(kind, size, T_REF, 40)
-    assert measure.step_gap_pct(right, -right, open_loop) > 100
-
-
-def test_gap_refuses_unequal_or_empty_sequences():
+def test_window_mean_refuses_an_empty_or_garbled_window():
+    time = np.linspace(0, 10e-9, 11)
     with pytest.raises(measure.MeasureError):
-        measure.step_gap_pct([1, 2], [1, 2, 3], [0, 0])
+        measure.window_mean(time, time, 6e-9, 2e-9)
     with pytest.raises(measure.MeasureError):
-        measure.step_gap_pct([], [], [])
+        measure.window_mean(time, time, 20e-9, 30e-9)
     with pytest.raises(measure.MeasureError):
-        measure.step_gap_pct([1, float("nan")], [1, 2], [3, 3])
+        measure.window_mean(time, time[:-1], 2e-9, 6e-9)
     with pytest.raises(measure.MeasureError):
-        measure.open_loop_response("ramp", 1e-3, T_REF, 4)
+        measure.window_mean(time, np.where(time > 3e-9, np.nan, 0.0), 2e-9, 6e-9)

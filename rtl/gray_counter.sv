@@ -1,0 +1,27 @@
+`timescale 1ns/1ps
+
+module gray_counter #(
+    parameter int WIDTH = 12
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    output logic [WIDTH-1:0] gray
+);
+
+    logic [WIDTH-1:0] count;
+    logic [WIDTH-1:0] next;
+
+    assign next = count + 1'b1;
+
+    // the Gray value comes straight from flops, so a sample taken in another domain sees one bit move
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count <= '0;
+            gray  <= '0;
+        end else begin
+            count <= next;
+            gray  <= next ^ (next >> 1);
+        end
+    end
+
+endmodule

@@ -1,0 +1,84 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from model.bands import FIXTURE, read_fixture
+from model.lock import ROOT, lock_time, run_cases
+from model.loop import Loop
+from model.plant import F_REF, Bands, Plant, expected_bands
+
+LOOP = Loop(icp=100e-6, r1=9.5e3, c1=67e-12, c2=6.1e-12, kvco=2.2e8, n=24, tref=1 / F_REF)
+SETTINGS = {"icp": LOOP.icp, "r1": LOOP.r1, "c1": LOOP.c1, "c2": LOOP.c2}
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return read_fixture(FIXTURE)
+
+
+def fitted(entry, scale=1.0):
+    return {"points": [(b, t, v, f * scale) for b, t, v, f in entry["points"]], "temp": entry["temp"]}
+
+
+def test_lock_time_on_the_fixture(tmp_path, corners):
+    entry = corners["tt"]
+    figures = lock_time({"vdd": entry["vdd"], "folder": tmp_path}, fitted(entry), LOOP, start_ns=30.0)
+    plant = Plant(Bands(entry["points"], entry["temp"]), LOOP, entry["vdd"])
+    assert figures["lock_locked"] == 1
+    # 2 us start, about 9 us of search, then acquisition and a 1.9 us lock gate
+    assert 11.0 < figures["lock_us"] < 40.0
+    assert 10.5 < figures["lock_search_us"] < 12.0
+    assert figures["lock_band"] in expected_bands(plant)
+
+
+def test_lock_time_without_a_band(tmp_path, corners):
+    entry = corners["tt"]
+    figures = lock_time({"vdd": entry["vdd"], "folder": tmp_path}, fitted(entry, 1.10), LOOP, start_ns=30.0)
+    assert figures["lock_locked"] == 0 and figures["lock_us"] > 40.0
+
+
+def test_lock_time_needs_every_band(tmp_path, corners):
+    entry = corners["tt"]
+    partial = {"points": [point for point in entry["points"] if point[0] < 12], "temp": entry["temp"]}
+    with pytest.raises(RuntimeError):
+        lock_time({"vdd": entry["vdd"], "folder": tmp_path}, partial, LOOP, start_ns=30.0)
+
+
+def reset_case(folder, corners, rtl):
+    records = run_cases(folder, {"tt": {**corners["tt"], "start_ns": 30.0}}, SETTINGS,
+                        cases=["reset_from_unknown"], rtl=rtl)
+    return [check for check in records[0]["checks"] if not check["passed"]]
+
+
+def test_reset_test_passes_the_rtl(tmp_path, corners):
+    assert reset_case(tmp_path, corners, ROOT / "rtl") == []
+
+
+# a flop left out of the reset must show as an unknown output
+def test_reset_test_catches_an_unreset_flop(tmp_path, corners):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    top = rtl / "snapspread_ctrl.sv"
+    text = top.read_text()
+    assert text.count("            cal_fail <= 1'b0;\n") == 1
+    top.write_text(text.replace("            cal_fail <= 1'b0;\n", ""))
+    failed = reset_case(tmp_path / "run", corners, rtl)
+    assert any("cal_fail" in check["check"] or "cal_fail" in check["detail"] for check in failed)
+
+
+def test_missing_rtl_fails(tmp_path, corners):
+    with pytest.raises(RuntimeError):
+        run_cases(tmp_path, {"tt": {**corners["tt"], "start_ns": 30.0}}, SETTINGS,
+                  cases=["reset_from_unknown"], rtl=tmp_path / "empty")
+
+
+def test_bench_without_its_fixture_fails(tmp_path):
+    for folder in ("benches", "model", "rtl", "signoff"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    result = subprocess.run([sys.executable, "benches/logic.py"], cwd=tmp_path, capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "run")})
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout

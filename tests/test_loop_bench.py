@@ -1,0 +1,174 @@
+import importlib.util
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from model import measure
+
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "loop.py"
+spec = importlib.util.spec_from_file_location("loop_bench", SCRIPT)
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+T_REF = bench.T_REF
+
+
+def test_reference_ramps_cross_half_the_supply_at_their_edges():
+    edges = [10e-9, 17.5e-9]
+    points = bench.clock_points(edges, 1.2, 30e-9)
+    time = np.linspace(0, 30e-9, 300001)
+    wave = np.interp(time, [t for t, _ in points], [v for _, v in points])
+    assert np.allclose(measure.crossings(time, wave, 0.6, "rise"), edges, atol=0.2e-12)
+    assert np.allclose(measure.crossings(time, wave, 0.6, "fall"), np.array(edges) + T_REF / 2, atol=0.2e-12)
+
+
+def test_reference_plan_places_the_steps_after_the_preroll():
+    plan = bench.reference_plan(first_edge=12e-9, offset=20e-12)
+    count = bench.PREROLL_CYCLES + bench.CLOSED_CYCLES
+    assert all(len(edges) == count for edges in plan.values())
+    plain = plan["none"]
+    assert plain[0] == pytest.approx(12e-9 - 20e-12)
+    assert np.allclose(np.diff(plain), T_REF)
+    shift = plan["phase"] - plain
+    assert np.allclose(shift[: bench.PREROLL_CYCLES], 0)
+    assert np.allclose(shift[bench.PREROLL_CYCLES:], bench.PHASE_STEP)
+    faster = np.diff(plan["frequency"][bench.PREROLL_CYCLES - 1:])
+    assert np.allclose(faster, T_REF / (1 + bench.FREQ_STEP))
+    assert np.allclose(plan["frequency"][: bench.PREROLL_CYCLES], plain[: bench.PREROLL_CYCLES])
+
+
+def pump_figures(low, mid, high, up=250.0, down=280.0):
+    return {"spur_offset_ps_low": low, "spur_offset_ps_mid": mid, "spur_offset_ps_high": high,
+            "reset_ps": up, "reset_dn_ps": down}
+
+
+def test_static_offset_is_interpolated_to_the_locked_vtune():
+    pump = pump_figures(-15.0, 0.0, 10.0, up=280.0, down=280.0)
+    assert bench.static_offset(pump, 0.6, 1.2, 0.0) == pytest.approx(0.0)
+    assert bench.static_offset(pump, 0.45, 1.2, 0.0) == pytest.approx(-7.5e-12)
+    assert bench.static_offset(pump, 0.75, 1.2, 0.0) == pytest.approx(5e-12)
+    assert bench.static_offset(pump_figures(10.0, 0.0, -15.0, 280.0, 280.0), 0.75, 1.2, 0.0) == pytest.approx(-7.5e-12)
+
+
+def test_static_offset_moves_by_the_detector_skew_against_the_bench():
+    pump = pump_figures(0.0, 0.0, 0.0, up=246.0, down=282.0)
+    assert bench.static_offset(pump, 0.6, 1.2, -22e-12) == pytest.approx(-14e-12)
+    assert bench.static_offset(pump, 0.6, 1.2, -50e-12) == pytest.approx(14e-12)
+    with pytest.raises(RuntimeError):
+        bench.static_offset({"spur_offset_ps_mid": 0.0}, 0.6, 1.2, 0.0)
+    del pump["reset_dn_ps"]
+    with pytest.raises(RuntimeError):
+        bench.static_offset(pump, 0.6, 1.2, 0.0)
+
+
+def open_run(reference, divider_delay, up_width, down_width):
+    reference = np.asarray(reference)
+    return {"ref": reference, "fdiv": reference + divider_delay,
+            "up": (reference + 0.35e-9, np.full(len(reference), up_width)),
+            "dn": (reference + divider_delay + 0.35e-9, np.full(len(reference), down_width))}
+
+
+def test_detector_skew_is_the_width_difference_less_the_divider_delay():
+    edges = 12e-9 + np.arange(3) * T_REF
+    assert bench.detector_skew(open_run(edges, 2e-12, 255e-12, 277e-12)) == pytest.approx(-24e-12)
+    assert bench.detector_skew(open_run(edges, -3e-12, 277e-12, 255e-12)) == pytest.approx(25e-12)
+
+
+def test_detector_skew_leaves_out_cut_pulses_and_refuses_a_run_without_pairs():
+    edges = 12e-9 + np.arange(3) * T_REF
+    run = open_run(edges, 0.0, 255e-12, 277e-12)
+    run["dn"] = (np.array([4e-9, edges[1] + 0.35e-9, edges[2] + 0.35e-9]), np.array([8.2e-9, 277e-12, 277e-12]))
+    assert bench.detector_skew(run) == pytest.approx(-22e-12)
+    run["up"] = (np.array([]), np.array([]))
+    with pytest.raises(measure.MeasureError):
+        bench.detector_skew(run)
+
+
+def test_loop_model_takes_the_detector_gain_the_filter_and_the_fit():
+    fitted = {"fits": {"off": {"cvtune": 0.75e-12, "kvco": 250e6}}}
+    pump = {"icp_ua": 100.0, "r1_kohm": 9.4, "c1_pf": 67.0, "c2_pf": 6.1}
+    loop = bench.loop_model(pump, fitted, 122e-6)
+    assert loop.icp == pytest.approx(122e-6)
+    assert loop.r1 == pytest.approx(9.4e3)
+    assert loop.c1 == pytest.approx(67e-12)
+    assert loop.c2 == pytest.approx(6.85e-12)
+    assert (loop.kvco, loop.n, loop.tref) == (250e6, 24, T_REF)
+    with pytest.raises(RuntimeError):
+        bench.loop_model(pump, fitted, -122e-6)
+    del pump["c1_pf"]
+    with pytest.raises(RuntimeError):
+        bench.loop_model(pump, fitted, 122e-6)
+
+
+def test_detector_gain_is_interpolated_to_the_locked_vtune():
+    spur = SimpleNamespace(charge_slopes=lambda pump: {"low": 100e-6, "mid": 120e-6, "high": 130e-6})
+    assert bench.detector_gain(spur, {}, 0.6, 1.2) == pytest.approx(120e-6)
+    assert bench.detector_gain(spur, {}, 0.45, 1.2) == pytest.approx(110e-6)
+    assert bench.detector_gain(spur, {}, 0.75, 1.2) == pytest.approx(125e-6)
+
+
+def test_a_missing_part_of_the_model_stops_the_bench():
+    with pytest.raises(ModuleNotFoundError):
+        bench.project_module("no_such_part")
+
+
+def test_report_prints_numbers_only(capsys):
+    bench.report({"tx_locked": 1, "gain": np.float64(1.02), "flag": True, "note": "text", "points": [1, 2]})
+    assert capsys.readouterr().out.splitlines() == ["tx_locked = 1", "gain = 1.02", "flag = 1"]
+
+
+def model_parts(calls, fail=None):
+    def part(name, result):
+        def call(*args):
+            calls[name] = args
+            if name == fail:
+                raise RuntimeError(f"{name} failed")
+            return result
+        return call
+
+    parts = {
+        "spur": SimpleNamespace(measure=part("spur", {"icp_ua": 100.0, "r1_kohm": 9.4, "c1_pf": 67.0,
+                                                      "c2_pf": 6.1, "spur_dbc": -70.0}),
+                                charge_slopes=lambda pump: {"low": 120e-6, "mid": 122e-6, "high": 124e-6}),
+        "noise": SimpleNamespace(budget=part("noise", {"jitter_ps": 0.8})),
+        "ssc": SimpleNamespace(spread=part("ssc", {"ssc_depth_pct": 0.5, "ssc_rate_khz": 32.0})),
+        "lock": SimpleNamespace(lock_time=part("lock", {"lock_us": 25.0})),
+    }
+    return parts.__getitem__
+
+
+def fitted_corner():
+    return {"fits": {"off": {"cvtune": 0.75e-12, "kvco": 250e6}}, "vtune": 0.6,
+            "benches": {"vco": {}, "div4": {}, "div47": {"count_errors": 0.0}}}
+
+
+def test_model_mode_calls_each_part_once_and_prints_its_figures(monkeypatch, capsys):
+    calls = {}
+    monkeypatch.setattr(bench, "project_module", model_parts(calls))
+    monkeypatch.setattr(bench.spice, "run_bench", lambda setup, deck, name: {"vco_start_ns": 30.0})
+    setup, fitted = {"vdd": 1.2}, fitted_corner()
+    bench.run_model(setup, fitted)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name in ("bw_mhz", "pm_deg", "spur_dbc", "jitter_ps", "ssc_depth_pct", "ssc_rate_khz", "lock_us"):
+        assert name in printed
+    assert calls["spur"] == (setup, fitted["fits"]["off"])
+    assert calls["ssc"][3] is fitted["benches"]["div47"]
+    assert calls["lock"][3] == 30.0
+    assert calls["noise"][2].icp == pytest.approx(122e-6)
+
+
+@pytest.mark.parametrize("fail", ["spur", "noise", "ssc", "lock"])
+def test_model_mode_stops_on_a_failing_part(monkeypatch, fail):
+    monkeypatch.setattr(bench, "project_module", model_parts({}, fail))
+    monkeypatch.setattr(bench.spice, "run_bench", lambda setup, deck, name: {"vco_start_ns": 30.0})
+    with pytest.raises(RuntimeError):
+        bench.run_model({"vdd": 1.2}, fitted_corner())
+
+
+def test_model_mode_stops_without_a_start_time(monkeypatch):
+    monkeypatch.setattr(bench, "project_module", model_parts({}))
+    monkeypatch.setattr(bench.spice, "run_bench", lambda setup, deck, name: {})
+    with pytest.raises(RuntimeError):
+        bench.run_model({"vdd": 1.2}, fitted_corner())

@@ -1,0 +1,298 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import measure, noise
+from model.loop import Loop
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 1 / 3.2e9
+
+
+def loop():
+    return Loop(icp=100e-6, r1=9.5e3, c1=67e-12, c2=6.4e-12, kvco=250e6, n=24, tref=7.5e-9)
+
+
+# impulse sensitivity
+
+def kicked_oscillator(isf, charge, kicks, stop, settle=0.0):
+    """Crossings of sin(phase) for an oscillator whose kicks shift its phase by isf(phase) * charge.
+
+    A kick may also leave a passing disturbance that dies away within a cycle, as the tank's
+    amplitude does, which the line fits must leave out.
+    """
+    time = np.arange(0, stop, PERIOD / 200)
+    phase = 2 * math.pi * time / PERIOD
+    for kick in kicks:
+        theta = np.interp(kick, time, phase) % (2 * math.pi)
+        after = time >= kick
+        phase[after] += isf(theta) * charge + settle * np.exp(-(time[after] - kick) / (0.4 * PERIOD))
+    value = np.sin(phase)
+    return measure.crossings(time, value, 0.0, "rise"), measure.crossings(time, value, 0.0, "fall")
+
+
+def true_isf(theta):
+    return 2e12 * np.sin(theta + 0.3) + 0.4e12 * np.cos(2 * theta) + 0.1e12
+
+
+def test_kicks_recover_a_known_isf_within_a_few_percent():
+    kicks = noise.kick_times(20 * PERIOD, 24, 6, PERIOD)
+    rises, falls = kicked_oscillator(true_isf, 10e-15, kicks, kicks[-1] + 8 * PERIOD, settle=0.02)
+    theta, shift = noise.kick_shifts(rises, falls, kicks, PERIOD)
+    recovered = noise.Isf.fit(theta, shift / 10e-15, 4)
+    grid = np.linspace(0, 2 * math.pi, 50)
+    error = np.max(np.abs(recovered(grid) - true_isf(grid))) / 2e12
+    assert error < 0.03
+    assert abs(recovered.mean - 0.1e12) < 0.05e12
+    assert abs(recovered.rms - math.sqrt(0.1e12 ** 2 + (2e12 ** 2 + 0.4e12 ** 2) / 2)) < 0.03 * 2e12
+
+
+def test_swapped_edges_move_the_isf_by_half_a_cycle():
+    kicks = noise.kick_times(20 * PERIOD, 24, 6, PERIOD)
+    rises, falls = kicked_oscillator(true_isf, 10e-15, kicks, kicks[-1] + 8 * PERIOD)
+    theta, shift = noise.kick_shifts(falls, rises, kicks, PERIOD)
+    swapped = noise.Isf.fit(theta, shift / 10e-15, 4)
+    grid = np.linspace(0, 2 * math.pi, 50)
+    assert np.max(np.abs(swapped(grid) - true_isf(grid - math.pi))) < 0.03 * 2e12
+    assert np.max(np.abs(swapped(grid) - true_isf(grid))) > 2e12
+
+
+def test_a_kick_that_delays_the_crossings_is_a_negative_shift():
+    kicks = noise.kick_times(20 * PERIOD, 20, 6, PERIOD)
+    rises, falls = kicked_oscillator(lambda theta: -1e12 * np.ones_like(theta), 10e-15, kicks, kicks[-1] + 8 * PERIOD)
+    _, shift = noise.kick_shifts(rises, falls, kicks, PERIOD)
+    assert np.allclose(shift, -0.01, rtol=0.01)
+
+
+def test_isf_fit_refuses_too_few_kicks_and_garbage():
+    with pytest.raises(noise.NoiseError):
+        noise.Isf.fit([0.1, 0.2, 0.3], [1, 2, 3], 2)
+    with pytest.raises(noise.NoiseError):
+        noise.Isf.fit(np.linspace(0, 6, 10), [1, 2, 3, 4, float("nan"), 6, 7, 8, 9, 10], 2)
+
+
+def test_kick_shifts_refuse_a_run_without_a_settled_start():
+    kicks = noise.kick_times(20 * PERIOD, 20, 6, PERIOD)
+    rises, falls = kicked_oscillator(true_isf, 10e-15, kicks, kicks[-1] + 8 * PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(rises[rises > kicks[0]], falls[falls > kicks[0]], kicks, PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(rises, falls, kicks[::-1], PERIOD)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(rises, falls, np.append(kicks, kicks[-1] + 100 * PERIOD), PERIOD)
+
+
+# phase noise to jitter
+
+def test_flat_minus_100_dbc_gives_its_known_jitter_at_ck():
+    f = np.logspace(4, math.log10(50e6), 50)
+    jitter = noise.jitter_from_ssb(f, np.full_like(f, -100.0), 800e6)
+    expected = math.sqrt(2 * 1e-10 * (50e6 - 1e4)) / (2 * math.pi * 800e6)
+    assert abs(jitter - expected) / expected < 1e-3
+    assert abs(expected - 19.89e-12) < 0.01e-12
+
+
+def test_falling_20_db_a_decade_gives_its_known_jitter():
+    f = np.logspace(3, 9, 300)
+    dbc = -80 - 20 * np.log10(f / 1e4)
+    jitter = noise.jitter_from_ssb(f, dbc, 3.2e9)
+    expected = math.sqrt(2 * 1e-8 * 1e8 * (1 / 1e4 - 1 / 50e6)) / (2 * math.pi * 3.2e9)
+    assert abs(jitter - expected) / expected < 1e-3
+
+
+def test_jitter_refuses_a_short_or_garbled_density():
+    f = np.logspace(5, 7, 20)
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(f, np.ones_like(f))
+    f = np.logspace(3, 9, 20)
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(f, -np.ones_like(f))
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(f[::-1], np.ones_like(f))
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_jitter(f, np.ones(19))
+
+
+def test_shares_add_as_root_sum_of_squares_in_either_order():
+    assert noise.total([0.3, 0.4]) == pytest.approx(0.5)
+    assert noise.total([0.4, 0.3]) == pytest.approx(0.5)
+    assert noise.total([1.2, 0.5, 0.0]) == noise.total([0.0, 0.5, 1.2])
+    with pytest.raises(noise.NoiseError):
+        noise.total([])
+    with pytest.raises(noise.NoiseError):
+        noise.total([0.3, float("nan")])
+    with pytest.raises(noise.NoiseError):
+        noise.total([0.3, -0.1])
+
+
+def test_reference_is_the_assumed_crystal_oscillator():
+    ssb = 10 * np.log10(noise.reference_phase_noise([1e4, 1e8]) / 2)
+    assert abs(ssb[0] + 140) < 0.2
+    assert abs(ssb[1] + 155) < 0.01
+
+
+# loop shaping
+
+def test_vco_noise_is_high_passed_and_reference_noise_low_passed():
+    model = loop()
+    assert abs(noise.vco_transfer(model, 1e3)) < 1e-3
+    assert abs(abs(noise.vco_transfer(model, 200e6)) - 1) < 0.02
+    low = noise.reference_transfer(model, 1e3)
+    assert abs(low - 24) < 0.05
+    assert abs(noise.reference_transfer(model, 200e6)) < 0.1
+
+
+def test_the_two_paths_add_to_one():
+    model = loop()
+    f = np.logspace(3, 8, 30)
+    assert np.allclose(noise.vco_transfer(model, f) + noise.reference_transfer(model, f) / model.n, 1)
+
+
+def test_r1_noise_is_band_pass_around_the_loop_bandwidth():
+    model = loop()
+    peak = abs(noise.r1_transfer(model, model.bandwidth()))
+    assert abs(noise.r1_transfer(model, 1e3)) < 0.05 * peak
+    assert abs(noise.r1_transfer(model, 200e6)) < 0.05 * peak
+    # near the crossover the filter voltage reaches the VCO as kvco / f with R1 against C1 and C2
+    assert 0.1 * model.kvco / model.bandwidth() < peak < 10 * model.kvco / model.bandwidth()
+
+
+def test_pump_noise_refers_to_the_output_through_two_pi_over_icp():
+    model = loop()
+    flat = np.full_like(noise.GRID, 1e-24)
+    zero = np.zeros_like(noise.GRID)
+    parts = {"vco": {"core": zero}, "pump": flat, "pfd": zero, "r1": zero, "div": zero, "out": zero}
+    density = noise.at_ck(parts, model)["pump"]
+    low = density[0] * (2 * math.pi * 3.2e9) ** 2
+    assert low == pytest.approx(1e-24 * (2 * math.pi / 100e-6) ** 2 * 24 ** 2, rel=0.02)
+
+
+def test_edge_noise_outside_the_loop_adds_at_ck():
+    model = loop()
+    zero = np.zeros_like(noise.GRID)
+    sigma = 1e-12
+    parts = {"vco": {"core": zero}, "pump": zero, "pfd": zero, "r1": zero, "div": zero,
+             "out": np.full_like(noise.GRID, 2 * sigma ** 2 / 800e6)}
+    jitter = noise.integrated_jitter(noise.GRID, noise.at_ck(parts, model)["out"])
+    assert jitter == pytest.approx(sigma * math.sqrt(2 * (50e6 - 1e4) / 800e6), rel=1e-3)
+
+
+# netlists
+
+NETLIST = """* two levels
+.subckt pair A B VSS
+XM1 A B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; a comment
+XM2 B A
++ VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends
+.subckt top VDD VSS OUTP OUTN
+XP OUTP OUTN TAIL VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ inline
+XR TAIL VDD VSS rppd w=1u l=2u
+XPAIR OUTP OUTN VSS pair
+.ends top
+"""
+
+
+def test_flatten_names_nets_as_ngspice_does():
+    cells = noise.subcircuits(NETLIST)
+    devices = noise.flatten(cells, "top", ["vdd", "0", "outp", "outn"], "xtop.")
+    names = {d.name: d.nodes for d in devices}
+    assert names == {"xtop.xp": ["outp", "outn", "xtop.tail", "vdd"],
+                     "xtop.xpair.xm1": ["outp", "outn", "0", "0"],
+                     "xtop.xpair.xm2": ["outn", "outp", "0", "0"]}
+    assert all(d.params.startswith("w=") for d in devices)
+
+
+def test_flatten_refuses_a_missing_cell_or_a_wrong_port_count():
+    cells = noise.subcircuits(NETLIST)
+    with pytest.raises(noise.NoiseError):
+        noise.flatten(cells, "vco", ["a"], "x.")
+    with pytest.raises(noise.NoiseError):
+        noise.flatten(cells, "top", ["vdd", "0", "outp"], "x.")
+    with pytest.raises(noise.NoiseError):
+        noise.instance("x1 a b w=1u c")
+
+
+def test_edge_crossings_skip_small_swings_and_give_the_slew():
+    time = np.linspace(0, 1e-9, 1001)
+    ramp = np.clip((time - 0.4e-9) / 100e-12, 0, 1) * 1.2
+    small = 0.6 + 0.2 * np.sin(2 * math.pi * 3e9 * time)
+    found = noise.edge_crossings(time, {"a": ramp, "b": small}, (0, 1e-9), 1.2, ["a", "b"])
+    assert len(found) == 1
+    net, t, slew = found[0]
+    assert net == "a" and abs(t - 0.45e-9) < 1e-13 and abs(slew - 1.2e10) < 1e7
+
+
+def test_echoed_rows_refuse_garbage():
+    rows = noise.read_rows('"spectrum 3 1e-12 2e-12"\nspectrum low 5e-12\n', "spectrum")
+    assert np.allclose(rows["3"], [1e-12, 2e-12]) and np.allclose(rows["low"], [5e-12])
+    with pytest.raises(noise.NoiseError):
+        noise.read_rows("spectrum 3 1e-12 nan-ish\n", "spectrum")
+
+
+def test_saved_budget_reads_back_and_refuses_garbage(tmp_path):
+    densities = {"pump": np.full_like(noise.GRID, 1e-30), "ref": np.full_like(noise.GRID, 4e-30)}
+    noise.save(tmp_path / "budget.txt", densities, np.full_like(noise.GRID, 1e-10))
+    table = noise.read_budget(tmp_path / "budget.txt")
+    assert np.allclose(table["frequency"], noise.GRID)
+    assert table["ref"][0] - table["pump"][0] == pytest.approx(10 * math.log10(4), abs=1e-4)
+    with pytest.raises(noise.NoiseError):
+        noise.read_budget(tmp_path / "missing.txt")
+    with pytest.raises(noise.NoiseError):
+        noise.read_budget(CASES / "budget_garbled.txt")
+    with pytest.raises(noise.NoiseError):
+        noise.read_budget(CASES / "budget_short_row.txt")
+
+
+def test_interleaved_kicks_spread_each_node_over_the_run():
+    labels = noise.interleave([("outp", 12), ("tail", 8)])
+    assert labels.count("outp") == 12 and labels.count("tail") == 8
+    tail = [k for k, label in enumerate(labels) if label == "tail"]
+    assert tail[0] < 4 and tail[-1] > 15
+
+
+def test_pump_white_noise_scales_with_the_share_and_flicker_with_its_square():
+    f = np.logspace(3, 9, 61)
+    spectrum = 1e-24 + 1e-20 * 1e3 / f
+    density = noise.gated(f, spectrum, 0.05)
+    white = 1e-24 + 1e-20 * 1e3 / 1e9
+    assert density[0] == pytest.approx(white * 0.05 + (1e-20 * 1e3 / 1e4 - 1e-20 * 1e3 / 1e9) * 0.05 ** 2, rel=1e-3)
+    assert density[-1] == pytest.approx(white * 0.05 + (1e-20 * 1e3 / 50e6 - 1e-20 * 1e3 / 1e9) * 0.05 ** 2, rel=1e-3)
+    with pytest.raises(noise.NoiseError):
+        noise.gated(f, spectrum, 1.2)
+
+
+def test_spectra_from_a_log_are_squared_and_a_missing_or_bad_one_fails():
+    log = '"spectrum low 1e-9 1e-10"\n"frequency low 1000 10000"\n'
+    frequency, density = noise.read_spectra(log, ["low"], "case")["low"]
+    assert np.allclose(frequency, [1e3, 1e4]) and np.allclose(density, [1e-18, 1e-20])
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectra(log, ["low", "high0"], "case")
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectra('"spectrum low 1e-9"\n"frequency low 1000 10000"\n', ["low"], "case")
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectra('"spectrum low 1e-9 -1e-10"\n"frequency low 1000 10000"\n', ["low"], "case")
+
+
+def test_vco_noise_far_outside_the_loop_reaches_ck_as_timing_unchanged():
+    model = loop()
+    zero = np.zeros_like(noise.GRID)
+    parts = {"vco": {"core": np.full_like(noise.GRID, 1e-14)}, "pump": zero, "pfd": zero, "r1": zero,
+             "div": zero, "out": zero}
+    density = noise.at_ck(parts, model)["vco_core"]
+    assert density[-1] == pytest.approx(1e-14 / (2 * math.pi * 3.2e9) ** 2, rel=0.01)
+    assert density[0] < 1e-3 * density[-1]
+
+
+def test_frequency_between_reads_a_step_in_frequency():
+    first = np.arange(0, 40) * PERIOD
+    second = first[-1] + np.arange(1, 41) / 3.21e9
+    crossings = np.concatenate([first, second])
+    rises, falls = crossings, crossings + 0.5 / 3.2e9
+    falls[40:] = crossings[40:] + 0.5 / 3.21e9
+    assert noise.frequency_between(rises, falls, 0, first[-1]) == pytest.approx(3.2e9, rel=1e-9)
+    assert noise.frequency_between(rises, falls, first[-1] + 0.2e-9, second[-1]) == pytest.approx(3.21e9, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.frequency_between(rises, falls, 1.0, 2.0)

@@ -11,3 +11,9 @@ code 64 that reads the settled VP - VN beside the CK duty at its crossing gave t
 which the means are equal: 50.21, 50.01, 49.82 and 49.69 % for 6, 7, 8 and 9 um. The PMOS is
 now 7 um. The offset moves by about 0.2 % for each micrometre, so mismatch in the two paths
 goes straight into the trimmed duty.
+
+With the three-section detector the same kind of deck (code 64, 50 % input, comparator idle,
+40 ns from the integrators' initial values) puts the balance at 49.94 % at tt, 49.82 % at ss
+and 49.93 % at ff. The corrector bench at ss ends 0.24 to 0.34 % low for all three inputs, so
+about half of that comes from the buffers and the rest from the search's quantisation and
+sampled ripple. The PMOS was left at 7 um.

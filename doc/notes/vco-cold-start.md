@@ -16,3 +16,9 @@ scratch runs.
 The VCO bench does not show this, because its 5 mA kick starts a large swing, which the core
 sustains at −40 °C. The margin for a start from noise at ss and −40 °C is therefore small.
 A start from off in the sequencer's 2 µs is not shown at that crossing.
+
+## Resolution
+
+The core was rebuilt with lower current densities and a saturated tail (vco-tail-headroom.md).
+The start bench now runs from EN low at −40 °C and at 125 °C at each corner's process and
+supply, and prints the slower start. At ss and −40 °C the VCO settles to 0.1 % in 318 ns.
