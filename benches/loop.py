@@ -20,16 +20,25 @@ T_MAX = fit.T_STEP
 EDGE = 50e-12
 START_NS = 10.0
 OPEN_CYCLES = 2
-CALIBRATION_RUNS = 4
+CALIBRATION_RUNS = 5
 PERIOD_TOLERANCE = 0.5e-12
 JUMP_WINDOW = (6e-9, 10e-9)
 JUMP_TOLERANCE = 0.3e-3
 PREROLL_CYCLES = 2
 CLOSED_CYCLES = 20
+WARM_NS = 450.0
+SETTLE_CELLS = ("bias", "vco", "cp", "dcc_trim", "dcc_det")
+TANK = ["outp", "outn"]
+KICK = 0.2
+COIL_Q = 10.0
 PHASE_STEP = 200e-12
 FREQ_STEP = 1e-3
 BLOCK_BENCHES = {"vco": "benches/vco.sp", "div4": "benches/div4.sp", "div47": "benches/div47.sp"}
 MODES = ("model", "loop")
+# The sequencer waits 267 reference cycles after EN whatever the start, and the vco_start row
+# holds the bias and VCO start under 2 us at every corner, so the plant starts the VCO at that
+# bound instead of running the start deck again.
+START_BOUND_NS = 2000.0
 
 
 def corner():
@@ -59,6 +68,7 @@ def block_benches(setup):
     with ThreadPoolExecutor(max_workers=len(BLOCK_BENCHES)) as pool:
         runs = {block: pool.submit(spice.run_bench, setup, deck, block) for block, deck in BLOCK_BENCHES.items()}
         benches = {block: run.result() for block, run in runs.items()}
+    report({f"cpu_{block}_s": spice.cpu_seconds(lambda path, block=block: path.name == block) for block in BLOCK_BENCHES})
     return benches, fit.read_points(Path(setup["folder"]) / "vco_points.txt")
 
 
@@ -113,7 +123,116 @@ def band_pins(band):
     return " ".join("VDD" if band >> bit & 1 else "0" for bit in (3, 2, 1, 0))
 
 
-def transistor_deck(setup, name, vtune, jump, band, reference_edges, close_at, stop):
+TRACES = ["v(ref)", "v(fdiv)", "v(xtop.vcoclk)", "v(vt)", "v(xtop.xlf.vz)", "v(xtop.up)", "v(xtop.dn)", "i(vdd)"]
+
+
+def netlist_cells(paths):
+    """Ports and element lines of every subcircuit in the files, in lower case and without parameters."""
+    cells, current = {}, None
+    for path in paths:
+        lines = []
+        for line in Path(path).read_text().lower().splitlines():
+            line = line.split(";")[0].strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        for line in lines:
+            words = [word for word in line.split() if "=" not in word]
+            if words[0] == ".subckt":
+                current = cells[words[1]] = {"ports": set(words[2:]), "elements": []}
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and not words[0].startswith("."):
+                current["elements"].append(words)
+    return cells
+
+
+def slow_nodes(cells, cell="snapspread", path="xtop"):
+    """Internal nodes of the settle cells under the top instance, by hierarchical name."""
+    nodes = set()
+    for words in cells[cell]["elements"]:
+        kind = words[0][0]
+        if kind == "x" and words[-1] in cells:
+            nodes |= slow_nodes(cells, words[-1], f"{path}.{words[0]}")
+        elif cell in SETTLE_CELLS:
+            terminals = words[1:-1] if kind == "x" else words[1:3] if kind in "rcl" else words[1:5] if kind == "m" else []
+            nodes |= {f"{path}.{node}" for node in terminals if node not in cells[cell]["ports"] and node != "0"}
+    return nodes
+
+
+def running_means(wave, nodes, start, stop):
+    return {node: measure.window_mean(wave["time"], wave[f"v({node})"], start, stop) for node in nodes}
+
+
+def running_state(wave, nodes):
+    """Node means and the tank's differential amplitude over the last reference cycle."""
+    stop = wave["time"][-1]
+    inside = wave["time"] >= stop - T_REF
+    amplitude = float(np.ptp(wave["v(outp)"][inside] - wave["v(outn)"][inside]) / 2)
+    return running_means(wave, nodes, stop - T_REF, stop) | {"amplitude": amplitude}
+
+
+# The operating point holds the coil as a short, so the kick sets its current to the kick
+# voltage over its series resistance. A kick of the running amplitude over Q starts the tank at
+# its zero crossing with its running current, about its running common mode (near 0.41 V at
+# tt). A 0.2 V kick about half the supply put five times that current in the coil, and the
+# overshoot took about 40 mV off VB, which then needed hundreds of ns to recover.
+def tank_start(start, vdd):
+    if "amplitude" not in start:
+        return f"v(outp)={vdd / 2 + KICK:.4f} v(outn)={vdd / 2 - KICK:.4f}"
+    centre = (start["outp"] + start["outn"]) / 2
+    kick = start["amplitude"] / COIL_Q / 2
+    return f"v(outp)={centre + kick:.4f} v(outn)={centre - kick:.4f}"
+
+
+# The slow nodes of the tank's bias (VB behind 10 pF, the regulator's X, the tail gate filter)
+# take 350 to 450 ns to settle after start-up. The oscillator and its bias alone run there
+# at a fraction of the whole loop's cost, with s2c and skew as the tank's load.
+def warm_deck(setup, name, vtune, band, nodes):
+    vdd = setup["vdd"]
+    stop = WARM_NS * 1e-9
+    return f"""* vco warm-up {name}
+.include {setup['header']}
+.include {setup['netlist']}
+Vdd VDD 0 {vdd}
+Vt vt 0 {vtune:.6f}
+xbias VDD 0 VDD icp ivco idcc vbp4 bias
+xvco VDD 0 VDD vt {band_pins(band)} ivco outp outn vco
+xs2c VDD 0 outp outn vcoclk s2c
+xskew VDD 0 vcoclk clk clkb skew
+xcoil outp outn 0 coil
+.ic {tank_start({}, vdd)}
+.options method=trap
+.tran 1p {stop:.6e} {stop - T_REF:.6e} {T_MAX:.4e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.txt {' '.join(f"v({node})" for node in nodes)}
+.endc
+.end
+"""
+
+
+def warm_start(setup, band, vtune, nodes):
+    """Running values of the oscillator's and bias cell's slow nodes, named as in the loop deck."""
+    local = sorted(node.removeprefix("xtop.") for node in nodes if node.startswith(("xtop.xvco.", "xtop.xbias.")))
+    if not local:
+        raise RuntimeError("no internal vco or bias node found in the netlist")
+    spice.run(warm_deck(setup, "warm", vtune, band, local + TANK), setup["folder"], "warm")
+    wave = measure.read_wrdata(setup["folder"] / "warm.txt", [f"v({node})" for node in local + TANK])
+    state = running_state(wave, local + TANK)
+    return {node if node in TANK + ["amplitude"] else f"xtop.{node}": value for node, value in state.items()}
+
+
+def ic_lines(values):
+    pairs = [f"v({node})={value:.6f}" for node, value in sorted(values.items()) if node.startswith("xtop.")]
+    lines = [" ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
+    return ".ic " + "\n+ ".join(lines) if lines else ""
+
+
+def transistor_deck(setup, name, vtune, jump, band, reference_edges, close_at, stop, start, nodes=()):
     vdd = setup["vdd"]
     cpen = [(0.0, 0.0), (stop, 0.0)] if close_at is None else [(0.0, 0.0), (close_at, 0.0), (close_at + EDGE, vdd), (stop, vdd)]
     return f"""* transistor loop {name}
@@ -136,7 +255,11 @@ xtop VDD 0 VDD ref {band_pins(band)} VDD 0 cpen 0 0
 xcoil outp outn 0 coil
 
 * VTUNE starts below C1 by the step that the tank's start-up puts on it
-.ic v(vt)={vtune - jump:.6f} v(xtop.xlf.vz)={vtune:.6f} v(outp)={vdd / 2 + 0.2:.3f} v(outn)={vdd / 2 - 0.2:.3f}
+.ic v(vt)={vtune - jump:.6f} v(xtop.xlf.vz)={vtune:.6f} {tank_start(start, vdd)}
+
+* slow nodes at their running values
+{ic_lines(start)}
+
 * the whole loop's operating point fails gmin and source stepping without a shunt; 1 Gohm loads no node
 .options method=trap rshunt=1e9
 .tran 1p {stop:.6e} 0 {T_MAX:.4e}
@@ -144,18 +267,18 @@ xcoil outp outn 0 coil
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.txt v(ref) v(fdiv) v(xtop.vcoclk) v(vt) v(xtop.xlf.vz) v(xtop.up) v(xtop.dn) i(vdd)
+wrdata {name}.txt {' '.join(TRACES + [f"v({node})" for node in nodes])}
 .endc
 .end
 """
 
 
-def transistor_run(setup, name, **deck):
-    spice.run(transistor_deck(setup, name, **deck), setup["folder"], name)
-    columns = ["v(ref)", "v(fdiv)", "v(xtop.vcoclk)", "v(vt)", "v(xtop.xlf.vz)", "v(xtop.up)", "v(xtop.dn)", "i(vdd)"]
-    wave = measure.read_wrdata(setup["folder"] / f"{name}.txt", columns)
+def transistor_run(setup, name, nodes=(), **deck):
+    spice.run(transistor_deck(setup, name, nodes=nodes, **deck), setup["folder"], name)
+    wave = measure.read_wrdata(setup["folder"] / f"{name}.txt", TRACES + [f"v({node})" for node in nodes])
     half = setup["vdd"] / 2
     return {
+        "running": running_state(wave, nodes) if nodes else {},
         "time": wave["time"],
         "ref": measure.crossings(wave["time"], wave["v(ref)"], half),
         "fdiv": measure.crossings(wave["time"], wave["v(fdiv)"], half),
@@ -171,30 +294,47 @@ def transistor_run(setup, name, **deck):
 # The tank's start-up lifts VTUNE by a few mV in its first 6 ns while C1 holds, and the two
 # then share charge through R1 for about 60 ns, which a closed run would read as a frequency
 # step. Each open run measures that lift so that the next starts VTUNE below C1 by it.
-def calibrate(setup, band, vtune, kvco):
+def calibrate(setup, band, vtune, kvco, start, nodes):
     """VTUNE and its start-up lift that put the open loop's FDIV on the reference period.
 
-    Every run after the first has REF on the previous run's FDIV edges, for the detector's skew.
+    Every run after the first has REF on the previous run's FDIV edges, for the detector's skew,
+    and starts the slow nodes where the previous run left them. The last run's start is returned
+    for the closed runs, which must retrace it up to their pre-roll.
     """
     stop = START_NS * 1e-9 + (OPEN_CYCLES + 1.2) * T_REF
     jump = 0.0
     reference = []
+    previous = None
     for attempt in range(CALIBRATION_RUNS):
-        run = transistor_run(setup, f"open{attempt}", vtune=vtune, jump=jump, band=band,
-                             reference_edges=reference, close_at=None, stop=stop)
+        run = transistor_run(setup, f"open{attempt}", nodes=nodes, vtune=vtune, jump=jump, band=band,
+                             reference_edges=reference, close_at=None, stop=stop, start=start)
         edges = run["fdiv"][run["fdiv"] > START_NS * 1e-9]
         if len(edges) < OPEN_CYCLES + 1:
             raise RuntimeError(f"open run {attempt}: FDIV has {len(edges)} edges after start-up")
         period = (edges[OPEN_CYCLES] - edges[0]) / OPEN_CYCLES
         left = measure.window_mean(run["time"], run["vt"] - run["vz"], *JUMP_WINDOW)
         if reference and abs(period - T_REF) < PERIOD_TOLERANCE and abs(left) < JUMP_TOLERANCE:
-            return vtune, jump, edges, detector_skew(run), attempt + 1
+            moved = max(abs(value - start[node]) for node, value in run["running"].items()
+                        if node.startswith("xtop.xvco.") and node in start)
+            return vtune, jump, edges, detector_skew(run), attempt + 1, start, moved
         seen = measure.window_mean(run["time"], run["vt"], edges[0], edges[OPEN_CYCLES])
-        vtune = seen + (F_VCO - N_TOTAL / period) / kvco
+        frequency = N_TOTAL / period
+        vtune = seen + (F_VCO - frequency) / secant_gain(previous, (seen, frequency), kvco)
+        previous = (seen, frequency)
         jump += left
         reference = list(edges[: OPEN_CYCLES + 1])
+        start = {**start, **run["running"]}
     raise RuntimeError(f"FDIV period {period * 1e12:.1f} ps and VTUNE {left * 1e3:.2f} mV off C1 "
                        f"after {CALIBRATION_RUNS} open runs")
+
+
+# The fit's KVCO can be 20 % off the whole loop's, so from the second run on the gain is taken
+# from the last two runs where they lie far enough apart and near the fit's.
+def secant_gain(previous, latest, kvco):
+    if previous is None or abs(latest[0] - previous[0]) < 1e-3:
+        return kvco
+    gain = (latest[1] - previous[1]) / (latest[0] - previous[0])
+    return gain if 0.5 * kvco < gain < 2 * kvco else kvco
 
 
 def detector_skew(run):
@@ -225,13 +365,13 @@ def reference_plan(first_edge, offset):
     }
 
 
-def closed_runs(setup, band, vtune, jump, first_edge, offset):
+def closed_runs(setup, band, vtune, jump, first_edge, offset, start):
     plan = reference_plan(first_edge, offset)
     close_at = plan["none"][PREROLL_CYCLES - 1] + T_REF / 2
     stop = max(edges[-1] for edges in plan.values()) + T_REF / 2
     with ThreadPoolExecutor(max_workers=len(plan)) as pool:
         futures = {kind: pool.submit(transistor_run, setup, f"closed_{kind}", vtune=vtune, jump=jump, band=band,
-                                     reference_edges=list(edges), close_at=close_at, stop=stop)
+                                     reference_edges=list(edges), close_at=close_at, stop=stop, start=start)
                    for kind, edges in plan.items()}
         return {kind: future.result() for kind, future in futures.items()}, close_at
 
@@ -308,11 +448,17 @@ def static_offset(pump, vtune, vdd, skew):
 
 def transistor_loop(setup, fitted, pump):
     tuning = fitted["fits"]["off"]
-    vtune, jump, edges, skew, attempts = calibrate(setup, tuning["band"], tuning["vlock"], tuning["kvco"])
+    files = [setup["netlist"]] + [ROOT / "cells" / f"{name}.sp" for name in ("div47", "dcc", "snapspread")]
+    nodes = sorted(slow_nodes(netlist_cells(files))) + TANK
+    warm = warm_start(setup, tuning["band"], tuning["vlock"], nodes)
+    vtune, jump, edges, skew, attempts, start, moved = calibrate(setup, tuning["band"], tuning["vlock"],
+                                                                 tuning["kvco"], warm, nodes)
     offset = static_offset(pump.result(), vtune, setup["vdd"], skew)
-    runs, close_at = closed_runs(setup, tuning["band"], vtune, jump, edges[0], offset)
+    runs, close_at = closed_runs(setup, tuning["band"], vtune, jump, edges[0], offset, start)
     return runs, close_at, {"tx_vtune_v": vtune, "tx_vtune_lift_mv": jump * 1e3, "tx_open_runs": attempts,
-                            "tx_detector_skew_ps": skew * 1e12, "tx_static_offset_ps": offset * 1e12}
+                            "tx_detector_skew_ps": skew * 1e12, "tx_static_offset_ps": offset * 1e12,
+                            "tx_started_nodes": len(start), "tx_start_moved_mv": moved * 1e3,
+                            "cpu_warm_s": spice.cpu_seconds(lambda path: path.name == "warm")}
 
 
 # modes
@@ -323,6 +469,10 @@ def is_settle_run(path):
 
 def is_pump_run(path):
     return path.name.startswith("spur_")
+
+
+def is_noise_run(path):
+    return path.name.startswith("noise_")
 
 
 def is_open_run(path):
@@ -341,10 +491,8 @@ def run_model(setup, fitted):
     report(pump)
     report(noise.budget(setup, fitted, loop))
     report(ssc.spread(setup, fitted, loop, fitted["benches"]["div47"]))
-    start = spice.run_bench(setup, "benches/vco_start.sp", "vco_start")
-    if "vco_start_ns" not in start:
-        raise RuntimeError("the vco start bench printed no vco_start_ns")
-    report(lock.lock_time(setup, fitted, loop, start["vco_start_ns"]))
+    report(lock.lock_time(setup, fitted, loop, START_BOUND_NS))
+    report({"cpu_spur_s": spice.cpu_seconds(is_pump_run), "cpu_noise_s": spice.cpu_seconds(is_noise_run)})
 
 
 def run_loop(setup, fitted):

@@ -23,10 +23,12 @@ xs2c vdd 0 outp outn clk s2c
 cskew clk 0 12f
 * est. gate load of the skew block input
 
-.option method=trap
+* a 12.5 ps step and a loose trtol cut the cost but run the tank up to 0.6 % slow, which cancels because every window is compared with the same run's own settled frequency
+.option method=trap trtol=25
 
 .control
 set num_threads=1
+save v(clk)
 let tedge = 20e-9
 let tstop = 1.5e-6
 let threshold = @vdd[dc]/2
@@ -46,7 +48,7 @@ while j < 2
   let tcheck = tedge + 40e-9
   delete all
   stop when time > $&tcheck
-  tran 6.25p $&tstop
+  tran 12.5p $&tstop
   let done = 0
   while done = 0
     let tnow = time[length(time) - 1]

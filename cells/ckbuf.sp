@@ -7,7 +7,7 @@ XMP1 A IN VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=
 
 * complement path, one inverter
 XMN2 B A VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  ; fanout 3 into the driver
-XMP2 B A VDD VDD sg13_lv_pmos w=7u l=0.13u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u  ; sets the CKB pulse width so that its mean matches that of CK, which the detector relies on
+XMP2 B A VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  ; sets the CKB pulse width, so the detector balances 0.1 % above 50 % and the search, which ends below it, centres
 
 * true path, an always-on transmission gate matched to that inverter
 XMN3 A VDD C VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  ; same size as XMN2 for a like delay

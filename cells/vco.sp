@@ -2,9 +2,10 @@
 .subckt vco VDD VSS EN VTUNE B3 B2 B1 B0 IBIAS OUTP OUTN
 
 * tail current reference
-* the tail takes its current from VB rather than from IBIAS, so it follows neither the supply nor the bias cell's output conductance
+* the tail takes its current from VB rather than from IBIAS, so the bias cell's output conductance does not reach it
 XM39 TD VB RR VSS sg13_lv_nmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u ; weak inversion, its falling vgs raises the current about 15 % from -40 to 125 C against the tank's rising loss
-XR39 RR VSS VSS rppd w=1u l=22u ; 5.7 kohm, 100 uA at tt
+XR39 RR VSS VSS rppd w=1u l=16.7u ; 4.3 kohm, 100 uA at tt after XR40 takes its share
+XR40 VDD RR VSS rppd w=0.5u l=38.5u ; 20 kohm from the supply takes about 50 uA/V off the reference, against the tail's own output conductance
 XM38 TD TD VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u
 
 * tail mirror

@@ -21,8 +21,8 @@ covers it.
        count, and a stopped FDIV reads like lock.
      - blocker
      - Gray-coded counter in the FDIV domain, read through a two-stage synchroniser.
-     - Logic bench cases with FDIV at REF × (1 ± 1.5 %), stopped and doubled (pending row
-       ``logic``).
+     - Logic bench cases with FDIV at REF × (1 ± 1.5 %), stopped and doubled, from reset
+       (``cal_fail``) and after lock (``lol`` within one gate).
    * - DR-2
      - With bands of 1.5 steps the chosen band can leave 3.200 GHz at the edge of its span, and
        spread plus temperature drift push VTUNE about 0.2 V out of its window at ss.
@@ -42,8 +42,9 @@ covers it.
      - Trap integration runs an LC tank 0.13 % slow at 50 steps a cycle. A fit at one step and
        a transistor deck at another drift 9 ps a reference cycle, which swamps a phase step.
      - major
-     - One fixed maximum step of 3.125 ps in every deck that times the VCO, and an open
-       pre-roll that must show under 1 ps of drift a cycle.
+     - One fixed maximum step of 6.25 ps (50 a VCO cycle) in every deck that times the VCO,
+       the fit and the transistor loop, and an open pre-roll that must show under 1 ps of
+       drift a cycle.
      - ``loop.preroll_drift_ps`` at every corner, part of ``tx_locked``.
    * - DR-5
      - A transmission gate between every pair of stages forces an even ring, a circulating
@@ -64,28 +65,30 @@ covers it.
      - major
      - Seven bits, a fixed starving current and binary cap_cmim loads, so the delay is linear
        in the code.
-     - The dcc bench's range and largest step, and the rows ``duty`` and ``duty_mismatch``
-       (pending).
+     - Rows ``trim_range`` and ``trim_step`` from the trim bench at every corner, and the rows
+       ``duty`` and ``duty_mismatch``.
    * - DR-8
      - CK is exactly six times the comparator clock, so a first-order detector needs RC over
        105 ns and the 69 duty runs take about 29 minutes on 8 cores.
      - major
-     - Two-section RC detector with ripple under 0.05 %, integrators started from ``.ic``,
-       a binary search of seven chopped decisions, no fault on the duty rows.
-     - The dcc bench's CPU time (pending row ``dcc``).
+     - Three-section RC detector that settles to 5 % within one decision with ripple under
+       0.1 %, integrators started from ``.ic``, a binary search of seven decisions with CHOP
+       inverted between them, no fault on the duty rows.
+     - The dcc bench's CPU time, recorded by CI, and the rows ``duty`` and ``duty_mismatch``.
    * - DR-9
      - Four binary decisions at a quarter band step take 10.6 to 11.6 µs, and a linear scan
        of 16 bands takes 46 µs.
      - minor
      - Four coarse gates of 100 reference cycles, then two of 384 between the nearest bands.
-     - ``model.lock_us`` (pending row ``model``).
+     - ``model.lock_us`` at every corner, and the logic bench's lock cases on each corner's
+       bands.
    * - DR-10
      - A constant-gm pump current moves with 1/(βR²), so the bandwidth lands at 1.28 to
        1.59 MHz at ss and 0.67 to 0.81 MHz at ff.
      - minor
      - The pump current is a voltage over rppd, so ICP·R1 holds; a 3-bit pump trim if KVCO
        still moves it too far.
-     - Stretch row ``bandwidth`` (pending row ``model``).
+     - Stretch row ``bandwidth`` at every corner.
 
 A second review of the plan, also by reading alone, found five more cases. Each held for the
 plan as it stood, and each is entered here under SR.
@@ -107,8 +110,9 @@ plan as it stood, and each is entered here under SR.
      - The div47 bench runs P = 4 to 7 and all 16 modulus changes on transistors, with the
        bits changing at a fixed point of the FDIV cycle. The flow must constrain p's output
        delay to the load point, and ``ssc_depth_pct`` must fail on a wrong count.
-     - Row ``div47_counts`` at every corner. The flow constraint and the model check are
-       pending rows ``flow`` and ``model_bench``.
+     - Row ``div47_counts`` at every corner, with div47 clocked through a copy of div4's
+       output stage. ``model.ssc_depth_pct`` fails on a wrong count. The flow constraint is
+       pending row ``flow``.
    * - SR-2
      - The lock detector counts FDIV only. One count in a 2 µs gate is 12 MHz, so a loop
        slipping a cycle every 4 µs at the end of VTUNE's range reads as locked.
@@ -116,7 +120,9 @@ plan as it stood, and each is entered here under SR.
      - A leaf that flags an UP-to-DN width difference above about 2 ns, synchronised into the
        logic and clear over the whole lock gate; its window must pass the MASH's own
        1.25 ns phase steps.
-     - Pending row ``lock_detect_widths``.
+     - Row ``lockdet_widths`` at every corner (no flag at 0 and ±1.25 ns, a flag held for at
+       least a reference cycle at ±2.5 and ±3 ns). The synchroniser and the gate are covered
+       by the logic bench's slip case at the end of VTUNE's range.
    * - SR-3
      - The duty trim is set once. Its delay is capacitance over IDCC from the constant-gm bias,
        which rises at least 1.5 times from −40 to 125 °C, so a trim set cold leaves CK 1.7 %
@@ -125,19 +131,124 @@ plan as it stood, and each is entered here under SR.
      - Trim at one temperature end and measure at the other with the code held. If that
        misses, feed the trim from the rppd-referenced current or keep stepping after
        ``ready``.
-     - Pending row ``dcc_bench``.
+     - Reported row ``duty_held``: a held code misses by 2.2 % at tt and 2.6 % at ff, and CK
+       stops at ss, so the logic keeps trimming after ``ready`` (register bit TRACK, covered
+       by the logic bench's tracking case).
    * - SR-4
      - With spread switched on after a search for 3.200 GHz, the band must reach 3.184 GHz and
        at ss leaves only 2 MHz for drift where the tuning row reads 0.
      - major
      - The search aims at 3.192 GHz in both modes, so ``tune_margin`` covers a mode change.
-     - The loop bench's fit chooses the band for 3.192 GHz in both modes. The logic's search
-       is pending row ``logic``.
+     - The loop bench's fit chooses the band for 3.192 GHz in both modes, and the logic's
+       search aims at 399/400 of the gate count in both modes (logic bench lock cases).
    * - SR-5
      - No bench starts the bias and VCO from off, so a bias stuck in its zero-current state
        would meet every row and the sequencer would count a dead VCO.
      - major
      - Benches that step EN from a forced zero-current state and print the start time.
-     - Rows ``bias_start`` and ``vco_start`` at every corner. The VCO does not start at ss
-       and −40 °C (pending row ``vco_cold_start``). Feeding the start time into
-       ``lock_us`` is pending row ``model_bench``.
+     - Rows ``bias_start`` and ``vco_start`` at every corner, the latter from off at −40 and
+       125 °C. ``model.lock_us`` starts from the measured start time.
+
+A review of the first loop read its cells, benches, notes and lock waveforms, with short runs
+of the VCO at 0.95, 1.00 and 1.05 of the corner's supply. Its eight cases are entered under RV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The NMOS pair's VGS, the PMOS pair's VSG and the tail's saturation took about 1.3 V.
+       The tail had 151 mV across it at tt and 85 mV at ss, so it sat in triode, and the VCO
+       did not start from off at ss and −40 °C.
+     - major
+     - Pairs at 8 and 5.5 µA/µm with the PMOS pair in its own well on the tail node, a tail
+       of L 0.5 µm at 22:1 referenced to a regulated VB, and an RC filter on the tail gate.
+     - Row ``tail_margin`` (``vco.tail_margin_mv`` ≥ 50 mV) and ``vco_start`` from off at −40
+       and 125 °C, at every corner.
+   * - RV-2
+     - VB was fed by 250 Ω from VDD, which gave −209 MHz/V of pushing at tt, nearly the whole
+       tuning margin over ±5 % of supply.
+     - major
+     - VB from a current-fed shunt regulator, the tail reference from VB, IVCO from the pump's
+       rppd reference.
+     - Row ``pushing`` (±30 MHz/V), still pending, and ``tune_margin`` with the supply drift
+       included.
+   * - RV-3
+     - The pump bench's ripple figure was max less min at 0.6 V with the charge not nulled.
+       The reset lasted 361, 506 and 264 ps at tt, ss and ff, and UP and DN differ by 3.6 %
+       at the window ends at ss.
+     - minor
+     - The spur is the fundamental of VTUNE at 0.3 V, mid-window and VDD − 0.3 V, each with
+       the DIV offset that nulls the net charge, and the fitted KVCO, the worst of the three.
+       The detector's delay line is removed, so the reset is 246, 338 and 183 ps with no dead
+       zone.
+     - ``model.spur_dbc`` at every corner, rows ``pump_reset`` and ``pump_dead_zone``, and
+       ``tests/test_spur.py``.
+   * - RV-4
+     - In the loop model at tt, ICP/20, R1/10 and C1/20 all met ``tx_locked``, the step gap
+       read a 1.5× loop gain as 19.4 % and 17.3 %, and the closed runs started 53 ps from the
+       static offset.
+     - major
+     - ``tx_locked`` asks for counts of 24 in every closed run, a run without a step that
+       moves under 10 ps, the phase-step error at the last cycle within 20 % of the step from
+       the model's, and the VTUNE shift within 30 % of the model's. The step rows read the
+       deviation of the loop gain fitted to the transistors' sequence, and the runs start at
+       the loop's static offset.
+     - ``tests/test_loop.py`` (1.25× and 0.75× read 25 %, 1.1× reads 10 %, ICP/20, R1/10 and
+       C1/20 fail), and the loop bench at every corner.
+   * - RV-5
+     - The div4 bench loaded Q with 10 fF where div47's clock and dcc_trim's input make about
+       27 fF with route, div47 was clocked by an ideal 40 ps pulse and FDIV saw 5 fF.
+     - minor
+     - Q drives the first 2/3 cell and dcc_trim with estimated route, div47 is clocked through
+       a copy of div4's output stage, and FDIV drives the pfd. The div4 output stage was
+       widened for the load.
+     - Rows ``div4_low``, ``div4_high`` and ``div47_counts`` at every corner, with
+       ``duty_pct`` and ``skew_ps`` printed.
+   * - RV-6
+     - KVCO came out at 240 to 260 MHz/V against the 170 MHz/V the filter assumed, so the
+       bandwidth was 1.27 to 1.34 MHz.
+     - major
+     - R1, C1 and C2 resized from the fitted KVCO at the lock point (267 MHz/V at tt) with
+       ICP kept at 101 µA: 6.04 kΩ, 94.9 pF and 7.09 pF.
+     - ``model.bw_mhz`` and ``model.pm_deg`` at every corner, and the fault ``filter_r1``.
+   * - RV-7
+     - The behavioural settle at ss with f = 0.97 left 19.1 ps between the thirds of its last
+       2 µs. The detector left its operating point with DN set, so every divider edge was
+       paired with the next reference edge and the loop started a cycle slip away.
+     - major
+     - The settle deck clears the detector with one reference edge after the first divider
+       edge and enables the pump just before the first measured reference edge. The MASH
+       pattern sets a floor of 2 to 4 ps on the criterion, so the 10 ps bound stands.
+     - ``settle`` at every corner, and ``tests/test_behav.py``.
+   * - RV-8
+     - Multi-finger devices carried junction areas that disagreed with the project's own rule
+       (vco XM2 190.4 µm² against 107.6 µm²).
+     - minor
+     - One rule for shared diffusions, ``model.gmid.junctions``, in every cell.
+     - ``tests/test_cells.py`` reads every transistor of every cell.
+
+The noise budget, built after these repairs, found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - NB-1
+     - Slow noise of the VCO's tail current (bias, the 22:1 mirror and VB) is converted to
+       phase through the tail's mean sensitivity, and the tail-gate filter's corner (about
+       3 MHz) lies above the loop bandwidth. The estimate is 2.40 ps at tt and ff.
+     - major
+     - Open: a tail-gate filter well below the loop bandwidth with a start-up bypass, less
+       flicker in the mirror and a quieter VB.
+     - ``model.jitter_ps`` at every corner, pending.

@@ -147,7 +147,6 @@ def fitted_corner():
 def test_model_mode_calls_each_part_once_and_prints_its_figures(monkeypatch, capsys):
     calls = {}
     monkeypatch.setattr(bench, "project_module", model_parts(calls))
-    monkeypatch.setattr(bench.spice, "run_bench", lambda setup, deck, name: {"vco_start_ns": 30.0})
     setup, fitted = {"vdd": 1.2}, fitted_corner()
     bench.run_model(setup, fitted)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -155,20 +154,100 @@ def test_model_mode_calls_each_part_once_and_prints_its_figures(monkeypatch, cap
         assert name in printed
     assert calls["spur"] == (setup, fitted["fits"]["off"])
     assert calls["ssc"][3] is fitted["benches"]["div47"]
-    assert calls["lock"][3] == 30.0
+    assert calls["lock"][3] == 2000.0
     assert calls["noise"][2].icp == pytest.approx(122e-6)
 
 
 @pytest.mark.parametrize("fail", ["spur", "noise", "ssc", "lock"])
 def test_model_mode_stops_on_a_failing_part(monkeypatch, fail):
     monkeypatch.setattr(bench, "project_module", model_parts({}, fail))
-    monkeypatch.setattr(bench.spice, "run_bench", lambda setup, deck, name: {"vco_start_ns": 30.0})
     with pytest.raises(RuntimeError):
         bench.run_model({"vdd": 1.2}, fitted_corner())
 
 
-def test_model_mode_stops_without_a_start_time(monkeypatch):
+def test_model_mode_runs_no_second_bench(monkeypatch):
+    def refuse(*args):
+        raise AssertionError("the model mode ran a bench deck of its own")
+
     monkeypatch.setattr(bench, "project_module", model_parts({}))
-    monkeypatch.setattr(bench.spice, "run_bench", lambda setup, deck, name: {})
-    with pytest.raises(RuntimeError):
-        bench.run_model({"vdd": 1.2}, fitted_corner())
+    monkeypatch.setattr(bench.spice, "run_bench", refuse)
+    monkeypatch.setattr(bench.spice, "run", refuse)
+    bench.run_model({"vdd": 1.2}, fitted_corner())
+
+
+def test_slow_nodes_are_the_internal_nodes_of_the_settle_cells():
+    cells = bench.netlist_cells([Path(__file__).parent / "cases" / "slow_nodes.sp"])
+    assert cells["vco"]["ports"] == {"vdd", "vss", "en", "out"}
+    assert bench.slow_nodes(cells) == {"xtop.xvco.tail", "xtop.xvco.vb", "xtop.xdcc.xdet.mid"}
+
+
+def test_slow_nodes_refuse_a_missing_netlist():
+    with pytest.raises(FileNotFoundError):
+        bench.netlist_cells([Path(__file__).parent / "cases" / "no_such_netlist.sp"])
+
+
+def test_running_means_take_the_window_of_every_node():
+    time = np.linspace(0, 10e-9, 1001)
+    wave = {"time": time,
+            "v(a)": np.where(time < 5e-9, 0.2, 0.5 + 0.01 * np.sin(2 * np.pi * time / 1e-9)),
+            "v(b)": 0.6 + 0.3 * np.sin(2 * np.pi * time / 1e-9),
+            "v(c)": 0.3 + 4 * time}
+    means = bench.running_means(wave, ["a", "b", "c"], 6e-9, 10e-9)
+    assert means["a"] == pytest.approx(0.5, abs=1e-4)
+    assert means["b"] == pytest.approx(0.6, abs=1e-4)
+    assert means["c"] == pytest.approx(0.3 + 4 * 8e-9)
+    with pytest.raises(KeyError):
+        bench.running_means(wave, ["d"], 6e-9, 10e-9)
+
+
+def test_tank_is_kicked_about_its_running_common_mode_with_its_running_current():
+    assert bench.tank_start({"outp": 0.43, "outn": 0.39, "amplitude": 0.8}, 1.2) == "v(outp)=0.4500 v(outn)=0.3700"
+    assert bench.tank_start({"outp": 0.43, "outn": 0.39, "amplitude": 0.4}, 1.2) == "v(outp)=0.4300 v(outn)=0.3900"
+    assert bench.tank_start({}, 1.2) == "v(outp)=0.8000 v(outn)=0.4000"
+
+
+def test_running_state_reads_the_tank_amplitude_over_the_last_cycle():
+    time = np.linspace(0, 20e-9, 20001)
+    swing = np.where(time < 10e-9, 0.1, 0.4) * np.sin(2 * np.pi * time * 3.2e9)
+    wave = {"time": time, "v(outp)": 0.41 + swing, "v(outn)": 0.41 - swing}
+    state = bench.running_state(wave, ["outp", "outn"])
+    assert state["amplitude"] == pytest.approx(0.8, rel=1e-3)
+    assert state["outp"] == pytest.approx(0.41, abs=2e-3)
+
+
+def test_ic_lines_name_every_node_once():
+    text = bench.ic_lines({f"xtop.n{index}": index / 10 for index in range(6)})
+    assert text.startswith(".ic v(xtop.n0)=0.000000")
+    assert text.count("\n+ ") == 1
+    assert "v(xtop.n5)=0.500000" in text
+    assert bench.ic_lines({}) == ""
+    assert "outp" not in bench.ic_lines({"outp": 0.41, "outn": 0.41, "xtop.n0": 0.1})
+
+
+def test_calibration_chains_the_slow_nodes_and_hands_the_last_start_on(monkeypatch):
+    starts = []
+
+    def open_run(setup, name, nodes, vtune, jump, band, reference_edges, close_at, stop, start):
+        starts.append(dict(start))
+        attempt = len(starts)
+        period = T_REF + (2e-12 if attempt == 1 else 0.1e-12)
+        edges = 10.5e-9 + np.arange(4) * period
+        time = np.linspace(0, stop, 3001)
+        return {"time": time, "vt": np.full(time.size, vtune), "vz": np.full(time.size, vtune),
+                "fdiv": edges, "ref": edges, "up": (edges + 0.3e-9, np.full(4, 250e-12)),
+                "dn": (edges + 0.3e-9, np.full(4, 270e-12)), "running": {"xtop.xvco.vb": 0.90 + attempt / 100, "xtop.xcp.dump": 0.6}}
+
+    monkeypatch.setattr(bench, "transistor_run", open_run)
+    result = bench.calibrate({}, 10, 0.6, 250e6, {"xtop.xvco.vb": 0.85}, ["xtop.xvco.vb"])
+    assert [start["xtop.xvco.vb"] for start in starts] == pytest.approx([0.85, 0.91])
+    assert result[4] == 2
+    assert result[5] == starts[-1]
+    assert result[6] == pytest.approx(0.01)
+
+
+def test_secant_gain_takes_the_last_two_runs_within_reason():
+    assert bench.secant_gain(None, (0.6, 3.2e9), 250e6) == 250e6
+    assert bench.secant_gain((0.60, 3.19e9), (0.64, 3.202e9), 250e6) == pytest.approx(300e6)
+    assert bench.secant_gain((0.64, 3.202e9), (0.60, 3.19e9), 250e6) == pytest.approx(300e6)
+    assert bench.secant_gain((0.6000, 3.19e9), (0.6005, 3.2e9), 250e6) == 250e6
+    assert bench.secant_gain((0.60, 3.2e9), (0.64, 3.19e9), 250e6) == 250e6

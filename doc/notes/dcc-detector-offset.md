@@ -17,3 +17,6 @@ With the three-section detector the same kind of deck (code 64, 50 % input, comp
 and 49.93 % at ff. The corrector bench at ss ends 0.24 to 0.34 % low for all three inputs, so
 about half of that comes from the buffers and the rest from the search's quantisation and
 sampled ripple. The PMOS was left at 7 um.
+
+With the bias cell feeding the trim, the balance at ss fell to 49.82 %, and the PMOS is now
+6 um (see the note on buffer balance with the bias cell).

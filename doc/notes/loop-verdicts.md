@@ -33,8 +33,8 @@ left is under 0.3 mV. Every open run after the first has REF on the previous run
 edges, and the last gives the detector's skew in the loop, the mean of UP width less DN width
 less FDIV's delay behind REF. The closed runs place REF so that FDIV trails it by the bench's
 null, interpolated to the calibrated VTUNE, moved by the bench's UP less DN width with DIV on
-REF less that skew. At tt this gave −14.2 ps, and the run without a step then moved by 4.9 ps
-over its 20 cycles.
+REF less that skew. At tt, with the VCO cell before its tail and VB changes, this gave
+−14.2 ps, and the run without a step then moved by 4.9 ps over its 20 cycles.
 
 `tx_locked` is 1 when all of these hold:
 

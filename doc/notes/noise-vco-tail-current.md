@@ -26,15 +26,16 @@ holds that gate quiet at every offset in the band, lowered the tail term by 150 
 gate and a smaller mirror ratio, as the first-loop review asked for the VCO (RV-1).
 
 The redesigned VCO (tail taken from a VB-referenced source through a 22:1 mirror, its gate
-filtered by rppd and the tail gate's capacitance at about 3 MHz) was run the same way:
+filtered by rppd and the tail gate's capacitance at about 3 MHz), with the loop filter resized
+for its gain (about 0.95 MHz of loop bandwidth), was run the same way:
 
 | corner | jitter (ps) | VCO (ps) | free-running VCO at 1 MHz (dBc/Hz) | tail's mean sensitivity (rad/C) |
 |---|---|---|---|---|
-| tt | 2.00 | 1.87 | −92.6 | −3.2 × 10¹¹ |
+| tt | 2.40 | 2.31 | −92.5 | −3.5 × 10¹¹ |
 | ss | 2.12 | 1.85 | −94.2 | −2.5 × 10¹¹ |
 | ff | 2.40 | 2.36 | −92.2 | −4.1 × 10¹¹ |
 
-The VCO is still the largest source. Its tail now moves the VCO by about 51 kHz for each µA at
+The VCO is still the largest source. Its tail now moves the VCO by about 56 kHz for each µA at
 tt, three times the first cell's, and the tail gate's filter sits above the loop bandwidth, so
 it leaves the offsets that dominate the integral. In the frozen tank deck at tt, holding the
 tail mirror's gate quiet cut the slow term by 4.4 times at 10 kHz and 3 times at 1 MHz, and
