@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG := signoff/snapspread.toml
 PYTHON ?= python3
 
-.PHONY: all build test signoff loop fit bench logic bands ssc tables clean
+.PHONY: all build test signoff loop fit bench logic bands ssc budget tables clean
 
 all: build
 
@@ -20,10 +20,10 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 loop: build
-	LOOP_STAGE=all signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 fit: build
 	LOOP_STAGE=fit signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -39,6 +39,10 @@ bands:
 
 ssc:
 	$(PYTHON) doc/ssc.py --out doc/ssc_tt.png
+
+budget: build
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) doc/budget.py build/signoff/snapspread.sim.model/spec/model/tt
 
 tables:
 	$(PYTHON) model/gmid.py --out model/tables

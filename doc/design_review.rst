@@ -147,7 +147,8 @@ plan as it stood, and each is entered here under SR.
      - major
      - Benches that step EN from a forced zero-current state and print the start time.
      - Rows ``bias_start`` and ``vco_start`` at every corner, the latter from off at −40 and
-       125 °C. ``model.lock_us`` starts from the measured start time.
+       125 °C. ``model.lock_us`` starts the VCO at the 2 µs that the ``vco_start`` row bounds
+       and the sequencer waits.
 
 A review of the first loop read its cells, benches, notes and lock waveforms, with short runs
 of the VCO at 0.95, 1.00 and 1.05 of the corner's supply. Its eight cases are entered under RV.

@@ -3,81 +3,113 @@
 snapspread is a 3.2 GHz LC fractional-N spread-spectrum PLL on IHP SG13G2 (1.2 V ±5 %,
 −40 to 125 °C). It makes the 800 MHz CK of a DRAM interface from a 133.33 MHz reference.
 The VCO output is divided by four in a transmission-gate inverter ring and passes a
-duty-cycle corrector on its way to the clock tree. A MASH 1-1 modulator can spread the clock
-0.5 % downwards on a 32 kHz triangle, and with spread off the loop runs integer-N at 24.
+duty-cycle corrector on its way to the clock tree. A MASH 1-1 modulator, fed by a triangle
+profile, spreads the clock 0.5 % downwards at 32 kHz, and with spread off the loop runs
+integer-N at 24. The control logic `snapspread_ctrl` starts the bias and VCO, searches the
+VCO band, closes the loop, watches lock, starts spread and trims the duty.
 
 ```
 REF ─► pfd ─► cp ─► lf ─VTUNE─► vco ══ coil
-        ▲              ▲PRESET    │B[3:0]
-        │FDIV          │          ▼
-      div47 ◄─P─ mash   bias    s2c ─► skew ─► div4 ─Q─┬─► div47
-                                                       └─► dcc_trim ─► ckbuf ─► CK, CKB
-                              dcc_cmp ◄─ dcc_det ◄─ CK, CKB
+        ▲  │UP,DN      ▲PRESET    │B[3:0]
+        │  ▼           │          ▼
+        │ lockdet    bias       s2c ─► skew ─► div4 ─Q─┬─► div47 ─FDIV─┐
+        │  │WIDE                                        └─► dcc_trim ─► ckbuf ─► CK, CKB
+        │  ▼                           dcc_cmp ◄─ dcc_det ◄─ CK, CKB
+        │ snapspread_ctrl (registers, sequencer, band search, lock, duty trim,
+        │                  profile and MASH ─P─► div47)
+        └───────────────────────────────────────────────────────────────────────FDIV
 ```
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, with the reason
-for each size beside the device. The loop has been closed on these transistors at the
-typical corner. The control logic, the noise model and the layout are not built yet (see
-Pending work).
+for each size beside the device. The logic is synthesisable SystemVerilog, and the model is
+Python. Nothing is drawn yet.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, none yet from a drawn layout.
-The loop figures come from the loop bench (`signoff sim signoff/snapspread.toml loop --corner
-tt,ss,ff`), and the block figures from each block's bench run the same way at each corner.
-Jitter, spur, spread and lock time need the model bench, which is not built yet.
+Every figure is from the schematic with estimated wire loads, none from a drawn layout. Each
+row names the bench that made it, run with `signoff sim signoff/snapspread.toml BENCH --corner
+tt,ss,ff` on the cells as committed. Model figures are estimates of the model bench (`model`),
+whose parameters come from the block benches of the same run. Jitter is an estimate from
+`.noise` at simulated bias points and the VCO's impulse sensitivity function, because devices
+are silent in an ngspice transient. Rows marked pending stand in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| VCO lowest band at the window bottom (GHz) | ≤ 3.14 | 2.930 | 2.828 | 3.023 | vco bench |
-| VCO highest band at the window top (GHz) | ≥ 3.26 | 3.601 | 3.513 | 3.687 | vco bench |
-| least overlap of adjacent bands (MHz) | ≥ 1 | 79.6 | 75.8 | 87.8 | vco bench |
-| tuning margin for 3.192 GHz with spread and drift (MHz) | ≥ 0 | 14.9 | 26.6 | 36.2 | vco bench |
-| divide-by-four lower edge (GHz) | ≤ 3.0 | ≤ 2.6 | ≤ 2.6 | ≤ 2.6 | div4 bench, grid end |
-| divide-by-four upper edge (GHz) | ≥ 3.4 | ≥ 4.0 | 3.6 | ≥ 4.0 | div4 bench |
-| CLK to CLKB skew (ps) | target 10 | 5.9 | 9.7 | 3.1 | div4 bench |
+| VCO lowest band at the window bottom (GHz) | ≤ 3.14 | 2.963 | 2.929 | 3.001 | vco bench |
+| VCO highest band at the window top (GHz) | ≥ 3.26 | 3.665 | 3.658 | 3.661 | vco bench |
+| least overlap of adjacent bands (MHz) | ≥ 1 | 88.0 | 68.2 | 95.7 | vco bench |
+| tuning margin for 3.192 GHz with spread, temperature and supply drift (MHz) | ≥ 0 | 29.8 | 16.5 | 32.6 | vco bench |
+| VCO tail above saturation (mV) | ≥ 50 | 188.0 | 72.8 | 318.2 | vco bench |
+| VCO pushing (MHz/V) | −30 to 30 | −18.6 | −137.2, pending | 10.0 | vco bench |
+| bias start from EN (ns) | ≤ 2000 | 33.7 | 43.4 | 27.1 | bias_start bench |
+| bias and VCO start from EN, slower of −40 and 125 °C (ns) | ≤ 2000 | 420 | 476 | 458 | vco_start bench |
+| divide-by-four lower edge (GHz) | ≤ 3.0 | ≤ 2.8 | ≤ 2.8 | ≤ 2.8 | div4 bench, grid end |
+| divide-by-four upper edge (GHz) | ≥ 3.4 | ≥ 3.8 | 3.6 | ≥ 3.8 | div4 bench, grid end at 3.8 |
+| Q duty at 3.2 GHz (%) | 45 to 55 | 51.25 | 50.25 | 51.5 | div4 bench |
+| CLK to CLKB skew (ps) | target 10 | 6.0 | 9.7 | 3.3 | div4 bench |
 | feedback divider count errors, P = 4 to 7 and all 16 changes | 0 | 0 | 0 | 0 | div47 bench |
-| bias start from EN (ns) | ≤ 2000 | 23.4 | 37.1 | 12.4 | bias_start bench |
-| bias and VCO start from EN (ns) | ≤ 2000 | 29.9 | 63.9 | 21.8 | vco_start bench |
-| behavioural loop settles, spread off and f = 0.97 | 1 | 1 | 0 | 1 | loop bench, behavioural |
-| transistor loop holds lock | 1 | 1 | 1 | 1 | loop bench, transistors |
-| open pre-roll drift (ps a cycle) | < 1 | 0.27 | 0.24 | 0.35 | loop bench, transistors |
-| phase-step gap, model against transistors (%) | ≤ 20 | 2.2 | 1.7 | 1.2 | loop bench, transistors and model |
-| frequency-step gap, model against transistors (%) | ≤ 20 | 1.1 | 0.8 | 0.4 | loop bench, transistors and model |
-| supply power, corrector included (mW) | ≤ 90 at tt | 5.7 | 4.9 | 6.8 | loop bench, transistors |
-| loop bandwidth (MHz) | 0.75 to 1.25, stretch | 1.33 | 1.27 | 1.34 | loop model |
-| phase margin (deg) | ≥ 45 | 53.1 | 51.8 | 54.8 | loop model |
+| lock detector wrong decisions | 0 | 0 | 0 | 0 | lockdet bench |
+| lock detector width threshold (ns) | 1.25 to 2.5 | 1.83 | 2.31 | 1.46 | lockdet bench |
+| detector reset, UP pulse in lock (ps) | ≤ 400 | 246 | 338 | 183 | pump bench |
+| pump charge per ps of offset at ±10 ps (%) | ≥ 90 | 122 | 123 | 121 | pump bench |
+| reference spur at the VCO (dBc) | ≤ −40 | −80.2 | −86.4 | −79.5 | model bench |
+| loop bandwidth (MHz) | 0.75 to 1.25, stretch | 1.12 | 1.18 | 1.14 | model bench |
+| phase margin (deg) | ≥ 45 | 59.4 | 57.3 | 59.3 | model bench |
+| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 2.17, pending | 1.95, pending | 2.17, pending | model bench, noise budget |
+| spread depth (%) | 0.45 to 0.55 | 0.500 | 0.501 | 0.500 | model bench |
+| spread rate (kHz) | 31.7 to 32.3 | 32.06 | 32.06 | 32.06 | model bench |
+| lock from reset, band search included (µs) | ≤ 40 | 15.2 | 13.3 | 15.2 | model bench, the RTL against the corner's bands |
+| logic bench failures, 14 cases and the reset test | 0 | 0 | | | logic bench, one run over all three corners' bands |
+| CK duty error after trim, 45/50/55 % in (%) | ≤ 1 | 0.35 | 0.11 | 0.17 | dcc bench |
+| CK duty error after trim, 30 mismatch samples, 45/55 % in (%) | ≤ 1 | | 0.66 | | dcc bench |
+| CK duty before trim, 45/50/55 % in (%) | reported | 44.6 to 55.8 | 43.7 to 55.9 | 44.7 to 55.3 | dcc bench |
+| trim range either side of code 64 (ps) | ≥ 80 | 125.6 | 118.5 | 112.3 | dcc_trim bench |
+| largest trim step (ps) | ≤ 3 | 2.14 | 2.16 | 1.83 | dcc_trim bench |
+| duty error with the code held at the other temperature end (%) | reported | 2.21 | CK stops | 2.61 | dcc_trim bench |
+LOOP_ROWS
 
-The bandwidth is above its stretch range because KVCO came out at 240 to 260 MHz/V against
-the 170 MHz/V that the filter was sized for. The behavioural settle at ss with the MASH at
-f = 0.97 leaves 19 ps between the thirds of its last 2 µs against a 10 ps bound. Both stand on
-the pending list.
+The reference in the jitter budget is an assumed crystal oscillator of −140 dBc/Hz at 10 kHz
+with a −155 dBc/Hz floor. The VCO's tail current dominates the jitter (review case NB-1).
+Pushing still misses at ss because the VB feed leaves saturation below 1.14 V.
 
 ![VCO bands at tt](doc/vco_tuning_tt.png)
 
 ![Transistor loop at tt after a 200 ps phase step](doc/lock_tt.png)
 
-The plots are made by `doc/plots.py` from the loop bench's folder at tt.
+![Phase noise at CK by source at tt, estimate](doc/phase_noise_tt.png)
+
+![Spread at tt on the model](doc/ssc_tt.png)
+
+`doc/plots.py` draws the first two from the loop bench's folder at tt. `make budget` draws
+the phase noise from the model bench at tt, and `make ssc` draws the spread with the typical
+loop values printed in its caption.
 
 ## Getting started
 
 The project needs the tools of the `chip` machine: ngspice with OpenVAF's compiled models,
-OpenVAF, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off command. Python 3.11 with numpy, pytest and matplotlib comes from
+OpenVAF, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. Python 3.11 with numpy, pytest, matplotlib and cocotb comes from
 `requirements.txt`.
 
 ```
+make signoff    # builds, then runs `signoff run` on every configuration in signoff/
 make test       # builds the Verilog-A and the behavioural counter, then runs the tests
-make signoff    # builds, then runs `signoff run signoff/snapspread.toml` over every corner
 ```
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
-that everything that failed is on the pending list, `signoff/pending`, which CI prints.
-A whole run took 48 minutes on 8 cores (360 CPU-minutes), most of it the loop bench.
+that everything that failed is on the pending list, `signoff/pending`, which CI prints. CI
+prints its own CPU time at its end.
 
-While designing, one bench runs at one corner with `make bench BENCH=vco CORNER=ss`.
-`make fit CORNER=tt` runs the loop bench's fit stage alone, and `make loop CORNER=tt` runs the
-whole loop bench.
+| target | runs |
+|---|---|
+| `make bench BENCH=vco CORNER=ss` | one bench at one corner |
+| `make loop CORNER=tt` | the loop bench: fit, behavioural settle, transistor loop |
+| `make fit CORNER=tt` | the loop bench's fit stage alone |
+| `make logic` | the logic bench |
+| `make budget` | the model bench at tt, then the phase noise by source |
+| `make ssc` | the spread profile on the model |
+| `make bands` | the logic bench's VCO band fixture, from the vco bench at each corner |
+| `make tables` | the gm/ID and inverter delay tables |
 
 ## Blocks
 
@@ -86,8 +118,8 @@ Leaf cells are in `cells/`, one subcircuit a file. The parents `div47`, `dcc` an
 
 | cell | ports | function |
 |---|---|---|
-| bias | VDD VSS EN ICP IVCO IDCC VBP4 | constant-gm reference on rppd with start-up. ICP sinks 20 µA set by a voltage over rppd, so ICP·R1 holds over corners. IVCO sinks 50 µA and IDCC 10 µA. VBP4 biases the divide-by-four loads. |
-| vco | VDD VSS EN VTUNE B3 B2 B1 B0 IBIAS OUTP OUTN | NMOS-PMOS cross-coupled core, 4-bit cap_cmim bank (B = 1 adds capacitance), MOS varactor. Frequency rises with VTUNE. |
+| bias | VDD VSS EN ICP IVCO IDCC VBP4 | constant-gm reference on rppd with start-up. ICP sinks 20 µA set by a voltage over rppd, so ICP·R1 holds over corners. IVCO sinks 100 µA mirrored from that reference, IDCC 10 µA. VBP4 biases the divide-by-four loads. |
+| vco | VDD VSS EN VTUNE B3 B2 B1 B0 IBIAS OUTP OUTN | NMOS-PMOS cross-coupled core on a tail referenced to a regulated VB, 4-bit cap_cmim bank (B = 1 adds capacitance), MOS varactor. Frequency rises with VTUNE. |
 | coil | P N VSS | pi model of the 2 nH tank coil, Q of 10 at 3.2 GHz, outside any drawn block |
 | s2c | VDD VSS INP INN OUT | self-biased sine-to-CMOS buffer |
 | skew | VDD VSS IN CLK CLKB | two minimum inverters to CLK, one longer and wider inverter to CLKB |
@@ -95,60 +127,101 @@ Leaf cells are in `cells/`, one subcircuit a file. The parents `div47`, `dcc` an
 | div23 | VDD VSS CK MI P MO O | TSPC 2/3 cell |
 | retime | VDD VSS CK PI1 PI0 P1 P0 | loads the modulus bits on the FDIV edge |
 | div47 | VDD VSS CK PI1 PI0 FDIV | divides Q by P = 4 + 2·p1 + p0 |
-| pfd | VDD VSS REF DIV UP UPB DN DNB | NAND detector with a reset delay |
+| pfd | VDD VSS REF DIV UP UPB DN DNB | NAND detector, its flip-flops alone time the reset |
 | cp | VDD VSS EN UP UPB DN DNB IREF PRESET VPRE OUT | cascoded current-steering pump of 100 µA with a dump buffer. EN steers the output only, and PRESET ties OUT to VPRE. |
-| lf | VT VSS | R1 (rppd) in series with C1, and C2 across, both cap_cmim |
+| lf | VT VSS | R1 (rppd, 6.04 kΩ) in series with C1 (94.9 pF), and C2 (7.09 pF) across, both cap_cmim |
+| lockdet | VDD VSS UP DN WIDE | flags an UP to DN width difference above about 1.8 ns from an rppd and cap_cmim ramp and holds WIDE high for 15 to 23 ns |
 | dcc_trim | VDD VSS IN T6 … T0 IB OUT | current-starved trim of the falling edge, binary cap_cmim loads, linear in the code |
 | ckbuf | VDD VSS IN CK CKB | drives 100 fF on each output |
-| dcc_det | VDD VSS CK CKB VP VN | two-section RC duty detector |
-| dcc_cmp | VDD VSS VP VN CLK CHOP D | chopped strong-arm comparator |
+| dcc_det | VDD VSS CK CKB VP VN | three-section RC duty detector that settles within one search decision |
+| dcc_cmp | VDD VSS VP VN CLK CHOP D | chopped strong-arm comparator with hold capacitors after the chopper |
 | dcc | VDD VSS IN T6 … T0 IB CLK CHOP CK CKB D | the corrector's leaves |
-| snapspread | VDD VSS EN REF B3 … B0 PI1 PI0 CPEN PRESET VPRE T6 … T0 CMPCLK CHOP OUTP OUTN CK CKB D FDIV VT | the whole PLL, coil outside |
-
-The MASH is `rtl/mash.sv` (module `mash`: FDIV clock, `spread`, 24-bit `frac`, `p[1:0]`).
-With spread off it is bypassed to P = 6.
+| snapspread | VDD VSS EN REF B3 … B0 PI1 PI0 CPEN PRESET VPRE T6 … T0 CMPCLK CHOP OUTP OUTN CK CKB D FDIV VT | the whole PLL, coil outside; lockdet is not placed in it yet |
 
 The sizing tables in `model/tables/` are generated by `model/gmid.py` from the kit's tt models
-(`make tables`) and are cited by the cells' comments.
+(`make tables`) and are cited by the cells' comments. Junction areas follow
+`model.gmid.junctions`, which `tests/test_cells.py` checks in every cell.
+
+## Logic
+
+`rtl/snapspread_ctrl.sv` holds the registers, the sequencer, the band search, the lock
+detector, the duty trim, the profile (`rtl/profile.sv`) and the MASH (`rtl/mash.sv`). The
+profile, the MASH and a Gray-coded cycle counter run on FDIV, everything else on `clk_ref`,
+and every crossing has a named synchroniser (`gray_sync`, `sync_bit`, `reset_sync`).
+
+After reset the sequencer enables the bias and the VCO and waits 2 µs. The band search runs
+with the pump off and VTUNE preset: four binary gates of 100 reference cycles, then two gates
+of 384 cycles on the two nearest bands, aimed at 3.192 GHz (399/400 of the gate count) in both
+modes. The loop then closes and lock is declared after a gate of 256 cycles whose count is
+within one and during which `updn_wide` stayed low. Spread starts if it is requested, the duty
+is trimmed by seven comparator decisions with CHOP inverted between them, and `ready` rises.
+`cal_fail` is set when no band brackets the target or the trim ends at code 0 or 127. Loss of
+lock sets `lol`, and the relock bit decides whether the search runs again. With TRACK set the
+trim keeps following drift after `ready`, because a held code does not hold over temperature.
+
+The register port has a 2-bit address and 8-bit data, and `rdata` follows `addr` one `clk_ref`
+cycle later. Software waits three reference cycles after `rst_n` rises before its first write.
+
+| addr | register | bits | access | reset |
+|---|---|---|---|---|
+| 0 | CONTROL | 0 spread request, 1 relock on lol, 2 track duty after ready, 3 restart calibration (write 1, reads 0) | read/write | 0b010 |
+| 1 | STATUS | 0 ready, 1 lock, 2 lol (write 1 to clear), 3 cal_fail, 4 spread on, 5 search failed, 6 trim failed | read, bit 2 write-1-to-clear | 0 |
+| 2 | BAND | 3:0 band | read | 0 |
+| 3 | TRIM | 6:0 trim | read | 64 |
+
+The profile steps f by 242 LSB every FDIV cycle between 0.97 and 1 − 2⁻²⁴, 4160 cycles a
+period (32.05 kHz), and switches spread only at the top of the triangle, where P is 6 on
+average.
 
 ## Benches
 
-Benches are plain ngspice decks in `benches/`, run by `signoff` with the corner's models.
-Every deck that times the VCO uses a 3.125 ps maximum step, a hundredth of the VCO period, so
-that trap integration detunes every deck alike.
+Benches are plain ngspice decks in `benches/`, or one Python script where a bench chains
+simulations, run by `signoff` with the corner's models. Every deck that times the VCO, feeds
+the fit or joins the step comparison uses a 6.25 ps maximum step (50 a VCO cycle), so that
+trap integration detunes every deck alike. The start bench compares the VCO only with its own
+settled frequency and uses 12.5 ps.
 
 | bench | holds | prints |
 |---|---|---|
-| vco | vco, coil, s2c, bias | `fmin_ghz`, `fmax_ghz`, `overlap_mhz`, `tune_margin_mhz`, and `vco_points.txt` for the fit |
-| vco_start | bias, vco, coil, s2c | `vco_start_ns`, from EN low to a frequency within 0.1 % of its final value |
-| div4 | s2c, skew, div4, bias | `fmin_ghz` and `fmax_ghz` from every start state and after three dropped cycles, `skew_ps`, `duty_pct`, `q_delay_ps` |
-| div47 | retime, div47 | `count_errors` over P = 4 to 7 and all 16 modulus changes, `fdiv_delay_ps` |
-| pump | bias, pfd, cp, lf | pump current and match over VTUNE, R1, C1, C2, reset width, dead zone, `cp_enable_ns` |
+| vco | vco, coil, s2c, bias | `fmin_ghz`, `fmax_ghz`, `overlap_mhz`, `tune_margin_mhz` (spread, temperature and ±5 % supply), `tail_margin_mv`, `pushing_mhz_per_v`, and `vco_points.txt` for the fit |
+| vco_start | bias, vco, coil, s2c | `vco_start_ns`, the slower of −40 and 125 °C, from EN low to a frequency within 0.1 % of its final value |
 | bias_start | bias | `bias_start_ns` from EN low |
-| loop | every leaf | the fit, the behavioural settle, and the transistor runs below |
-| dcc_trim, dcc | the corrector's leaves | trim range and step; duty error after a chopped binary trim search (not yet in sign-off) |
+| div4 | s2c, skew, div4, bias, the first div23 and dcc_trim on Q | `fmin_ghz` and `fmax_ghz` from every start state and after three dropped cycles, `skew_ps`, `duty_pct`, `q_delay_ps` |
+| div47 | retime, div47 clocked through a copy of div4's output stage, pfd on FDIV | `count_errors` over P = 4 to 7 and all 16 modulus changes, `fdiv_delay_ps` |
+| lockdet | pfd, lockdet | `lockdet_errors` at UP to DN offsets of 0, ±1.25, ±2.5 and ±3 ns, `threshold_ns`, `hold_ns` |
+| pump | bias, pfd, cp, lf | pump current and match over VTUNE, R1, C1, C2, reset width, dead zone, net charge at three VTUNE points, `cp_enable_ns` |
+| dcc | bias and the corrector's leaves, input at `duty_in` | `duty_err_pct` after the logic's seven-decision search, `duty_raw_pct` at code 64 |
+| dcc_trim | bias, dcc_trim, ckbuf, dcc_det | `trim_range_ps`, `trim_step_ps`, `duty_err_held_pct` with the code held at the other temperature end |
+| logic | the RTL in Icarus under cocotb, against `model/plant.py` on each corner's VCO bands | `failures`, `cases` |
+| model | every leaf | the block figures, then `bw_mhz`, `pm_deg`, `spur_dbc`, `jitter_ps`, `ssc_depth_pct`, `ssc_rate_khz`, `lock_us` |
+| loop | every leaf | the fit, the behavioural settle and the transistor runs below |
 
-The loop bench (`benches/loop.py`) first fits the behavioural loop to the corner's vco, div4
-and div47 benches. The band is the one whose centre lies nearest 3.192 GHz, in both modes.
-An OpenVAF oscillator, which outputs FDIV from its integrated phase and a counter running the
-MASH in Icarus, settles with the transistor detector, pump, filter and bias from a preset
+The model bench (`python3 benches/loop.py model`) runs the vco, div4 and div47 benches, fits
+the tuning curve of the band chosen for 3.192 GHz, and runs the pump bench with the nulled
+spur runs of `model/spur.py`. The loop model `model/loop.py` takes the pump's charge slope, R1,
+C1, C2 and the varactor's capacitance, and gives the bandwidth and phase margin. The noise
+budget `model/noise.py` weights `.noise` of each source with the VCO's impulse sensitivity
+function from charge kicks in one transient, and shapes each through the loop. The spread
+comes from the RTL profile and MASH in Icarus through the loop model (`model/ssc.py`), and the
+lock time from the RTL against the plant with the corner's fitted bands (`model/lock.py`).
+
+The loop bench (`python3 benches/loop.py loop`) settles an OpenVAF oscillator with a counter
+running the MASH in Icarus, with the transistor detector, pump, filter and bias, from a preset
 band, VTUNE and a 1 ns phase error, once with spread off and once with f = 0.97
-(`behav_settled`).
-
-It then runs the whole PLL on transistors. Open runs set VTUNE until FDIV matches the
-reference period, and the reference edges are placed on FDIV. Three runs start from that same
-state, run open for two reference cycles (`preroll_drift_ps`), close the loop by raising the
-pump's EN, and go on for 40 reference cycles: one with no step, one with a 200 ps phase step
-and one with a 0.1 % reference frequency step. `tx_locked` is 1 when every FDIV period of the
-first ten closed cycles is 24 VCO cycles, the phase-step error less the no-step error
-shrinks, VTUNE moves the VCO toward the new reference, and the pre-roll drift is under 1 ps a
-cycle. The step sequences are compared with the time-domain loop model `model/loop.py`, whose
-pump current and filter come from the pump bench and whose gain comes from the fit.
+(`behav_settled`). It then runs the whole PLL on transistors. Open runs set VTUNE until FDIV
+matches the reference period, and carry the slow nodes of the bias, VCO, pump and corrector
+from run to run, so that the closed runs start settled. Three runs start from that state at
+the loop's static offset, run open for two reference cycles (`preroll_drift_ps`), close the
+loop and go on for 20 reference cycles: one with no step, one with a 200 ps phase step and one
+with a 0.1 % reference frequency step. `tx_locked` asks for counts of 24 in every closed run, a
+no-step error that moves by less than 10 ps, the phase-step error at the last cycle within
+20 % of the step from the model's, and the VTUNE shift after the frequency step within 30 % of
+the model's. `phase_step_err_pct` and `freq_step_err_pct` are the deviations of the loop gain
+fitted to the transistors' sequences from the model's own.
 
 ## Pending work
 
-`signoff/pending` lists every unmet row and every part not built, with its reason. The main
-open parts are the control logic with its bench and flow, the model bench (noise budget,
-spur, spread, lock time), the corrector bench in sign-off, the drawn divide-by-four, and the
-three faults that need those parts. Design failures met so far are in `doc/notes/`, and the
-plan's review findings are in `doc/design_review.rst`.
+`signoff/pending` lists every unmet row and every part not built, with its reason. The open
+parts are the logic's OpenROAD flow, the drawn divide-by-four with its fault, the datasheet and
+the crossing-corner run. Design failures met so far are in `doc/notes/`, and the review
+findings are in `doc/design_review.rst`.

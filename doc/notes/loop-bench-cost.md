@@ -28,3 +28,7 @@ The 30 CPU-minute share of the loop bench is not met. The transistor stage alone
 75 ps step with the transistor detector, pump and bias). Fewer closed cycles would weaken the
 verdicts. In the model of the tests (0.9 MHz), a C1 of a twentieth of its value (phase
 margin 6°) meets every condition of `tx_locked` over 16 cycles and fails it from 20 on.
+
+The warm-up that starts the transistor runs' slow nodes (the VCO, bias, s2c and skew cells
+alone for 450 ns) adds 225 CPU-seconds at tt and 217 at ss. The open calibration took four
+runs at tt and three at ss.

@@ -1,0 +1,27 @@
+# Model bench: CPU time
+
+The model bench runs at every corner in about 8.3 minutes of wall time and 11 to 12 minutes
+of CPU, about twice its 6 CPU-minute share. The bench prints the CPU time of its ngspice runs by
+stage. Icarus and the Python parts add about 10 s. The runs below were made at each corner
+on the shared machine while other simulations ran, which inflates CPU time by an unknown
+share.
+
+| stage | runs | tt | ss | ff |
+|---|---|---|---|---|
+| vco bench | `benches/vco.sp` | 101 s | not split | 110 s |
+| div4 bench | `benches/div4.sp` | 137 s | not split | 154 s |
+| div47 bench | `benches/div47.sp` | 116 s | not split | 131 s |
+| fit | band sweep and VTUNE load | 32 s | not split | 39 s |
+| block benches and fit together | | 385 s | 381 s | 434 s |
+| spur | pump bench and its nulled runs | 99 s | 122 s | 109 s |
+| noise budget | ISF, `.noise` and edge runs | 176 s | 182 s | 184 s |
+| total | | 660 s | 685 s | 727 s |
+
+The VCO start deck, about 6 CPU-minutes a corner, no longer runs in this bench (see
+"Model bench: the VCO start for the lock time").
+
+The block benches alone cost more than the share. The model uses the vco bench's points and
+the div47 bench's count errors. The div4 bench runs only because the fit reads the
+divide-by-four's delay, which moves the phase at which the behavioural loop settles and is
+not used by the model. Leaving it out of the model mode would save about 150 s a corner.
+The noise budget's ISF run keeps its 200 steps a VCO cycle, which random jitter needs.
