@@ -27,8 +27,8 @@ Python. Nothing is drawn yet.
 ## Results
 
 Every figure is from the schematic with estimated wire loads, none from a drawn layout. Each
-row names the bench that made it, run with `signoff sim signoff/snapspread.toml BENCH --corner
-tt,ss,ff` on the cells as committed. Model figures are estimates of the model bench (`model`),
+row names the bench that made it, in one `signoff run signoff/snapspread.toml` of CI on the
+cells as committed. Model figures are estimates of the model bench (`model`),
 whose parameters come from the block benches of the same run. Jitter is an estimate from
 `.noise` at simulated bias points and the VCO's impulse sensitivity function, because devices
 are silent in an ngspice transient. Rows marked pending stand in `signoff/pending`.
@@ -52,13 +52,13 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 | lock detector width threshold (ns) | 1.25 to 2.5 | 1.83 | 2.31 | 1.46 | lockdet bench |
 | detector reset, UP pulse in lock (ps) | ≤ 400 | 246 | 338 | 183 | pump bench |
 | pump charge per ps of offset at ±10 ps (%) | ≥ 90 | 122 | 123 | 121 | pump bench |
-| reference spur at the VCO (dBc) | ≤ −40 | −80.2 | −86.4 | −79.5 | model bench |
-| loop bandwidth (MHz) | 0.75 to 1.25, stretch | 1.12 | 1.18 | 1.14 | model bench |
-| phase margin (deg) | ≥ 45 | 59.4 | 57.3 | 59.3 | model bench |
-| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 2.17, pending | 1.95, pending | 2.17, pending | model bench, noise budget |
+| reference spur at the VCO (dBc) | ≤ −40 | −80.2 | −85.8 | −79.4 | model bench |
+| loop bandwidth (MHz) | 0.75 to 1.25, stretch | 1.12 | 1.14 | 1.16 | model bench |
+| phase margin (deg) | ≥ 45 | 59.4 | 57.7 | 59.5 | model bench |
+| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 2.43, pending | 2.10, pending | 2.37, pending | model bench, noise budget |
 | spread depth (%) | 0.45 to 0.55 | 0.500 | 0.501 | 0.500 | model bench |
 | spread rate (kHz) | 31.7 to 32.3 | 32.06 | 32.06 | 32.06 | model bench |
-| lock from reset, band search included (µs) | ≤ 40 | 15.2 | 13.3 | 15.2 | model bench, the RTL against the corner's bands |
+| lock from reset, band search included (µs) | ≤ 40 | 15.2 | 15.2 | 15.2 | model bench, the RTL against the corner's bands |
 | logic bench failures, 14 cases and the reset test | 0 | 0 | | | logic bench, one run over all three corners' bands |
 | CK duty error after trim, 45/50/55 % in (%) | ≤ 1 | 0.35 | 0.11 | 0.17 | dcc bench |
 | CK duty error after trim, 30 mismatch samples, 45/55 % in (%) | ≤ 1 | | 0.66 | | dcc bench |
@@ -66,11 +66,20 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 | trim range either side of code 64 (ps) | ≥ 80 | 125.6 | 118.5 | 112.3 | dcc_trim bench |
 | largest trim step (ps) | ≤ 3 | 2.14 | 2.16 | 1.83 | dcc_trim bench |
 | duty error with the code held at the other temperature end (%) | reported | 2.21 | CK stops | 2.61 | dcc_trim bench |
-LOOP_ROWS
+| transistor loop holds lock (tx_locked) | 1 | 0, pending | 0, pending | 0, pending | loop bench, transistors |
+| run without a step, largest less smallest error over 20 cycles (ps) | < 10 | 29.5 | 18.3 | 19.8 | loop bench, transistors |
+| open pre-roll drift (ps a cycle) | < 1 | −0.24 | −0.23 | −0.36 | loop bench, transistors |
+| phase-step loop-gain error, model against transistors (%) | ≤ 20 | 5.8 | 4.9 | 10.5 | loop bench, transistors and model |
+| frequency-step loop-gain error, model against transistors (%) | ≤ 20 | 9.8 | 0.3 | 16.9 | loop bench, transistors and model |
+| supply power, corrector included (mW) | ≤ 90 at tt | 5.29 | 4.89 | 5.67 | loop bench, transistors |
+| behavioural loop settles, spread off and f = 0.97 | 1 | 1 | 1 | 1 | loop bench, behavioural |
+| behavioural settle, thirds of the last 2 µs, spread off / f = 0.97 (ps) | < 10 | 1.11 / 1.57 | 1.95 / 1.43 | 0.00 / 2.43 | loop bench, behavioural |
 
 The reference in the jitter budget is an assumed crystal oscillator of −140 dBc/Hz at 10 kHz
 with a −155 dBc/Hz floor. The VCO's tail current dominates the jitter (review case NB-1).
-Pushing still misses at ss because the VB feed leaves saturation below 1.14 V.
+Pushing still misses at ss because the VB feed leaves saturation below 1.14 V. The transistor
+loop keeps its counts, corrects a phase step and moves VTUNE as the model does, but its run
+without a step still moves 18 to 29 ps, so `tx_locked` reads 0 against the stricter verdict.
 
 ![VCO bands at tt](doc/vco_tuning_tt.png)
 
