@@ -34,6 +34,8 @@ COIL_Q = 10.0
 PHASE_STEP = 200e-12
 FREQ_STEP = 1e-3
 BLOCK_BENCHES = {"vco": "benches/vco.sp", "div4": "benches/div4.sp", "div47": "benches/div47.sp"}
+# the divide-by-four's delay only places the behavioural settle's phase
+MODE_BENCHES = {"model": ("vco", "div47"), "loop": ("vco", "div4", "div47")}
 MODES = ("model", "loop")
 # The sequencer waits 267 reference cycles after EN whatever the start, and the vco_start row
 # holds the bias and VCO start under 2 us at every corner, so the plant starts the VCO at that
@@ -64,11 +66,11 @@ def report(figures):
 
 # block benches and fit
 
-def block_benches(setup):
-    with ThreadPoolExecutor(max_workers=len(BLOCK_BENCHES)) as pool:
-        runs = {block: pool.submit(spice.run_bench, setup, deck, block) for block, deck in BLOCK_BENCHES.items()}
+def block_benches(setup, blocks):
+    with ThreadPoolExecutor(max_workers=len(blocks)) as pool:
+        runs = {block: pool.submit(spice.run_bench, setup, BLOCK_BENCHES[block], block) for block in blocks}
         benches = {block: run.result() for block, run in runs.items()}
-    report({f"cpu_{block}_s": spice.cpu_seconds(lambda path, block=block: path.name == block) for block in BLOCK_BENCHES})
+    report({f"cpu_{block}_s": spice.cpu_seconds(lambda path, block=block: path.name == block) for block in blocks})
     return benches, fit.read_points(Path(setup["folder"]) / "vco_points.txt")
 
 
@@ -509,7 +511,9 @@ def run_loop(setup, fitted):
     report(figures)
     report(compare(step, loop))
     report({f"model_{name}": value for name, value in model_figures(loop).items()})
-    report(behav.settle_both(setup, fitted))
+    delay = fit.divider_delay(fitted["benches"])
+    report({"fit_divider_delay_ps": delay * 1e12})
+    report(behav.settle_both(setup, fitted, delay))
 
 
 def main():
@@ -517,7 +521,7 @@ def main():
     if mode not in MODES:
         sys.exit(f"loop: mode must be one of {', '.join(MODES)}, not {mode}")
     setup = corner()
-    benches, points = block_benches(setup)
+    benches, points = block_benches(setup, MODE_BENCHES[mode])
     fitted = fit.fit_corner(setup, benches, points)
     report(fitted["figures"])
     cpu = {"cpu_blocks_fit_s": spice.cpu_seconds()}

@@ -237,10 +237,10 @@ def settle_run(setup, corner, tuning, delay, mode_name):
 
 
 # both settling runs from the corner's fit; behav_settled is 1 when both settle
-def settle_both(setup, fitted):
+def settle_both(setup, fitted, delay):
     corner = {"name": setup["name"], "vdd": setup["vdd"], "temp": fitted["temp"]}
     with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
-        futures = {name: pool.submit(settle_run, setup, corner, fitted["fits"][name], fitted["delay"], name) for name in MODES}
+        futures = {name: pool.submit(settle_run, setup, corner, fitted["fits"][name], delay, name) for name in MODES}
         runs = {name: future.result() for name, future in futures.items()}
     figures = {}
     settled = 1

@@ -204,13 +204,12 @@ def corner_temperature():
 def fit_corner(setup, benches, points):
     """Band, tuning curve, gain and VTUNE load for spread off and for the bottom of the spread.
 
-    benches holds the figures that the vco, div4 and div47 benches printed at this corner and
+    benches holds the figures that the block benches printed at this corner and
     points the vco bench's points; both are kept in the result for the model's other parts.
     """
     folder = Path(setup["folder"])
     vdd = setup["vdd"]
     temp = setup.get("temp", corner_temperature())
-    delay = divider_delay(benches)
 
     # The search aims at 3.192 GHz in both modes, so a band chosen with spread off still holds the
     # spread when it is switched on later.
@@ -233,7 +232,6 @@ def fit_corner(setup, benches, points):
         figures[f"fit_{mode}_kvco_mhz_v"] = tuning["kvco"] / 1e6
         figures[f"fit_{mode}_err_mhz"] = tuning["fit_err_hz"] / 1e6
         figures[f"fit_{mode}_cvtune_pf"] = tuning["cvtune"] * 1e12
-    figures["fit_divider_delay_ps"] = delay * 1e12
     off = fits["off"]
     return {"figures": figures, "band": off["band"], "vtune": off["vlock"], "kvco": off["kvco"],
-            "fits": fits, "delay": delay, "temp": temp, "benches": benches, "points": points}
+            "fits": fits, "temp": temp, "benches": benches, "points": points}

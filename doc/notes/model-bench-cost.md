@@ -25,3 +25,11 @@ the div47 bench's count errors. The div4 bench runs only because the fit reads t
 divide-by-four's delay, which moves the phase at which the behavioural loop settles and is
 not used by the model. Leaving it out of the model mode would save about 150 s a corner.
 The noise budget's ISF run keeps its 200 steps a VCO cycle, which random jitter needs.
+
+The model mode now runs the vco and div47 benches only, and the loop mode takes the divider
+delay from its own div4 and div47 benches where the behavioural settle needs it. Run again at
+tt (`signoff sim signoff/snapspread.toml model --corner tt`), the bench took 457 s of CPU
+(vco 90 s, div47 107 s, block benches and fit 229 s, spur 90 s, noise 138 s) and printed the
+same figures as before to the last digit shown (bw 1.1235 MHz, pm 59.39 deg, jitter 2.432 ps,
+spur -80.22 dBc). It still misses its 6-minute share. The ss and ff corners and the loop mode
+were not run after this change.
