@@ -513,7 +513,7 @@ def run_loop(setup, fitted):
     report({f"model_{name}": value for name, value in model_figures(loop).items()})
     delay = fit.divider_delay(fitted["benches"])
     report({"fit_divider_delay_ps": delay * 1e12})
-    report(behav.settle_both(setup, fitted, delay))
+    report(behav.settle_both(setup, fitted, pump.result(), delay))
 
 
 def main():

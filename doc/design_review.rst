@@ -225,7 +225,9 @@ of the VCO at 0.95, 1.00 and 1.05 of the corner's supply. Its eight cases are en
      - major
      - The settle deck clears the detector with one reference edge after the first divider
        edge and enables the pump just before the first measured reference edge. The MASH
-       pattern sets a floor of 2 to 4 ps on the criterion, so the 10 ps bound stands.
+       pattern sets a floor of 2 to 4 ps on the criterion, so the 10 ps bound stands. The
+       settle now runs a detector and pump fitted to the pump bench, and keeps the clearing
+       edge, since the first divider edge sets DN.
      - ``settle`` at every corner, and ``tests/test_behav.py``.
    * - RV-8
      - Multi-finger devices carried junction areas that disagreed with the project's own rule

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, measure, spice
+from . import fit, measure, spice, spur
 
 ROOT = Path(__file__).resolve().parent.parent
 COUNTER = ROOT / "build/behav/behav_div.vvp"
@@ -25,6 +25,12 @@ ENABLE_EDGE = 50e-12
 BIT_EDGE = 100e-12
 TARGET_DELAY = 1.5e-9
 SOURCE_RESISTANCE = 100
+PUMP_EDGE = 30e-12
+# FDIV's edge, about 2 ps, and the capacitor behind it make the step shrink there, so that the
+# detector's adc_bridge, which sees a crossing only at the next time point, times the edge
+FDIV_SHARPNESS = 1000
+FDIV_CAPACITANCE = 10e-15
+PRESET_RESISTANCE = 2e3
 RUN_TIME = 5e-6
 SAMPLE_STEP = 0.25e-9
 
@@ -61,10 +67,9 @@ def initial_phase(frequency, delay):
     return 1 + (delay - FIRST_EDGE) * frequency / 4
 
 
-# The detector's latches leave the operating point in any state, and one with DN set pairs every
-# divider edge with the next reference edge, a cycle slip away from the intended start. A clearing
-# reference edge after the first divider edge leaves the detector idle from any state, and the
-# pump is enabled only just before the first measured reference edge.
+# The first divider edge sets DN, which would pair every later divider edge with the next reference
+# edge, a cycle slip away from the intended start. A clearing reference edge after it leaves the
+# detector idle, and the pump is enabled only just before the first measured reference edge.
 def reference_points(ref_start, vdd):
     clear = FIRST_EDGE + CLEAR_DELAY
     points = [(0.0, 0.0), (clear, 0.0), (clear + REF_EDGE, vdd), (clear + CLEAR_WIDTH, vdd),
@@ -78,12 +83,46 @@ def reference_points(ref_start, vdd):
     return points
 
 
+def quadratic(levels, values):
+    """Coefficients (constant first) of the parabola through three points."""
+    return [float(value) for value in np.polyfit(levels, values, 2)[::-1]]
+
+
+def pump_fit(figures, vdd):
+    """The pump bench's detector and pump as currents in VTUNE for the behavioural settle.
+
+    UP and DN pulses of the reset width drive their currents, scaled to the charge slope measured
+    at mid-window so that the loop gain is the transistors'. While both pulses are on, an extra
+    current brings the charge of a cycle with DIV on REF to the bench's.
+    """
+    slopes = spur.charge_slopes(figures)
+    reset = figures.get("reset_ps", float("nan")) * 1e-12
+    if not PUMP_EDGE < reset < T_REF / 4:
+        raise spur.SpurError(f"reset width {reset * 1e12:.4g} ps is not between the pump edge and a quarter period")
+    overlap = reset - PUMP_EDGE / 3
+    currents = {"up": [], "dn": [], "both": []}
+    for point in spur.POINTS:
+        label = spur.STATIC[point]
+        scale = slopes[point] / (0.5e-6 * (figures[f"icp_up_ua_{label}"] + figures[f"icp_dn_ua_{label}"]))
+        up = figures[f"icp_up_ua_{label}"] * 1e-6 * scale
+        down = figures[f"icp_dn_ua_{label}"] * 1e-6 * scale
+        currents["up"].append(up)
+        currents["dn"].append(down)
+        currents["both"].append((figures[f"q0_fc_{point}"] * 1e-15 - (up - down) * reset) / overlap)
+    levels = list(spur.levels(vdd).values())
+    return {"reset": reset, **{name: quadratic(levels, values) for name, values in currents.items()}}
+
+
+def polynomial(coefficients, node="v(vtune)"):
+    return "(" + " + ".join(f"{value:.6e}" + f"*{node}" * power for power, value in enumerate(coefficients)) + ")"
+
+
 def pwl(points):
     pairs = [f"{time:.9e} {value:.6g}" for time, value in points]
     return "pwl(" + "\n+ ".join(" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)) + ")"
 
 
-def settle_deck(header, netlist, corner, tuning, delay, mode, vpre, ref_start):
+def settle_deck(header, netlist, corner, tuning, pump, delay, mode, vpre, ref_start):
     vdd = corner["vdd"]
     code = frac_code(mode["frac"])
     frac_nodes = " ".join("one" if (code >> bit) & 1 else "zero" for bit in reversed(range(FRAC_BITS)))
@@ -108,7 +147,8 @@ rref refsrc ref {SOURCE_RESISTANCE}
 * oscillator, divide-by-four and divide-by-P
 nvco vdd 0 vtune s5a s4a s3a s2a s1a s0a fdivsrc vco
 .model vco vco_behav f0={tuning['f0']:.6e} vcentre={tuning['vcentre']} k1={tuning['k1']:.6e}
-+ k2={tuning['k2']:.6e} k3={tuning['k3']:.6e} delay={delay:.6e} phase0={phase0:.9f}
++ k2={tuning['k2']:.6e} k3={tuning['k3']:.6e} delay={delay:.6e} phase0={phase0:.9f} sharpness={FDIV_SHARPNESS}
+cdiv fdivsrc 0 {FDIV_CAPACITANCE}
 rdiv fdivsrc fdiv {SOURCE_RESISTANCE}
 * varactor load
 cvtune vtune 0 {tuning['cvtune']:.4e}
@@ -125,12 +165,19 @@ adiv [{frac_nodes} {spread_node} rstd fdivd] [s5 s4 s3 s2 s1 s0] counter
 adac [s5 s4 s3 s2 s1 s0] [s5a s4a s3a s2a s1a s0a] dac
 .model dac dac_bridge out_low=0 out_high={vdd} t_rise={BIT_EDGE} t_fall={BIT_EDGE}
 
-* transistor detector, pump, filter and bias
-xbias vdd 0 en icp ivco idcc vbp4 bias
-xivco ivco ivco vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xidcc idcc idcc vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpfd vdd 0 ref fdiv up upb dn dnb pfd
-xcp vdd 0 cpen up upb dn dnb icp preset vpre vtune cp
+* detector, flip-flops with d high cleared when both are set, and the pump fitted to its bench
+aref [ref] [refd] refadc
+.model refadc adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
+aup one refd zero clear up null flop
+adn one fdivd zero clear dn null flop
+.model flop d_dff clk_delay=1e-12 reset_delay=1e-12 ic=0
+aclear [up dn] clear both
+.model both d_and rise_delay={pump['reset'] - 1e-12:.6e} fall_delay=1e-12
+apump [up dn] [upa dna] pumpdac
+.model pumpdac dac_bridge out_low=0 out_high=1 t_rise={PUMP_EDGE} t_fall={PUMP_EDGE}
+bpump 0 vtune i=v(cpen)/{vdd}*(v(upa)*{polynomial(pump['up'])} - v(dna)*{polynomial(pump['dn'])}
++ + v(upa)*v(dna)*{polynomial(pump['both'])})
+bpreset vtune vpre i=v(preset)/{vdd}*(v(vtune)-v(vpre))/{PRESET_RESISTANCE}
 xlf vtune 0 lf
 
 .ic v(vtune)={vpre:.6f}
@@ -149,13 +196,20 @@ wrdata vtune.txt v(vtune)
 
 
 def read_samples(path):
-    """Time and value columns of a two-column wrdata file."""
+    """Time and value columns of a two-column wrdata file.
+
+    ngspice writes a point twice where a digital event sets a breakpoint, so of points at the
+    same time the last is kept.
+    """
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise measure.MeasureError(f"{path}: {error}") from None
-    if data.shape[1] != 2 or len(data) < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+    if data.shape[1] != 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
         raise measure.MeasureError(f"{path}: not two finite columns over rising time")
+    data = data[np.append(np.diff(data[:, 0]) > 0, True)]
+    if len(data) < 2:
+        raise measure.MeasureError(f"{path}: fewer than two time points")
     return data[:, 0], data[:, 1]
 
 
@@ -203,7 +257,7 @@ def judge(ref_edges, vco_phase, vtune_cycle):
             "settle_us": settle_time * 1e6}
 
 
-def settle_run(setup, corner, tuning, delay, mode_name):
+def settle_run(setup, corner, tuning, pump, delay, mode_name):
     mode = MODES[mode_name]
     folder = Path(setup["folder"]) / f"behav_{mode_name}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -216,7 +270,7 @@ def settle_run(setup, corner, tuning, delay, mode_name):
     # d_cosim only warns when it cannot load the counter, and the oscillator then divides by 64
     if not COUNTER.is_file():
         raise RuntimeError(f"no behavioural counter {COUNTER}: build it first")
-    deck = settle_deck(setup["header"], setup["netlist"], corner, tuning, delay, mode, vpre, ref_start)
+    deck = settle_deck(setup["header"], setup["netlist"], corner, tuning, pump, delay, mode, vpre, ref_start)
     log = spice.run(deck, folder, "settle")
     if "mismatched XSPICE/co-simulator" in log:
         raise RuntimeError(f"the counter did not load in {folder}")
@@ -236,11 +290,12 @@ def settle_run(setup, corner, tuning, delay, mode_name):
     return result
 
 
-# both settling runs from the corner's fit; behav_settled is 1 when both settle
-def settle_both(setup, fitted, delay):
+# both settling runs from the corner's fit and pump bench; behav_settled is 1 when both settle
+def settle_both(setup, fitted, pump_figures, delay):
     corner = {"name": setup["name"], "vdd": setup["vdd"], "temp": fitted["temp"]}
+    pump = pump_fit(pump_figures, setup["vdd"])
     with ThreadPoolExecutor(max_workers=len(MODES)) as pool:
-        futures = {name: pool.submit(settle_run, setup, corner, fitted["fits"][name], delay, name) for name in MODES}
+        futures = {name: pool.submit(settle_run, setup, corner, fitted["fits"][name], pump, delay, name) for name in MODES}
         runs = {name: future.result() for name, future in futures.items()}
     figures = {}
     settled = 1

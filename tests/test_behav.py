@@ -103,6 +103,19 @@ def test_read_samples_reads_two_columns(tmp_path):
     assert list(values) == [0.1, 0.2, 0.3]
 
 
+def test_read_samples_keeps_the_last_of_a_repeated_time_and_refuses_a_falling_one(tmp_path):
+    path = tmp_path / "v.txt"
+    path.write_text("0 0.1\n1e-9 0.2\n1e-9 0.25\n2e-9 0.3\n")
+    times, values = behav.read_samples(path)
+    assert list(times) == [0.0, 1e-9, 2e-9] and list(values) == [0.1, 0.25, 0.3]
+    path.write_text("0 0.1\n2e-9 0.2\n1e-9 0.25\n3e-9 0.3\n")
+    with pytest.raises(measure.MeasureError):
+        behav.read_samples(path)
+    path.write_text("1e-9 0.1\n1e-9 0.2\n")
+    with pytest.raises(measure.MeasureError):
+        behav.read_samples(path)
+
+
 # start of the settle
 
 TUNING = {"band": 8, "f0": 3.19e9, "vcentre": 0.6, "k1": 250e6, "k2": 0.0, "k3": 0.0, "cvtune": 0.8e-12}
@@ -126,21 +139,73 @@ def test_reference_clears_the_detector_before_the_first_measured_edge():
     assert np.allclose(falling[1:] - rising[1:len(falling)], T_REF / 2)
 
 
+PUMP_BENCH = {"icp_ua": 100.0, "r1_kohm": 9.4, "c1_pf": 67.0, "c2_pf": 6.1, "reset_ps": 250.0,
+              "dz_qp10_fc": 1.3, "dz_qm10_fc": -1.1,
+              "q0_fc_low": 2.0, "q0_fc_mid": 0.1, "q0_fc_high": -2.0,
+              "icp_up_ua_0v3": 104.0, "icp_dn_ua_0v3": 96.0,
+              "icp_up_ua_0v6": 100.0, "icp_dn_ua_0v6": 100.0,
+              "icp_up_ua_top": 96.0, "icp_dn_ua_top": 84.0}
+PUMP = behav.pump_fit(PUMP_BENCH, 1.2)
+
+
+def at(coefficients, vtune):
+    return sum(value * vtune**power for power, value in enumerate(coefficients))
+
+
+def test_pump_fit_scales_the_currents_to_the_charge_slope_and_keeps_their_sides():
+    # 2.4 fC over 20 ps of DIV delay is 1.2 times the 100 uA of static current
+    assert at(PUMP["up"], 0.3) == pytest.approx(124.8e-6)
+    assert at(PUMP["dn"], 0.3) == pytest.approx(115.2e-6)
+    assert at(PUMP["up"], 0.6) == pytest.approx(120e-6)
+    assert at(PUMP["dn"], 0.9) == pytest.approx(100.8e-6)
+    assert at(PUMP["up"], 0.9) == pytest.approx(115.2e-6)
+    assert PUMP["reset"] == pytest.approx(250e-12)
+
+
+def test_pump_fit_gives_the_bench_charge_with_div_on_ref():
+    # (2 fC - 9.6 uA * 250 ps) over the overlap of two 30 ps edges, 240 ps
+    assert at(PUMP["both"], 0.3) == pytest.approx(-1.6667e-6, rel=1e-4)
+    assert at(PUMP["both"], 0.6) == pytest.approx(0.1e-15 / 240e-12, rel=1e-4)
+    reset, overlap = 250e-12, 240e-12
+    for vtune, charge in ((0.3, 2e-15), (0.6, 0.1e-15), (0.9, -2e-15)):
+        net = (at(PUMP["up"], vtune) - at(PUMP["dn"], vtune)) * reset + at(PUMP["both"], vtune) * overlap
+        assert net == pytest.approx(charge, abs=1e-20)
+
+
+@pytest.mark.parametrize("change", [{"reset_ps": None}, {"reset_ps": float("nan")}, {"reset_ps": -250.0},
+                                    {"reset_ps": 5000.0}, {"q0_fc_mid": None}, {"dz_qp10_fc": -1.3}])
+def test_pump_fit_refuses_a_missing_or_garbled_bench(change):
+    figures = {**PUMP_BENCH, **change}
+    figures = {name: value for name, value in figures.items() if value is not None}
+    with pytest.raises(ValueError):
+        behav.pump_fit(figures, 1.2)
+
+
+def test_settle_deck_holds_the_fitted_pump_and_no_transistor():
+    deck = behav.settle_deck("header", "netlist", {"vdd": 1.2}, TUNING, PUMP, 0.5e-9, behav.MODES["ssc"], 0.55, REF_START)
+    names = {line.split()[0] for line in deck.splitlines() if line.strip() and not line.startswith("+")}
+    assert {"aup", "adn", "aclear", "bpump", "bpreset", "xlf"} <= names
+    assert not names & {"xpfd", "xcp", "xbias"}
+    assert "rise_delay=2.490000e-10" in deck
+    assert "bpump 0 vtune i=v(cpen)/1.2*(v(upa)*" in deck
+    assert "sharpness=1000" in deck and "cdiv fdivsrc 0 1e-14" in deck
+
+
 def test_settle_deck_closes_the_loop_just_before_the_first_measured_edge():
-    deck = behav.settle_deck("header", "netlist", {"vdd": 1.2}, TUNING, 0.5e-9, behav.MODES["ssc"], 0.55, REF_START)
+    deck = behav.settle_deck("header", "netlist", {"vdd": 1.2}, TUNING, PUMP, 0.5e-9, behav.MODES["ssc"], 0.55, REF_START)
     lines = {line.split()[0]: line.split() for line in deck.splitlines() if line.strip()}
     enable = [float(word) for word in lines["vcpen"][4:]]
     preset = [float(word) for word in lines["vpreset"][4:]]
     assert enable[3] == 0 and enable[5] == 1.2 and REF_START - 0.3e-9 < enable[2] < enable[4] < REF_START
     assert preset[3] == 1.2 and preset[5] == 0 and preset[4] < enable[2]
-    assert lines["xcp"][3] == "cpen" and lines["rcpen"][1:3] == ["cpensrc", "cpen"]
+    assert lines["rcpen"][1:3] == ["cpensrc", "cpen"]
 
 
 def test_settle_refuses_a_missing_counter(monkeypatch, tmp_path):
     monkeypatch.setattr(behav, "COUNTER", tmp_path / "absent.vvp")
     setup = {"folder": tmp_path, "header": "header", "netlist": "netlist"}
     with pytest.raises(RuntimeError, match="no behavioural counter"):
-        behav.settle_run(setup, {"vdd": 1.2}, TUNING, 0.5e-9, "ssc")
+        behav.settle_run(setup, {"vdd": 1.2}, TUNING, PUMP, 0.5e-9, "ssc")
 
 
 def test_settle_refuses_a_counter_that_did_not_load(monkeypatch, tmp_path):
@@ -151,4 +216,4 @@ def test_settle_refuses_a_counter_that_did_not_load(monkeypatch, tmp_path):
                         "Instance: adiv   Message: Warning: mismatched XSPICE/co-simulator input counts: 27/0.\n")
     setup = {"folder": tmp_path, "header": "header", "netlist": "netlist"}
     with pytest.raises(RuntimeError, match="did not load"):
-        behav.settle_run(setup, {"vdd": 1.2}, TUNING, 0.5e-9, "off")
+        behav.settle_run(setup, {"vdd": 1.2}, TUNING, PUMP, 0.5e-9, "off")

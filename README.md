@@ -215,9 +215,9 @@ comes from the RTL profile and MASH in Icarus through the loop model (`model/ssc
 lock time from the RTL against the plant with the corner's fitted bands (`model/lock.py`).
 
 The loop bench (`python3 benches/loop.py loop`) settles an OpenVAF oscillator with a counter
-running the MASH in Icarus, with the transistor detector, pump, filter and bias, from a preset
-band, VTUNE and a 1 ns phase error, once with spread off and once with f = 0.97
-(`behav_settled`). It then runs the whole PLL on transistors. Open runs set VTUNE until FDIV
+running the MASH in Icarus, a detector and pump fitted to the corner's pump bench and the
+filter's cells, from a preset band, VTUNE and a 1 ns phase error, once with spread off and
+once with f = 0.97 (`behav_settled`). It then runs the whole PLL on transistors. Open runs set VTUNE until FDIV
 matches the reference period, and carry the slow nodes of the bias, VCO, pump and corrector
 from run to run, so that the closed runs start settled. Three runs start from that state at
 the loop's static offset, run open for two reference cycles (`preroll_drift_ps`), close the

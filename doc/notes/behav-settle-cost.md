@@ -38,3 +38,7 @@ margin smaller than the spread between corners, and the runs stay at 5 us.
 Reaching 4 minutes for both runs would take fewer than 30 time points a reference cycle, under
 half of what the edges take now. That needs a detector with fewer devices (it holds 84 of the
 151) or a loop whose slow tail is shorter, so that a shorter run carries the same verdict.
+
+The settle deck now holds a detector and pump fitted to the pump bench in place of the
+transistors, and both runs together take 15 to 20 CPU-seconds a corner (see "Behavioural
+settle: detector and pump fitted to the pump bench").
