@@ -5,9 +5,13 @@ duty corrector trimmed by the logic's search
 .param period=1.25n
 .param cycle=7.5n
 .param decision=22.5n
+.param lead=8.75n
 .param edge=30p
 .param code=64
 .func bit(n) {vdd*(floor(code/2**n) - 2*floor(code/2**(n+1)))}
+.csparam period={period}
+.csparam decision={decision}
+.csparam lead={lead}
 
 vdd vdd 0 {vdd}
 
@@ -37,9 +41,13 @@ rt1 t1d t1 1k
 rt0 t0d t0 1k
 
 * one comparator clock a decision, every third reference cycle, and CHOP inverted between decisions
-vclk clkd 0 pulse(0 {vdd} {decision-cycle/2} {edge} {edge} {cycle/2-edge} {decision})
+* the first sample comes after 8.75 ns of code 64 rather than a whole decision. From the .ic
+* state its D has more than 100 mV of margin at 45 and 55 %, and at 50 % either answer ends
+* within a code of the balance. lead stays a whole number of CK periods, so the detector's
+* ripple is sampled at the same point as in every later decision.
+vclk clkd 0 pulse(0 {vdd} {lead} {edge} {edge} {cycle/2-edge} {decision})
 rclk clkd clk 1k
-vchop chopd 0 pulse(0 {vdd} {decision+1n} 100p 100p {decision-100p} {2*decision})
+vchop chopd 0 pulse(0 {vdd} {lead+cycle/2+1n} 100p 100p {decision-100p} {2*decision})
 rchop chopd chop 1k
 
 xdcc vdd 0 in t6 t5 t4 t3 t2 t1 t0 idcc clk chop ck ckb d dcc
@@ -49,16 +57,13 @@ ctree ck 0 100f
 ctreeb ckb 0 100f
 cd d 0 2f
 
-* integrators start at the input duty, which code 64 passes nearly unchanged, and settle for one
-* decision before the first sample
+* integrators start at the input duty, which code 64 passes nearly unchanged
 .ic v(xdcc.xdet.mp)={vdd*duty_in/100} v(xdcc.xdet.lp)={vdd*duty_in/100} v(xdcc.vp)={vdd*duty_in/100}
 + v(xdcc.xdet.mn)={vdd*(1-duty_in/100)} v(xdcc.xdet.ln)={vdd*(1-duty_in/100)} v(xdcc.vn)={vdd*(1-duty_in/100)}
 
 .control
-let period = 1.25e-9
-let decision = 22.5e-9
-let t_read = decision - 3.75e-9 + 3.7e-9
-let t_end = t_read + 6*decision + 5e-9
+let t_read = lead + 3.7e-9
+let t_end = t_read + 6*decision + 4*period
 stop when time gt $&t_read
 
 * 25 ps and reltol 2e-3 read the duty within 0.07 % of a 5 ps run at a quarter of the cost
@@ -67,7 +72,8 @@ tran 25p $&t_end 0 25p
 
 let high = v(vdd)[0]
 let half = high/2
-meas tran t_raw_up when v(ck)=$&half rise=1 td=15n
+let t_raw = lead - period
+meas tran t_raw_up when v(ck)=$&half rise=1 td=$&t_raw
 meas tran t_raw_down when v(ck)=$&half fall=1 td=$&t_raw_up
 let duty_raw_pct = (t_raw_down - t_raw_up)/period*100
 
@@ -110,14 +116,13 @@ while step ge 1
   delete all
   if step ge 1
     let t_read = t_read + decision
+    stop when time gt $&t_read
   else
-    let t_read = t_read + 4*period
+    let t_final = t_read + 2*period
   end
-  stop when time gt $&t_read
   resume
 end
 
-let t_final = t_read - 2*period
 meas tran t_up when v(ck)=$&half rise=1 td=$&t_final
 meas tran t_down when v(ck)=$&half fall=1 td=$&t_up
 let duty_pct = (t_down - t_up)/period*100

@@ -81,8 +81,9 @@ Adrive [m1 m0] [pi1x pi0x] drive
 Rpi1 pi1x pi1 1k
 Rpi0 pi0x pi0 1k
 
+* 50 steps a cycle of the 800 MHz clock
 .options method=trap
-.tran 5p 137n 0 6.25p
+.tran 5p 132n 0 25p
 
 .control
 set num_threads=1

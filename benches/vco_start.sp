@@ -24,11 +24,11 @@ cskew clk 0 12f
 * est. gate load of the skew block input
 
 * a 12.5 ps step and a loose trtol cut the cost but run the tank up to 0.6 % slow, which cancels because every window is compared with the same run's own settled frequency
+* keep the 12.5 ps step, because 16 ps and longer abort with a time step too small as the oscillation builds up
 .option method=trap trtol=25
 
 .control
 set num_threads=1
-save v(clk)
 let tedge = 20e-9
 let tstop = 1.5e-6
 let threshold = @vdd[dc]/2
@@ -46,10 +46,13 @@ while j < 2
 
   * run in 10 ns steps until two windows 10 ns apart agree to 0.01 %
   let tcheck = tedge + 40e-9
+  * delete all also drops a save, so clk is saved again after it
   delete all
+  save v(clk)
   stop when time > $&tcheck
   tran 12.5p $&tstop
   let done = 0
+  let tprev = 0
   while done = 0
     let tnow = time[length(time) - 1]
     let tlate = tnow - 2.5e-9
@@ -78,6 +81,11 @@ while j < 2
         end
       end
     end
+    * an aborted transient does not resume, so a run whose time stands still ends here with no final frequency
+    if tnow < tprev + 1e-12
+      let done = 1
+    end
+    let tprev = tnow
     if tnow > tstop - 1e-9
       let done = 1
     else

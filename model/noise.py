@@ -44,9 +44,11 @@ STEP_SETTLE = 3e-9
 STEP_WINDOW = 3e-9
 
 # edge noise runs
-# The forward path is not timed, only its slews and bias points are read, so it runs at a
-# hundred steps a VCO cycle.
-EDGE_STEP = 3.125e-12
+# Neither the forward path nor the detector is timed for jitter, only their slews and bias points
+# are read, so the forward path runs at fifty steps a VCO cycle and the detector at 8 ps.
+EDGE_STEP = 6.25e-12
+PUMP_STEP = 8e-12
+FIRST_EDGE = 1e-9
 SOURCE_RESISTANCE = 200
 TREE_LOAD = 100e-15
 MIDDLE_CODE = 64
@@ -375,6 +377,7 @@ def isf_deck(setup, vco, kicks, stop, nets, extra):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save {' '.join(vector(net) for net in nets)}
 tran {T_STEP:.4e} {stop:.6e} 0 {T_STEP:.4e}
 wrdata noise_isf.txt {' '.join(vector(net) for net in nets)}
 .endc
@@ -738,9 +741,9 @@ def pump_deck(setup, vtune, cvtune, stop, nets):
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vvpre vpre 0 {vtune:.4f}
-vref refs 0 pulse(0 {vdd} 1n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
+vref refs 0 pulse(0 {vdd} {FIRST_EDGE:.3e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
 rref refs ref {SOURCE_RESISTANCE}
-vdiv divs 0 pulse(0 {vdd} 1n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
+vdiv divs 0 pulse(0 {vdd} {FIRST_EDGE:.3e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
 rdiv divs fdiv {SOURCE_RESISTANCE}
 xbias vdd 0 en icp ivco idcc vbp4 bias
 xlv ivco ivco vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 as=3.4p ad=3.4p ps=21u pd=21u
@@ -759,7 +762,7 @@ cvar vt 0 {cvtune:.4e}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 4p {stop:.6e} 0 4p
+tran {PUMP_STEP:.4e} {stop:.6e} 0 {PUMP_STEP:.4e}
 wrdata noise_pump.txt {{nets}}
 .endc
 .end
@@ -780,19 +783,26 @@ def pump_noise_deck(setup, vtune):
             ".nodeset v(xbias.nb)=0.45 v(xbias.pb)=0.6"]
 
 
+def detector_window(period):
+    """The second reference cycle, which the detector's edges are read from, and the run's stop."""
+    if not period > 0:
+        raise NoiseError(f"reference period {period}")
+    window = (FIRST_EDGE + 0.75 * period, FIRST_EDGE + 1.75 * period)
+    return window, window[1] + 0.05 * period
+
+
 def pump_noise(setup, vtune, cvtune):
     """Pump output current noise scaled by its on-time, the reset width, and the detector's edge noise."""
     cells = subcircuits(Path(setup["netlist"]).read_text())
     detector = flatten(cells, "pfd", ["vdd", "0", "ref", "fdiv", "up", "upb", "dn", "dnb"], "xpfd.")
     period = 1 / F_REF
-    stop = 1e-9 + 2.2 * period
+    window, stop = detector_window(period)
     nets = sorted(set(all_nets(detector)) | {"ref", "fdiv", "up", "dn"})
     deck = pump_deck(setup, vtune, cvtune, stop, nets).replace("{nets}", " ".join(vector(n) for n in nets))
     spice.run(deck, setup["folder"], "noise_pump_tran")
     wave = measure.read_wrdata(Path(setup["folder"]) / "noise_pump.txt", [vector(n) for n in nets])
     time, vdd = wave["time"], setup["vdd"]
     volts = {n: wave[vector(n)] for n in nets}
-    window = (1e-9 + period - 0.25 * period, 1e-9 + 2 * period - 0.25 * period)
     widths = []
     for pin in ("up", "dn"):
         rises = [t for t in measure.crossings(time, volts[pin], vdd / 2, "rise") if window[0] <= t < window[1]]

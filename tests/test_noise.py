@@ -264,6 +264,16 @@ def test_pump_white_noise_scales_with_the_share_and_flicker_with_its_square():
         noise.gated(f, spectrum, 1.2)
 
 
+def test_detector_is_read_over_its_second_reference_cycle_and_the_run_stops_just_after():
+    window, stop = noise.detector_window(7.5e-9)
+    assert window == pytest.approx((6.625e-9, 14.125e-9), abs=1e-15)
+    assert stop == pytest.approx(14.5e-9, abs=1e-15)
+    with pytest.raises(noise.NoiseError):
+        noise.detector_window(0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.detector_window(float("nan"))
+
+
 def test_spectra_from_a_log_are_squared_and_a_missing_or_bad_one_fails():
     log = '"spectrum low 1e-9 1e-10"\n"frequency low 1000 10000"\n'
     frequency, density = noise.read_spectra(log, ["low"], "case")["low"]

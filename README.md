@@ -136,7 +136,7 @@ Leaf cells are in `cells/`, one subcircuit a file. The parents `div47`, `dcc` an
 | div23 | VDD VSS CK MI P MO O | TSPC 2/3 cell |
 | retime | VDD VSS CK PI1 PI0 P1 P0 | loads the modulus bits on the FDIV edge |
 | div47 | VDD VSS CK PI1 PI0 FDIV | divides Q by P = 4 + 2·p1 + p0 |
-| pfd | VDD VSS REF DIV UP UPB DN DNB | NAND detector, its flip-flops alone time the reset |
+| pfd | VDD VSS REF DIV UP UPB DN DNB | true single-phase detector, its clear loop times the reset |
 | cp | VDD VSS EN UP UPB DN DNB IREF PRESET VPRE OUT | cascoded current-steering pump of 100 µA with a dump buffer. EN steers the output only, and PRESET ties OUT to VPRE. |
 | lf | VT VSS | R1 (rppd, 6.04 kΩ) in series with C1 (94.9 pF), and C2 (7.09 pF) across, both cap_cmim |
 | lockdet | VDD VSS UP DN WIDE | flags an UP to DN width difference above about 1.8 ns from an rppd and cap_cmim ramp and holds WIDE high for 15 to 23 ns |

@@ -46,3 +46,40 @@ tank ran. The last row was kept. The bench still costs about twice the 120 CPU-s
 corner that the block budget allows for it, and the remaining time is the oscillating
 part of the two transients. Shortening the run further would need a shorter settling of VB,
 not a coarser integration.
+
+## Second attempt
+
+The deck saved every node, because `delete all` also removes the `save` given before it. The
+save now follows the `delete all`, and a run whose time stands still after `resume` (an aborted
+transient) ends the check loop instead of repeating it. Neither changes the CPU time much, and
+the bench still costs about 190 CPU-seconds a corner at tt.
+
+A profile of the −40 °C transient alone at tt (to 480 ns, `clk` only, plain ngspice) took 73
+CPU-seconds for 41 763 accepted and 3 208 rejected points and 143 k iterations, 64 s of it in
+device loading. From the edge to the onset of oscillation near 236 ns the step sits at the 12.5
+ps maximum, and afterwards the s2c edges add about 18 % more points. The cost therefore goes with
+the maximum step and the simulated time.
+
+| run (tt) | CPU (s) | start at −40 °C (ns) | start at 125 °C (ns) | stops at (ns) |
+|---|---|---|---|---|
+| kept deck before, `signoff sim` | 186 | 381.78 | 419.82 | 480, 480 |
+| 16, 20 or 25 ps maximum step | aborted | | | 246 to 248 at −40 °C |
+| profile with `klu` | 76 | | | |
+| profile with `reltol=2e-3` (133 k iterations) | 68 | | | |
+| profile with `trtol=60` (129 k iterations) | 73 | | | |
+| edge at 2 ns, `trtol=60`, `clk` only | 118 | 331.78 | 431.82 | 372, 472 |
+| edge at 2 ns, `clk` only, `signoff sim` | 133 | 257.77 | 467.82 | 272, 482 |
+| kept deck after, `signoff sim` | 190 | 381.78 | 419.82 | 480, 480 |
+
+A maximum step of 16 ps or more ends in a time step too small as the oscillation builds up, so
+the 12.5 ps step stays. The solver and tolerance changes save at most a tenth. Moving the edge
+to 2 ns removes 18 ns of idle simulation from each run but changed the stop times, and with them
+the start times, by up to 124 ns. The edge stays at 20 ns.
+
+The runs with the edge at 2 ns show that the stop rule is fragile. After the onset the frequency
+rises about 1 % above its final value and peaks near 255 ns at −40 °C. Two windows 10 ns apart on
+either side of that peak agree to 0.01 %, so the −40 °C run stopped at 272 ns and read 258 ns. The
+later stops also depend on which 10 ns grid the checks fall on, because the six-period windows
+are noisy at the 0.01 % level. The deck kept here reads the same figures as before only because
+its check grid misses the peak. A shorter run needs a stop rule that cannot stop on the peak and
+is less sensitive to window noise, and that changes the start times, so it was not made here.
