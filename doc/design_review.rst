@@ -186,8 +186,9 @@ of the VCO at 0.95, 1.00 and 1.05 of the corner's supply. Its eight cases are en
      - minor
      - The spur is the fundamental of VTUNE at 0.3 V, mid-window and VDD − 0.3 V, each with
        the DIV offset that nulls the net charge, and the fitted KVCO, the worst of the three.
-       The detector's delay line is removed, so the reset is 246, 338 and 183 ps with no dead
-       zone.
+       The detector's delay line is removed, so the reset was 246, 338 and 183 ps with no dead
+       zone. The true single-phase detector that followed, with 34 devices in place of 80,
+       holds the UP reset to 199, 280 and 144 ps.
      - ``model.spur_dbc`` at every corner, rows ``pump_reset`` and ``pump_dead_zone``, and
        ``tests/test_spur.py``.
    * - RV-4

@@ -45,41 +45,41 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 | bias and VCO start from EN, slower of −40 and 125 °C (ns) | ≤ 2000 | 420 | 476 | 458 | vco_start bench |
 | divide-by-four lower edge (GHz) | ≤ 3.0 | ≤ 2.8 | ≤ 2.8 | ≤ 2.8 | div4 bench, grid end |
 | divide-by-four upper edge (GHz) | ≥ 3.4 | ≥ 3.8 | 3.6 | ≥ 3.8 | div4 bench, grid end at 3.8 |
-| Q duty at 3.2 GHz (%) | 45 to 55 | 51.25 | 50.25 | 51.5 | div4 bench |
+| Q duty at 3.2 GHz (%) | 45 to 55 | 51.25 | 50.06 | 51.44 | div4 bench |
 | CLK to CLKB skew (ps) | target 10 | 6.0 | 9.7 | 3.3 | div4 bench |
 | feedback divider count errors, P = 4 to 7 and all 16 changes | 0 | 0 | 0 | 0 | div47 bench |
 | lock detector wrong decisions | 0 | 0 | 0 | 0 | lockdet bench |
-| lock detector width threshold (ns) | 1.25 to 2.5 | 1.83 | 2.31 | 1.46 | lockdet bench |
-| detector reset, UP pulse in lock (ps) | ≤ 400 | 246 | 338 | 183 | pump bench |
-| pump charge per ps of offset at ±10 ps (%) | ≥ 90 | 122 | 123 | 121 | pump bench |
-| reference spur at the VCO (dBc) | ≤ −40 | −80.2 | −85.8 | −79.4 | model bench |
-| loop bandwidth (MHz) | 0.75 to 1.25, stretch | 1.12 | 1.14 | 1.16 | model bench |
-| phase margin (deg) | ≥ 45 | 59.4 | 57.7 | 59.5 | model bench |
-| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 2.43, pending | 2.10, pending | 2.37, pending | model bench, noise budget |
+| lock detector width threshold (ns) | 1.25 to 2.5 | 1.85 | 2.34 | 1.47 | lockdet bench |
+| detector reset, UP pulse in lock (ps) | ≤ 400 | 199 | 280 | 144 | pump bench |
+| pump charge per ps of offset at ±10 ps (%) | ≥ 90 | 106 | 104 | 107 | pump bench |
+| reference spur at the VCO (dBc) | ≤ −40 | −81.7 | −87.3 | −80.6 | model bench |
+| loop bandwidth (MHz) | 0.75 to 1.25, stretch | 0.99 | 0.99 | 1.04 | model bench |
+| phase margin (deg) | ≥ 45 | 59.5 | 58.7 | 59.1 | model bench |
+| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 2.60, pending | 2.18, pending | 2.52, pending | model bench, noise budget |
 | spread depth (%) | 0.45 to 0.55 | 0.500 | 0.501 | 0.500 | model bench |
 | spread rate (kHz) | 31.7 to 32.3 | 32.06 | 32.06 | 32.06 | model bench |
 | lock from reset, band search included (µs) | ≤ 40 | 15.2 | 15.2 | 15.2 | model bench, the RTL against the corner's bands |
 | logic bench failures, 14 cases and the reset test | 0 | 0 | | | logic bench, one run over all three corners' bands |
-| CK duty error after trim, 45/50/55 % in (%) | ≤ 1 | 0.35 | 0.11 | 0.17 | dcc bench |
+| CK duty error after trim, 45/50/55 % in (%) | ≤ 1 | 0.35 | 0.10 | 0.18 | dcc bench |
 | CK duty error after trim, 30 mismatch samples, 45/55 % in (%) | ≤ 1 | | 0.66 | | dcc bench |
-| CK duty before trim, 45/50/55 % in (%) | reported | 44.6 to 55.8 | 43.7 to 55.9 | 44.7 to 55.3 | dcc bench |
+| CK duty before trim, 45/50/55 % in (%) | reported | 44.6 to 56.0 | 43.7 to 56.0 | 44.7 to 55.3 | dcc bench |
 | trim range either side of code 64 (ps) | ≥ 80 | 125.6 | 118.5 | 112.3 | dcc_trim bench |
 | largest trim step (ps) | ≤ 3 | 2.14 | 2.16 | 1.83 | dcc_trim bench |
 | duty error with the code held at the other temperature end (%) | reported | 2.21 | CK stops | 2.61 | dcc_trim bench |
 | transistor loop holds lock (tx_locked) | 1 | 0, pending | 0, pending | 0, pending | loop bench, transistors |
-| run without a step, largest less smallest error over 20 cycles (ps) | < 10 | 29.5 | 18.3 | 19.8 | loop bench, transistors |
-| open pre-roll drift (ps a cycle) | < 1 | −0.24 | −0.23 | −0.36 | loop bench, transistors |
-| phase-step loop-gain error, model against transistors (%) | ≤ 20 | 5.8 | 4.9 | 10.5 | loop bench, transistors and model |
-| frequency-step loop-gain error, model against transistors (%) | ≤ 20 | 9.8 | 0.3 | 16.9 | loop bench, transistors and model |
-| supply power, corrector included (mW) | ≤ 90 at tt | 5.29 | 4.89 | 5.67 | loop bench, transistors |
+| run without a step, largest less smallest error over 20 cycles (ps) | < 10 | 30.4 | 19.6 | 23.5 | loop bench, transistors |
+| open pre-roll drift (ps a cycle) | < 1 | −0.29 | −0.32 | −0.39 | loop bench, transistors |
+| phase-step loop-gain error, model against transistors (%) | ≤ 20 | 12.5 | 0.8 | 16.4 | loop bench, transistors and model |
+| frequency-step loop-gain error, model against transistors (%) | ≤ 20 | 14.5 | 4.4 | 19.0 | loop bench, transistors and model |
+| supply power, corrector included (mW) | ≤ 90 at tt | 5.28 | 4.88 | 5.66 | loop bench, transistors |
 | behavioural loop settles, spread off and f = 0.97 | 1 | 1 | 1 | 1 | loop bench, behavioural |
-| behavioural settle, thirds of the last 2 µs, spread off / f = 0.97 (ps) | < 10 | 1.11 / 1.57 | 1.95 / 1.43 | 0.00 / 2.43 | loop bench, behavioural |
+| behavioural settle, thirds of the last 2 µs, spread off / f = 0.97 (ps) | < 10 | 0.01 / 2.14 | 1.45 / 1.30 | 0.00 / 2.73 | loop bench, behavioural, detector and pump fitted to the pump bench |
 
 The reference in the jitter budget is an assumed crystal oscillator of −140 dBc/Hz at 10 kHz
 with a −155 dBc/Hz floor. The VCO's tail current dominates the jitter (review case NB-1).
 Pushing still misses at ss because the VB feed leaves saturation below 1.14 V. The transistor
 loop keeps its counts, corrects a phase step and moves VTUNE as the model does, but its run
-without a step still moves 18 to 29 ps, so `tx_locked` reads 0 against the stricter verdict.
+without a step still moves 20 to 30 ps, so `tx_locked` reads 0 against the stricter verdict.
 
 ![VCO bands at tt](doc/vco_tuning_tt.png)
 
@@ -107,7 +107,8 @@ make test       # builds the Verilog-A and the behavioural counter, then runs th
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list, `signoff/pending`, which CI prints. CI
-prints its own CPU time at its end.
+prints its own CPU time at its end. Its last run on a clean clone took 31 minutes on 8 cores
+and 181.5 CPU-minutes, within the 200 it is allowed.
 
 | target | runs |
 |---|---|

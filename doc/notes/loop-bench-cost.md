@@ -32,3 +32,16 @@ margin 6°) meets every condition of `tx_locked` over 16 cycles and fails it fro
 The warm-up that starts the transistor runs' slow nodes (the VCO, bias, s2c and skew cells
 alone for 450 ns) adds 225 CPU-seconds at tt and 217 at ss. The open calibration took four
 runs at tt and three at ss.
+
+After the settle moved to a detector and pump fitted to the pump bench, the detector shrank to
+34 devices and the divider benches were shortened, the CI rehearsal on a clean clone (8 cores,
+31 minutes, 181.5 CPU-minutes for the whole of `.ci/run`) printed these stage times:
+
+| corner | block benches and fit | pump | warm-up | open runs | closed runs | settle | total |
+|---|---|---|---|---|---|---|---|
+| tt | 263 s | 60 s | 197 s | 262 s | 1085 s | 14 s | 1881 s (31 min) |
+| ss | 256 s | 55 s | 183 s | 184 s | 995 s | 15 s | 1687 s (28 min) |
+| ff | 265 s | 59 s | 198 s | 274 s | 1135 s | 18 s | 1949 s (32 min) |
+
+The closed transistor runs are now more than half of the bench, and the bench is at its 30
+CPU-minute share at ss and about 2 minutes over it at tt and ff.

@@ -33,3 +33,8 @@ tt (`signoff sim signoff/snapspread.toml model --corner tt`), the bench took 457
 same figures as before to the last digit shown (bw 1.1235 MHz, pm 59.39 deg, jitter 2.432 ps,
 spur -80.22 dBc). It still misses its 6-minute share. The ss and ff corners and the loop mode
 were not run after this change.
+
+In the CI rehearsal that followed the shorter divider benches, the noise budget's cheaper runs
+(see "Noise budget: CPU time") and the smaller detector, the model bench took 335 s of CPU at
+tt (vco 98 s, div47 43 s, block benches and fit 169 s, spur 55 s, noise 111 s), about 5.6
+minutes against its 6-minute share.
