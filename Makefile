@@ -2,11 +2,16 @@ CORNER ?= tt
 CONFIG := signoff/snapspread.toml
 PYTHON ?= python3
 
-.PHONY: all build test signoff loop fit bench logic bands ssc budget tables clean
+.PHONY: all build test signoff loop fit bench logic bands ssc budget tables layout clean
 
 all: build
 
-build: build/va/vco_behav.osdi build/behav/behav_div.vvp
+build: build/va/vco_behav.osdi build/behav/behav_div.vvp build/layout/div4.gds
+
+# the drawn divide-by-four, from its script and the sizes in its schematic
+build/layout/div4.gds: layout/div4.py cells/div4.sp
+	mkdir -p $(@D)
+	$(PYTHON) layout/div4.py cells/div4.sp $@
 
 build/va/%.osdi: va/%.va
 	mkdir -p $(@D)
@@ -43,6 +48,12 @@ ssc:
 budget: build
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) doc/budget.py build/signoff/snapspread.sim.model/spec/model/tt
+
+layout: build
+	signoff run signoff/div4.toml --only drc,lvs,pex
+	signoff extract signoff/div4.toml div4
+	$$PYTHON_EXE layout/plot.py build/layout/div4.gds doc/div4_layout.png
+	signoff sim signoff/div4.toml div4 --corner ss
 
 tables:
 	$(PYTHON) model/gmid.py --out model/tables

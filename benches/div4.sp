@@ -4,6 +4,15 @@ div4 bench: division range, start states, dropped cycles and clock skew
 .param tdrop={13/fin}
 .csparam vsupply={vdd}
 
+* neighbours of the divide-by-four
+* The drawn divider's own configuration lists it alone, so its neighbours come from their
+* schematics here; where a configuration lists them, these copies give way to its own.
+.include $ROOT/cells/s2c.sp
+.include $ROOT/cells/skew.sp
+.include $ROOT/cells/bias.sp
+.include $ROOT/cells/div23.sp
+.include $ROOT/cells/dcc_trim.sp
+
 * supplies, one each for skew and div4 to read their power
 vdd vdd 0 {vdd}
 vskew vdd_skew 0 {vdd}

@@ -22,7 +22,7 @@ REF ─► pfd ─► cp ─► lf ─VTUNE─► vco ══ coil
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, with the reason
 for each size beside the device. The logic is synthesisable SystemVerilog, and the model is
-Python. Nothing is drawn yet.
+Python. The divide-by-four is drawn; the other blocks are not yet.
 
 ## Results
 
@@ -120,6 +120,7 @@ and 181.5 CPU-minutes, within the 200 it is allowed.
 | `make ssc` | the spread profile on the model |
 | `make bands` | the logic bench's VCO band fixture, from the vco bench at each corner |
 | `make tables` | the gm/ID and inverter delay tables |
+| `make layout` | draws the divide-by-four, runs its DRC, LVS and extraction, its bench on the extracted cell at ss, and its picture |
 
 ## Blocks
 
@@ -228,6 +229,23 @@ no-step error that moves by less than 10 ps, the phase-step error at the last cy
 20 % of the step from the model's, and the VTUNE shift after the frequency step within 30 % of
 the model's. `phase_step_err_pct` and `freq_step_err_pct` are the deviations of the loop gain
 fitted to the transistors' sequences from the model's own.
+
+## Layout
+
+The divide-by-four is drawn by `layout/div4.py`, a gdstk script that reads its device sizes
+from `cells/div4.sp` and places one row: the output stage, then the five inverters and four
+transmission gates in ring order, with Metal1 and Metal2 wiring. Its own configuration,
+`signoff/div4.toml`, checks it alone. In `signoff run signoff/div4.toml` it has no DRC error
+in the kit's KLayout deck, LVS matches its 24 devices and 6 ports, and extraction finds
+22.6 fF of wiring on 163.7 µm² (16.9 × 9.4 µm). A missing gate contact, planted by
+`tests/faults/div4_contact.patch`, fails its LVS.
+
+The extracted cell does not yet divide at 3.2 GHz at ss, where the schematic reaches
+3.6 GHz, so the project configuration still simulates the divider's schematic and the row
+`div4_drawn_high` is pending. The skew cell's clock drivers limit a faster ring (see
+`doc/notes/div4-drawn-sizing.md` and `doc/notes/div4-layout-speed.md`).
+
+![Divide-by-four layout](doc/div4_layout.png)
 
 ## Pending work
 
