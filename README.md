@@ -107,8 +107,8 @@ make test       # builds the Verilog-A and the behavioural counter, then runs th
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list, `signoff/pending`, which CI prints. CI
-prints its own CPU time at its end. Its last run on a clean clone took 31 minutes on 8 cores
-and 181.5 CPU-minutes, within the 200 it is allowed.
+prints its own CPU time at its end. Its last run on a clean clone took 29 minutes on 8 cores
+and 165.6 CPU-minutes, within the 200 it is allowed.
 
 | target | runs |
 |---|---|

@@ -1,6 +1,6 @@
 # Divide-by-four layout: first DRC runs
 
-The first GDS from layout/div4.py had ten violations in `signoff run build/work/div4.toml --only drc`,
+The first GDS from layout/div4.py had ten violations in `signoff run --only drc` on a scratch configuration of the cell alone,
 all in the wiring.
 
 | rule | count | cause | fix |

@@ -1,6 +1,6 @@
 # Divide-by-four layout: extracted speed at ss
 
-The drawn cell was extracted with `signoff extract build/work/div4.toml div4` and run in the
+The drawn cell was extracted with `signoff extract` on a scratch configuration of the cell alone and run in the
 div4 bench at ss through a private copy of the project configuration that gives div4 its
 layout. Both device lists below failed the bench at its 3.2 GHz centre.
 
