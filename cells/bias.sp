@@ -29,7 +29,7 @@ XMV IVCO PZ VSS VSS sg13_lv_nmos w=40u l=2u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.
 XMD IDCC NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one unit, 10 uA
 
 * divider load reference
-XMB VBP4 NB VSS VSS sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; two units, 20 uA
+XMB VBP4 NB VSS VSS sg13_lv_nmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u  ; three units, 30 uA, so the drawn divider's loads carry 90 uA
 XMBP VBP4 VBP4 VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; the size that div4 scales from
 XCB VBP4 VDD cap_cmim w=20u l=20u  ; 0.6 pF, keeps the divider's kicks off the line
 

@@ -18,8 +18,6 @@ METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
 METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
 PSD = (14, 0)
 VIA1 = (19, 0)
 NWELL = (31, 0)
@@ -30,6 +28,7 @@ ACT_SPACE = 0.21  # Act.b
 GAT_END = 0.18  # Gat.c
 GAT_SPACE = 0.18  # Gat.b
 GAT_ACT = 0.07  # Gat.d
+GAT_WIDTH = 0.13  # Gat.a
 CNT = 0.16  # Cnt.a
 CNT_SPACE = 0.18  # Cnt.b
 CNT_IN_ACT = 0.07  # Cnt.c
@@ -39,12 +38,12 @@ CNT_ACT_GAT = 0.11  # Cnt.f
 M1_SPACE = 0.18  # M1.b
 M1_WIDE_SPACE = 0.22  # M1.e
 M1_END = 0.05  # M1.c1
+M1_AREA = 0.09  # M1.d
 VIA = 0.19  # V1.a
 VIA_IN_M1 = 0.01  # V1.c
 VIA_END = 0.05  # V1.c1, M2.c1
 VIA_IN_M2 = 0.005  # M2.c
 M2_WIDTH = 0.20  # M2.a
-M2_SPACE = 0.21  # M2.b
 PSD_ACT = 0.18  # pSD.c
 PSD_PGATE = 0.30  # pSD.i
 PSD_NGATE = 0.30  # pSD.j
@@ -57,14 +56,33 @@ NARROW = CNT + 2 * CNT_IN_ACT
 PAD = CNT + 2 * M1_END
 GATE_PAD = CNT + 2 * CNT_IN_GAT
 VIA_BAR = VIA + 2 * VIA_IN_M1
-TRACK_PITCH = M2_WIDTH + M2_SPACE
+VIA_LONG = VIA + 2 * VIA_END
+VIA_M2 = max(M2_WIDTH, VIA + 2 * VIA_IN_M2)
+POLY_CLEAR = max(CNT_GAT_ACT + CNT / 2, GAT_ACT + GATE_PAD / 2)  # contacted poly pad centre to activ
+LANDING = round(math.ceil(M1_AREA / VIA_BAR / GRID - 1e-6) * GRID, 3)  # metal1 under a lone via
+SQUARE = round(math.ceil(math.sqrt(M1_AREA) / GRID - 1e-6) * GRID, 3)  # metal1 pad of a lone contact
 
 # floorplan
 RAIL = 0.48
 COLUMN_SPACE = ACT_SPACE
-CHANNEL_TRACK = 0.45  # p180 runs above the link row, off the other ring nodes
-JOIN_SPACE = 0.5
-TOP_PITCH = 1.0  # the upper clock pair is spread in free space to cut clk to clkb coupling
+BAND_PITCH = 0.9  # tracks of a band that run side by side stay this far apart, as coupling at M2.b is about 0.2 fF/um
+CLOCK_SPACE = 0.8  # between the CLK and CLKB poly bars, for the same reason
+GATE_SPACE = 0.31  # around transmission gates, whose strips all carry different ring nodes
+CROSS_STEP = 0.5  # bridge contacts to the other clock's poly, 0.1 um past Gat.b to keep CLK and CLKB apart
+
+# one row, left to right; the transmission gates either side of the crossing share the clock on their nmos
+ROW = [("inverter", "XMN5", "XMP5"), ("inverter", "XMN1", "XMP1"), ("inverter", "XMN2", "XMP2"),
+       ("gate", "XMT1N", "XMT1P"), ("gate", "XMT3N", "XMT3P"), ("crossing", None, None),
+       ("gate", "XMT4N", "XMT4P"), ("gate", "XMT2N", "XMT2P"),
+       ("inverter", "XMN4", "XMP4"), ("inverter", "XMN3", "XMP3"),
+       ("buffer", "XMB1N", "XMB1P"), ("buffer", "XMB2N", "XMB2P"), ("buffer", "XMB3N", "XMB3P")]
+
+# the net on the left strip of each transmission gate
+GATE_LEFT = {"XMT1N": "P90B", "XMT3N": "P45", "XMT4N": "P270", "XMT2N": "P135"}
+
+# inverter outputs run over the pmos row and storage nodes under the nmos row, on the track given (0 is the innermost)
+ABOVE = {"P0": 0, "P90B": 0, "P225": 1, "P135": 2}
+BELOW = {"P180": 0, "P270": 0, "P315": 1, "P45": 1}
 
 cell = gdstk.Cell("div4")
 
@@ -96,40 +114,40 @@ def gate_contact(x, y):
 def via(x, y):
     # metal1 runs vertically and metal2 horizontally through every via
     centred(VIA1, x, y, VIA, VIA)
-    centred(METAL1, x, y, VIA_BAR, VIA + 2 * VIA_END)
-    centred(METAL2, x, y, VIA + 2 * VIA_END, max(M2_WIDTH, VIA + 2 * VIA_IN_M2))
+    centred(METAL1, x, y, VIA_BAR, VIA_LONG)
+    centred(METAL2, x, y, VIA_LONG, VIA_M2)
 
 
 def m1_column(x, y0, y1, width=CNT):
     box(METAL1, x - width / 2, y0, x + width / 2, y1)
 
 
-def m2_column(x, y0, y1):
-    box(METAL2, x - M2_WIDTH / 2, y0, x + M2_WIDTH / 2, y1)
+def m1_track(y, x0, x1):
+    box(METAL1, x0, y - CNT / 2, x1, y + CNT / 2)
+
 
 
 def m2_track(y, x0, x1):
     box(METAL2, x0, y - M2_WIDTH / 2, x1, y + M2_WIDTH / 2)
 
 
-def label(text, layer, pin, x0, y0, x1, y1):
-    box(pin, x0, y0, x1, y1)
-    cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer[0], texttype=layer[1]))
+def label(text, x0, y0, x1, y1):
+    box(METAL1_PIN, x0, y0, x1, y1)
+    cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=METAL1_TEXT[0],
+                         texttype=METAL1_TEXT[1]))
 
 
 def read_devices(path):
-    sizes, gates, pmos = {}, {}, set()
+    devices = {}
     for line in path.read_text().splitlines():
         code = line.split(";")[0].split()
         if len(code) < 7 or not code[5].startswith("sg13_lv_"):
             continue
         values = dict(re.findall(r"\b(w|l|ng)=([0-9.]+)u?(?=\s|$)", " ".join(code[6:])))
-        name = code[0].upper()
-        sizes[name] = (float(values["w"]), float(values["l"]), int(values.get("ng", 1)))
-        gates[name] = code[2]
-        if code[5] == "sg13_lv_pmos":
-            pmos.add(name)
-    return sizes, gates, pmos
+        size = (float(values["w"]), float(values["l"]), int(values.get("ng", 1)))
+        drain, gate, source = (net.upper() for net in code[1:4])
+        devices[code[0].upper()] = (size, drain, gate, source)
+    return devices
 
 
 class Mos:
@@ -172,109 +190,125 @@ class Mos:
     def draw(self):
         box(ACTIV, self.x, self.bottom, self.x + self.width, self.top)
         for strip in self.strips:
-            for row in self.rows:
-                contact(strip, row)
-            m1_column(strip, self.strip_low, self.strip_high)
             if self.narrow:
                 centred(ACTIV, strip, self.rows[0], NARROW, NARROW)
         for left, right in self.gates:
             box(GATPOLY, left, self.bottom - GAT_END, right, self.top + GAT_END)
 
-    def gate_centre(self, finger=0):
-        left, right = self.gates[finger]
-        return (left + right) / 2
+    def strip(self, index, low=None, high=None):
+        # contacts on every row that the metal covers
+        low = self.strip_low if low is None else low
+        high = self.strip_high if high is None else high
+        for row in self.rows:
+            if low + M1_END + CNT / 2 - 1e-9 <= row <= high - M1_END - CNT / 2 + 1e-9:
+                contact(self.strips[index], row)
+        m1_column(self.strips[index], low, high)
 
 
-def layout(sizes, gate_nets, pmos):
-    devices = {name: Mos(size) for name, size in sizes.items()}
-
-    def device(name):
+def layout(devices):
+    def size(name):
         if name not in devices:
             raise KeyError(f"{name} is not in {SCHEMATIC.name}")
-        return devices[name]
+        return devices[name][0]
 
-    # one row from Q to the ring's end at p180
-    row = [("buffer", "XMB3N", "XMB3P"), ("buffer", "XMB2N", "XMB2P"), ("buffer", "XMB1N", "XMB1P"),
-           ("inverter", "XMN3", "XMP3"), ("gate", "XMT3N", "XMT3P"),
-           ("inverter", "XMN4", "XMP4"), ("gate", "XMT4N", "XMT4P"),
-           ("inverter", "XMN5", "XMP5"), ("inverter", "XMN1", "XMP1"), ("gate", "XMT1N", "XMT1P"),
-           ("inverter", "XMN2", "XMP2"), ("gate", "XMT2N", "XMT2P")]
-    ring = [(n, p) for kind, n, p in row if kind == "inverter"]
-    gates = [(n, p) for kind, n, p in row if kind == "gate"]
-    buffers = [(n, p) for kind, n, p in row if kind == "buffer"]
-    for n_name, p_name in ring:
-        if device(n_name).fingers > 2 or device(p_name).fingers not in (1, 2, 4):
-            raise ValueError(f"{n_name}, {p_name}: the ring's columns draw up to two nmos and four pmos fingers")
-    for pair in gates + buffers:
-        common = max(device(name).gap for name in pair)
-        for name in pair:
-            devices[name].gap = common
-            if device(name).fingers > 2 or (pair in gates and device(name).fingers != 1):
-                raise ValueError(f"{name}: too many fingers for its column")
+    def drain(name):
+        return devices[name][1]
 
-    # heights of the nmos row
-    probe = {name: Mos(sizes[name], devices[name].gap).place(0.0, 0.0) for name in sizes}
-    nmos = [name for name in sizes if name not in pmos]
+    def gate_net(name):
+        return devices[name][2]
+
+    def source(name):
+        return devices[name][3]
+
+    columns = [(kind, n, p) for kind, n, p in ROW if kind != "crossing"]
+    mos = {}
+    for kind, n_name, p_name in columns:
+        n_size, p_size = size(n_name), size(p_name)
+        if kind == "inverter" and (n_size[2] > 2 or p_size[2] not in (1, 2, 4)):
+            raise ValueError(f"{n_name}, {p_name}: an inverter column draws up to two nmos and four pmos fingers")
+        if kind != "inverter" and max(n_size[2], p_size[2]) > 2:
+            raise ValueError(f"{n_name}, {p_name}: too many fingers for its column")
+        common = 0.0 if kind == "inverter" else max(Mos(n_size).gap, Mos(p_size).gap)
+        mos[n_name], mos[p_name] = Mos(n_size, common), Mos(p_size, common)
+    gates = [(n, p) for kind, n, p in columns if kind == "gate"]
+    ring = [(n, p) for kind, n, p in columns if kind == "inverter"]
+    buffers = [(n, p) for kind, n, p in columns if kind == "buffer"]
+    inverting = ring + buffers
+    probe = {name: Mos(size(name), device.gap).place(0.0, 0.0) for name, device in mos.items()}
+    joined = {p for n, p in ring if mos[p].fingers == 4}
+
+    # tracks under the nmos row, then the nmos row hung from n_top
+    below_count = 1 + max(BELOW.values())
+    below = [RAIL + M1_WIDE_SPACE + VIA_LONG / 2 + (below_count - 1 - level) * BAND_PITCH
+             for level in range(below_count)]
     tap_psd_top = RAIL / 2 + NARROW / 2 + PSD_TAP
-    low_track = RAIL + M1_WIDE_SPACE + VIA_END + VIA / 2
-    high_track = low_track + TRACK_PITCH
-    tg_gate_bottom = high_track + VIA / 2 + M1_END
-    tg_gate_top = tg_gate_bottom + CNT
+
+    def pad_drop(name):
+        # a gate contacted under its nmos, clear of the drain strip above it
+        device = probe[name]
+        return max(POLY_CLEAR, device.bottom - device.strip_low + M1_SPACE + VIA_LONG / 2)
+
     n_top = 0.0
-    for name in nmos:
-        mos = probe[name]
+    for n_name, p_name in inverting:
+        device = probe[n_name]
         low = tap_psd_top + PSD_NGATE
-        if any(name == n_name for n_name, p_name in gates):
-            low = max(low, tg_gate_top + CNT_GAT_ACT, tg_gate_top + M1_END + M1_WIDE_SPACE - mos.strip_low)
-        n_top = max(n_top, low + mos.high)
+        if gate_net(n_name) in BELOW:
+            low = max(low, below[0] + pad_drop(n_name))
+        n_top = max(n_top, low - device.bottom + device.height)
     n_top = snap(n_top)
 
-    # mid channel
-    source_top = n_top + max(probe[name].strip_high - probe[name].high for name in nmos)
-    link = snap(max(source_top + M1_SPACE + PAD / 2, n_top + CNT_GAT_ACT + CNT / 2, n_top + GAT_ACT + GATE_PAD / 2))
-    track = snap(link + CHANNEL_TRACK)
-    source_bottom = min(probe[name].strip_low for name in pmos)
-    p_bottom = snap(max(n_top + 2 * NW_PACT,
-                        track + VIA / 2 + VIA_END + M1_SPACE - source_bottom,
-                        link + PAD / 2 + 2 * M1_SPACE + CNT - source_bottom))
+    # channel: gate pads and links of the nets that stay in it
+    source_top = n_top + max(probe[n].strip_high - probe[n].height for n, p in inverting)
+    link = snap(max(source_top + M1_SPACE + PAD / 2, n_top + POLY_CLEAR))
+    p_low = min(probe[p].strip_low - (M1_SPACE + CNT) * (p in joined) for n, p in buffers + ring)
+
+    # gate cluster: CLK and CLKB run as poly bars between the TG rows, the TG nmos hung low enough to part them
+    inset = snap(GAT_ACT + GAT_WIDTH / 2)
+    tg_least = below[0] + VIA_LONG / 2 + M1_SPACE + max(probe[n].height - probe[n].strip_low for n, p in gates)
+    p_bottom = snap(max(n_top + 2 * NW_PACT, link + PAD / 2 + M1_SPACE - p_low,
+                        link + GATE_PAD / 2 + GAT_SPACE + GAT_END, tg_least + 2 * inset + CLOCK_SPACE))
+    clock_high = p_bottom - inset
+    clock_low = clock_high - CLOCK_SPACE
+    tg_top = clock_low - inset
+
+    # tracks over the pmos row: load drains are contacted below them, load sources above
+    tg_p_top = p_bottom + max(probe[p].strip_high for n, p in gates) + VIA_LONG / 2
+    above = [snap(tg_p_top + level * BAND_PITCH) for level in range(1 + max(ABOVE.values()))]
+    split = above[-1] + VIA_LONG / 2
 
     # place the columns
-    columns = []
     x = 0.0
-
-    def nmos_at(mos, left):
-        return mos.place(left, n_top - mos.height)
-
-    for kind, n_name, p_name in row:
-        n, p = device(n_name), device(p_name)
+    previous = None
+    for kind, n_name, p_name in ROW:
+        if kind == "crossing":
+            # the strips either side stay clear of the bridge pads
+            x += 2 * (CROSS_STEP + SQUARE / 2 + M1_SPACE + CNT / 2) - 2 * (CNT_IN_ACT + CNT / 2) - GATE_SPACE
+            continue
+        if "gate" in (kind, previous):
+            x += GATE_SPACE - COLUMN_SPACE
+        previous = kind
+        n, p = mos[n_name], mos[p_name]
+        n_hang = tg_top if kind == "gate" else n_top
         if kind == "inverter":
             # the nmos drain lines up under the load's drain
-            offset = Mos(sizes[p_name], p.gap).place(0, 0).strips[1] - Mos(sizes[n_name], n.gap).place(0, 0).strips[1]
+            offset = probe[p_name].strips[1] - probe[n_name].strips[1]
             p.place(x + max(0.0, -offset), p_bottom)
-            nmos_at(n, p.x + offset)
+            n.place(p.x + offset, n_hang - n.height)
         else:
             p.place(x, p_bottom)
-            nmos_at(n, x)
-        columns.append((kind, n, p))
+            n.place(x, n_hang - n.height)
         x = max(n.x + n.width, p.x + p.width) + COLUMN_SPACE
     x_min = 0.0
     x_max = x - COLUMN_SPACE
 
-    # heights of the pmos row
-    tg_p = [p for kind, n, p in columns if kind == "gate"]
-    p_gate_bottom = snap(max(max(p.strip_high for p in tg_p) + M1_WIDE_SPACE + M1_END,
-                             max(p.high for p in tg_p) + CNT_GAT_ACT))
-    top_low = snap(p_gate_bottom + CNT + VIA / 2)
-    top_high = snap(top_low + TOP_PITCH)
-    loads = [p for kind, n, p in columns if kind == "inverter"]
-    others = [p for kind, n, p in columns if kind == "buffer"]
-    bar = snap(max(max(p.top for p in loads) + GAT_END,
-                   max(p.top for p in others) + GAT_END + GAT_SPACE,
-                   p_gate_bottom + CNT + CNT_IN_GAT + GAT_SPACE))
+    # heights over the pmos row
+    loads = [mos[p] for n, p in ring]
+    others = [mos[p] for kind, n, p in columns if kind != "inverter"]
+    bar = snap(max(max(p.top for p in loads) + GAT_END, max(p.top for p in others) + GAT_END + GAT_SPACE))
     bar_top = bar + GATE_PAD
-    p_high = max(p.high for kind, n, p in columns)
+    p_high = max(mos[p].high for kind, n, p in columns)
     psd_top = snap(p_high + PSD_PGATE)
-    vbp_top = bar_top - CNT_IN_GAT + M1_END
+    vbp_top = bar + GATE_PAD / 2 + SQUARE / 2
     ntap = snap(max(bar_top + GAT_ACT, psd_top + PSD_TAP, vbp_top + M1_WIDE_SPACE + (RAIL - NARROW) / 2))
     vdd_bottom = ntap - (RAIL - NARROW) / 2
     vdd_top = vdd_bottom + RAIL
@@ -295,145 +329,184 @@ def layout(sizes, gate_nets, pmos):
     # rails
     box(METAL1, x_min, 0.0, x_max, RAIL)
     box(METAL1, x_min, vdd_bottom, x_max, vdd_top)
-    label("VSS", METAL1_TEXT, METAL1_PIN, x_min, 0.0, x_max, RAIL)
-    label("VDD", METAL1_TEXT, METAL1_PIN, x_min, vdd_bottom, x_max, vdd_top)
+    label("VSS", x_min, 0.0, x_max, RAIL)
+    label("VDD", x_min, vdd_bottom, x_max, vdd_top)
 
-    def link_row(x0, x1):
-        box(METAL1, x0, link - PAD / 2, x1, link + PAD / 2)
+    # ends of the routed nets: strips, and gate pads under the nmos row
+    above_at = {net: [] for net in ABOVE}
+    below_at = {net: [] for net in BELOW}
+    channel_at = {}
+    drain_top = {}
 
-    def to_vss(mos, strip):
-        m1_column(mos.strips[strip], RAIL / 2, mos.strip_high)
-
-    def to_vdd(mos, strip):
-        m1_column(mos.strips[strip], mos.strip_low, vdd_top - RAIL / 2)
-
-    def gate_pad(mos, side):
-        # the pad sits beside the first finger on the side away from the drain strip
-        left, right = mos.gates[0] if side < 0 else mos.gates[-1]
-        if side < 0:
-            pad_x = right + mos.gap - M1_SPACE - PAD / 2
-        else:
-            pad_x = left - mos.gap + M1_SPACE + PAD / 2
-        gate_contact(pad_x, link)
-        first, last = mos.gates[0][0], mos.gates[-1][1]
-        box(GATPOLY, min(first, pad_x - GATE_PAD / 2), link - GATE_PAD / 2,
-            max(last, pad_x + GATE_PAD / 2), link + GATE_PAD / 2)
-        return pad_x
-
-    # columns
-    pad, drain, left, right = {}, {}, {}, {}
-    clock_vias = {(clock, side): [] for clock in ("CLK", "CLKB") for side in ("bottom", "top")}
-    bottom_track = {"CLK": low_track, "CLKB": high_track}
-    top_track = {"CLKB": top_low, "CLK": top_high}
-    for kind, n_name, p_name in row:
-        n, p = devices[n_name], devices[p_name]
-        for mos in (n, p):
-            mos.draw()
-        if kind == "buffer":
-            middle = 1 if n.fingers == 2 else 0
-            for strip in range(len(n.strips)):
-                if strip != middle:
-                    to_vss(n, strip)
-                    to_vdd(p, strip)
-            m1_column(n.strips[middle], n.strip_low, p.strip_high)
-            for finger_left, finger_right in n.gates:
-                box(GATPOLY, finger_left, n.top, finger_right, p.bottom)
-            pad[n_name] = gate_pad(n, +1)
-            drain[n_name] = n.strips[middle]
-        elif kind == "inverter":
-            for strip in range(0, len(n.strips), 2):
-                to_vss(n, strip)
+    # inverters and output stage: sources to the rails, drain strip across the channel
+    for n_name, p_name in inverting:
+        n, p = mos[n_name], mos[p_name]
+        n.draw()
+        p.draw()
+        for strip in range(0, len(n.strips), 2):
+            n.strip(strip, RAIL / 2, n.strip_high)
+        load = (n_name, p_name) in ring
+        net = drain(n_name)
+        if load:
+            # a load's drain is contacted up to its own output track and its sources above every track
+            top = above[ABOVE[net]] + VIA_LONG / 2 if net in ABOVE else above[0] - VIA_LONG / 2
+            top = max(top, p.strip_low + CNT + 2 * M1_END)
+            low = min(split, p.strip_high - CNT - 2 * M1_END)
             for strip in range(0, len(p.strips), 2):
-                to_vdd(p, strip)
-            m1_column(n.strips[1], n.strip_low, p.strip_high)
-            if len(p.strips) > 3:
-                # four load fingers: both drains meet under the load
-                join = p.strip_low - M1_SPACE
-                box(METAL1, p.strips[1] - CNT / 2, join - CNT, p.strips[3] + CNT / 2, join)
-                m1_column(p.strips[3], join - CNT, p.strip_high)
-            for finger_left, finger_right in n.gates:
-                box(GATPOLY, finger_left, n.top, finger_right, link)
-            for finger_left, finger_right in p.gates:
-                box(GATPOLY, finger_left, p.top, finger_right, bar_top)
-            pad[n_name] = gate_pad(n, -1)
-            drain[n_name] = n.strips[1]
+                p.strip(strip, low, vdd_top - RAIL / 2)
         else:
-            for strip in (0, 1):
-                m1_column(n.strips[strip], n.strip_low, p.strip_high)
-            left[n_name], right[n_name] = n.strips
-            centre = n.gate_centre()
+            top = p.strip_high
+            for strip in range(0, len(p.strips), 2):
+                p.strip(strip, p.strip_low, vdd_top - RAIL / 2)
+        n.strip(1)
+        p.strip(1, p.strip_low, top)
+        if load:
+            drain_top[p.strips[1]] = top
+        m1_column(n.strips[1], n.strip_low, p.strip_low)
+        if len(p.strips) > 3:
+            # four load fingers: both drains meet under the load
+            p.strip(3, p.strip_low, top)
+            join = p.strip_low - M1_SPACE
+            box(METAL1, p.strips[1] - CNT / 2, join - CNT, p.strips[3] + CNT / 2, join)
+            m1_column(p.strips[3], join - CNT, p.strip_low)
+        for left, right in p.gates:
+            box(GATPOLY, left, p.top, right, bar_top if load else p.top)
+        if not load:
+            # one poly bar in the channel joins every finger of both devices
+            for device in (n, p):
+                for left, right in device.gates:
+                    box(GATPOLY, left, link, right, device.top if device is n else device.bottom)
+            box(GATPOLY, min(n.gates[0][0], p.gates[0][0]), link - GAT_WIDTH / 2,
+                max(n.gates[-1][1], p.gates[-1][1]), link + GAT_WIDTH / 2)
+        if net in ABOVE:
+            above_at[net].append(p.strips[1])
+        else:
+            channel_at.setdefault(net, []).append((n.strips[1] - CNT / 2, n.strips[1] + CNT / 2))
 
-            # nmos gate below, to the lower clock pair
-            clock = gate_nets[n_name]
-            gate_y = tg_gate_bottom + CNT / 2
-            box(GATPOLY, n.gates[0][0], gate_y, n.gates[0][1], n.bottom)
-            gate_contact(centre, gate_y)
-            m1_column(centre, bottom_track[clock] - VIA / 2 - VIA_END, gate_y + CNT / 2 + M1_END, VIA_BAR)
-            via(centre, bottom_track[clock])
-            clock_vias[clock, "bottom"].append(centre)
+        gate = gate_net(n_name)
+        first, last = n.gates[0][0], n.gates[-1][1]
+        if gate in BELOW:
+            # storage node: contacted under the nmos, below the drain strip
+            pad_x, pad_y = n.strips[1], n.bottom - pad_drop(n_name)
+            gate_contact(pad_x, pad_y)
+            box(GATPOLY, min(first, pad_x - GATE_PAD / 2), pad_y - GATE_PAD / 2,
+                max(last, pad_x + GATE_PAD / 2), pad_y + GATE_PAD / 2)
+            for left, right in n.gates:
+                box(GATPOLY, left, pad_y, right, n.bottom)
+            below_at[gate].append((pad_x, pad_y))
+        else:
+            # driven by an output: contacted in the channel beside the first finger
+            pad_x = n.gates[0][1] + n.gap - M1_SPACE - PAD / 2
+            gate_contact(pad_x, link)
+            box(GATPOLY, min(first, pad_x - GATE_PAD / 2), link - GATE_PAD / 2, last, link + GATE_PAD / 2)
+            if load:
+                for left, right in n.gates:
+                    box(GATPOLY, left, n.top, right, link)
+            channel_at.setdefault(gate, []).append((pad_x - PAD / 2, pad_x + PAD / 2))
 
-            # pmos gate above, to the upper clock pair
-            clock = gate_nets[p_name]
-            gate_y = p_gate_bottom + CNT / 2
-            box(GATPOLY, p.gates[0][0], p.top, p.gates[0][1], gate_y)
-            gate_contact(centre, gate_y)
-            m1_column(centre, gate_y - CNT / 2 - M1_END, top_track[clock] + VIA / 2 + VIA_END, VIA_BAR)
-            via(centre, top_track[clock])
-            clock_vias[clock, "top"].append(centre)
+    # transmission gates: strips straight across the channel, gates joined by the clock bars
+    crossing = ROW.index(("crossing", None, None))
+    left_half = {n for kind, n, p in ROW[:crossing] if kind == "gate"}
+    clocks = {}
+    for n_name, p_name in gates:
+        n, p = mos[n_name], mos[p_name]
+        n.draw()
+        p.draw()
+        left_net = GATE_LEFT[n_name]
+        if left_net not in (drain(n_name), source(n_name)):
+            raise ValueError(f"{n_name}: {left_net} is not one of its nets")
+        right_net = source(n_name) if left_net == drain(n_name) else drain(n_name)
+        for strip in range(max(len(n.strips), len(p.strips))):
+            net = left_net if strip % 2 == 0 else right_net
+            x_strip = (n if strip < len(n.strips) else p).strips[strip]
+            low = n.strip_low if strip < len(n.strips) else p.strip_low
+            high = p.strip_high if strip < len(p.strips) else n.strip_high
+            if net in BELOW:
+                low = below[BELOW[net]] - VIA_LONG / 2
+                below_at[net].append((x_strip, None))
+            elif net in ABOVE:
+                high = above[ABOVE[net]] + VIA_LONG / 2
+                above_at[net].append(x_strip)
+            else:
+                raise ValueError(f"{n_name}: {net} must run above or below the rows")
+            for device in (n, p):
+                if strip < len(device.strips):
+                    device.strip(strip, max(low, device.strip_low), min(high, device.strip_high))
+            m1_column(x_strip, low, high)
+        side = "left" if n_name in left_half else "right"
+        for name, device, y, end in ((n_name, n, clock_low, n.top), (p_name, p, clock_high, p.bottom)):
+            for left, right in device.gates:
+                box(GATPOLY, left, y, right, end)
+                clocks.setdefault((side, y), (gate_net(name), []))[1].extend((left, right))
+    bridged, stepping = clocks["left", clock_low][0], clocks["left", clock_high][0]
+    if (clocks["right", clock_high][0], clocks["right", clock_low][0]) != (bridged, stepping) or bridged == stepping:
+        raise ValueError("each half of the gate cluster needs one clock on its nmos and the other on its pmos")
 
-    # output stage, right to left
-    link_row(drain["XMB1N"], pad["XMB2N"] + PAD / 2)  # qa
-    link_row(drain["XMB2N"], pad["XMB3N"] + PAD / 2)  # qb
-    link_row(pad["XMB1N"] - PAD / 2, pad["XMN3"] + PAD / 2)  # p180
-    stub = (pad["XMB1N"] + pad["XMN3"]) / 2
-    m1_column(stub, link, track + VIA / 2 + VIA_END, VIA_BAR)
-    via(stub, track)
+    # clock bars: one clock steps down across the crossing in poly, the other bridges it in metal1
+    split_x = (max(mos[n].strips[-1] for n in left_half) +
+               min(mos[n].strips[0] for n, p in gates if n not in left_half)) / 2
+    half = GAT_WIDTH / 2
 
-    # ring
-    link_row(drain["XMN3"], left["XMT3N"])  # p0
-    link_row(right["XMT3N"], pad["XMN4"] + PAD / 2)  # p45
-    link_row(drain["XMN4"], left["XMT4N"])  # p225
-    link_row(right["XMT4N"], pad["XMN5"] + PAD / 2)  # p270
-    link_row(drain["XMN5"], pad["XMN1"] + PAD / 2)  # p90
-    link_row(drain["XMN1"], left["XMT1N"])  # p90b
-    link_row(right["XMT1N"], pad["XMN2"] + PAD / 2)  # p315
-    link_row(drain["XMN2"], left["XMT2N"])  # p135
+    def clock_bar(y, x0, x1):
+        box(GATPOLY, x0, y - half, x1, y + half)
 
-    # p180 back along the channel
-    end = right["XMT2N"]
-    m1_column(end, track - VIA / 2 - VIA_END, track + VIA / 2 + VIA_END, VIA_BAR)
-    via(end, track)
-    m2_track(track, stub - VIA / 2 - VIA_END, end + VIA / 2 + VIA_END)
+    clock_bar(clock_low, min(clocks["left", clock_low][1]), split_x - CROSS_STEP)
+    clock_bar(clock_high, split_x + CROSS_STEP, max(clocks["right", clock_high][1]))
+    clock_bar(clock_high, min(clocks["left", clock_high][1]), split_x + half)
+    clock_bar(clock_low, split_x - half, max(clocks["right", clock_low][1]))
+    box(GATPOLY, split_x - half, clock_low - half, split_x + half, clock_high + half)
+    bridge = ((split_x - CROSS_STEP, clock_low), (split_x + CROSS_STEP, clock_high))
+    port = (split_x + CROSS_STEP, clock_low)
+    for x_pad, y in bridge + (port,):
+        centred(GATPOLY, x_pad, y, GATE_PAD, GATE_PAD)
+        contact(x_pad, y)
+    step = clock_low + SQUARE / 2 + M1_SPACE + CNT / 2
+    m1_column(bridge[0][0], clock_low - CNT / 2 - M1_END, step + CNT / 2)
+    m1_track(step, bridge[0][0] - CNT / 2, bridge[1][0] + CNT / 2)
+    m1_column(bridge[1][0], step - CNT / 2, clock_high + CNT / 2 + M1_END)
+    label(bridged, bridge[0][0] - CNT / 2, step - CNT / 2, bridge[1][0] + CNT / 2, step + CNT / 2)
+    pad = (port[0] - SQUARE / 2, port[1] - SQUARE / 2, port[0] + SQUARE / 2, port[1] + SQUARE / 2)
+    box(METAL1, *pad)
+    label(stepping, *pad)
 
-    # bias bar over the loads, contacted past the last gate column
-    vbp_x = snap(x_max - GATE_PAD / 2)
-    first_load = min(left for p in loads for left, right in p.gates)
-    box(GATPOLY, first_load, bar, vbp_x + GATE_PAD / 2, bar_top)
+    # inverter outputs over the pmos row
+    for net, level in ABOVE.items():
+        y = above[level]
+        for x_at in above_at[net]:
+            via(x_at, y)
+        m2_track(y, min(above_at[net]) - VIA_LONG / 2, max(above_at[net]) + VIA_LONG / 2)
+
+    # storage nodes under the nmos row
+    for net, level in BELOW.items():
+        y = below[level]
+        for x_at, pad_y in below_at[net]:
+            if pad_y is not None:
+                m1_column(x_at, min(y, pad_y + VIA_LONG / 2 - LANDING), pad_y, VIA_BAR)
+            via(x_at, y)
+        points = [x_at for x_at, pad_y in below_at[net]]
+        m2_track(y, min(points) - VIA_LONG / 2, max(points) + VIA_LONG / 2)
+
+    # links in the channel
+    for net, spans in channel_at.items():
+        if len(spans) > 1:
+            box(METAL1, min(left for left, right in spans), link - PAD / 2,
+                max(right for left, right in spans), link + PAD / 2)
+    q_left, q_right = channel_at["Q"][0]
+    label("Q", q_left, link - 0.3, q_right, link + 0.3)
+
+    # bias bar over the loads, contacted over the shortest load drain, between the load's source strips
+    box(GATPOLY, min(p.gates[0][0] for p in loads), bar, max(p.gates[-1][1] for p in loads), bar_top)
+    vbp_x = min(drain_top, key=lambda x_drain: (drain_top[x_drain], -x_drain))
     contact(vbp_x, bar + GATE_PAD / 2)
-    vbp = (vbp_x - 0.25, bar + CNT_IN_GAT - M1_END, vbp_x + CNT / 2 + M1_END, vbp_top)
+    vbp = (vbp_x - SQUARE / 2, vbp_top - SQUARE, vbp_x + SQUARE / 2, vbp_top)
     box(METAL1, *vbp)
-    label("VBP", METAL1_TEXT, METAL1_PIN, *vbp)
+    label("VBP", *vbp)
 
-    # clocks: a pair under the nmos row, a pair over the gate columns, joined at the ends
-    clk_join = x_min - JOIN_SPACE
-    clkb_join = x_max + JOIN_SPACE
-    reach = VIA / 2 + VIA_END
-    for side, tracks in (("bottom", bottom_track), ("top", top_track)):
-        m2_track(tracks["CLK"], clk_join - M2_WIDTH / 2, max(clock_vias["CLK", side]) + reach)
-        m2_track(tracks["CLKB"], min(clock_vias["CLKB", side]) - reach, clkb_join + M2_WIDTH / 2)
-    m2_column(clk_join, bottom_track["CLK"] - M2_WIDTH / 2, top_track["CLK"] + M2_WIDTH / 2)
-    m2_column(clkb_join, bottom_track["CLKB"] - M2_WIDTH / 2, top_track["CLKB"] + M2_WIDTH / 2)
-    half = M2_WIDTH / 2
-    label("CLK", METAL2_TEXT, METAL2_PIN, clk_join - half, link - 0.3, clk_join + half, link + 0.3)
-    label("CLKB", METAL2_TEXT, METAL2_PIN, clkb_join - half, link - 0.3, clkb_join + half, link + 0.3)
-    q = drain["XMB3N"]
-    label("Q", METAL1_TEXT, METAL1_PIN, q - CNT / 2, link - 0.3, q + CNT / 2, link + 0.3)
-
-    return x_max - x_min + 2 * JOIN_SPACE, vdd_top
+    return x_max - x_min, vdd_top
 
 
 def main():
-    width, height = layout(*read_devices(SCHEMATIC))
+    width, height = layout(read_devices(SCHEMATIC))
     library = gdstk.Library("div4", unit=1e-6, precision=1e-9)
     library.add(cell)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)

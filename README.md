@@ -26,7 +26,9 @@ Python. The divide-by-four is drawn; the other blocks are not yet.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, none from a drawn layout. Each
+The divide-by-four rows are from its extracted layout, with the schematic's figure from
+`signoff sim signoff/snapspread.toml div4 --schematic` in parentheses, and every other figure
+is from the schematic with estimated wire loads. Each
 row names the bench that made it, in one `signoff run signoff/snapspread.toml` of CI on the
 cells as committed. Model figures are estimates of the model bench (`model`),
 whose parameters come from the block benches of the same run. Jitter is an estimate from
@@ -207,7 +209,7 @@ settled frequency and uses 12.5 ps.
 | model | every leaf | the block figures, then `bw_mhz`, `pm_deg`, `spur_dbc`, `jitter_ps`, `ssc_depth_pct`, `ssc_rate_khz`, `lock_us` |
 | loop | every leaf | the fit, the behavioural settle and the transistor runs below |
 
-The model bench (`python3 benches/loop.py model`) runs the vco, div4 and div47 benches, fits
+The model bench (`python3 benches/loop.py model`) runs the vco and div47 benches, fits
 the tuning curve of the band chosen for 3.192 GHz, and runs the pump bench with the nulled
 spur runs of `model/spur.py`. The loop model `model/loop.py` takes the pump's charge slope, R1,
 C1, C2 and the varactor's capacitance, and gives the bandwidth and phase margin. The noise
@@ -233,23 +235,27 @@ fitted to the transistors' sequences from the model's own.
 ## Layout
 
 The divide-by-four is drawn by `layout/div4.py`, a gdstk script that reads its device sizes
-from `cells/div4.sp` and places one row: the output stage, then the five inverters and four
-transmission gates in ring order, with Metal1 and Metal2 wiring. Its own configuration,
-`signoff/div4.toml`, checks it alone. In `signoff run signoff/div4.toml` it has no DRC error
-in the kit's KLayout deck, LVS matches its 24 devices and 6 ports, and extraction finds
-22.6 fF of wiring on 163.7 µm² (16.9 × 9.4 µm). A missing gate contact, planted by
-`tests/faults/div4_contact.patch`, fails its LVS.
+from `cells/div4.sp`. It places one row with the four transmission gates together in the middle,
+three inverters to their left, and two inverters and the output stage to their right. CLK and
+CLKB are poly bars between the gates' nmos and pmos that cross once, in Metal1, where their ports
+are labelled. The ring's nodes run on Metal2 tracks over the pmos row and under the nmos row.
 
-The extracted cell does not yet divide at 3.2 GHz at ss, where the schematic reaches
-3.6 GHz, so the project configuration still simulates the divider's schematic and the row
-`div4_drawn_high` is pending. The skew cell's clock drivers limit a faster ring (see
-`doc/notes/div4-drawn-sizing.md` and `doc/notes/div4-layout-speed.md`).
+Its own configuration, `signoff/div4.toml`, checks the cell alone: no DRC error in the kit's
+KLayout deck, an LVS match of its 24 devices and 6 ports, and 19.3 fF of extracted wiring on
+192.6 µm² (17.7 × 10.4 µm). CLK and CLKB carry 1.07 and 0.98 fF of it, 0.19 fF of that between
+them, and the ring's nodes 0.8 to 1.9 fF. Its rows `div4_drawn_low` and `div4_drawn_high` hold
+the extracted cell to 3.0 and 3.4 GHz at ss. A missing contact in the CLK bridge, planted by
+`tests/faults/div4_contact.patch`, fails its LVS. In `signoff/snapspread.toml` the div4 has its
+`layout` key, so the div4, loop and model benches simulate the extracted netlist.
+
+The drawn cell's speed was set by its clock wiring and its storage nodes, and the sizes in
+`cells/div4.sp`, `cells/skew.sp` and the s2c's feedback resistors were chosen for it
+(Divide-by-four: speed of the drawn cell, and Divide-by-four layout: clock wiring).
 
 ![Divide-by-four layout](doc/div4_layout.png)
 
 ## Pending work
 
 `signoff/pending` lists every unmet row and every part not built, with its reason. The open
-parts are the logic's OpenROAD flow, the drawn divide-by-four with its fault, the datasheet and
-the crossing-corner run. Design failures met so far are in `doc/notes/`, and the review
+parts are the logic's OpenROAD flow, the datasheet and the crossing-corner run. Design failures met so far are in `doc/notes/`, and the review
 findings are in `doc/design_review.rst`.
