@@ -3,6 +3,7 @@
 
 * ring nodes are named by phase in degrees of Q, so P0 rises with Q
 * P90B is P90 inverted by the second inverter of the direct pair
+* sized for the drawn cell, about 1 fF of wire on each clock and 0.8 to 1.9 fF on each ring node
 
 * direct pair
 XMN5 P90 P270 VSS VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u  ; pulls the node to about 0.1 V against its 90 uA load
