@@ -37,30 +37,31 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| VCO lowest band at the window bottom (GHz) | ≤ 3.14 | 2.963 | 2.929 | 3.001 | vco bench |
-| VCO highest band at the window top (GHz) | ≥ 3.26 | 3.665 | 3.658 | 3.661 | vco bench |
-| least overlap of adjacent bands (MHz) | ≥ 1 | 88.0 | 68.2 | 95.7 | vco bench |
-| tuning margin for 3.192 GHz with spread, temperature and supply drift (MHz) | ≥ 0 | 29.8 | 16.5 | 32.6 | vco bench |
-| VCO tail above saturation (mV) | ≥ 50 | 188.0 | 72.8 | 318.2 | vco bench |
-| VCO pushing (MHz/V) | −30 to 30 | −18.6 | −137.2, pending | 10.0 | vco bench |
-| bias start from EN (ns) | ≤ 2000 | 33.7 | 43.4 | 27.1 | bias_start bench |
-| bias and VCO start from EN, slower of −40 and 125 °C (ns) | ≤ 2000 | 420 | 476 | 458 | vco_start bench |
-| divide-by-four lower edge (GHz) | ≤ 3.0 | ≤ 2.8 | ≤ 2.8 | ≤ 2.8 | div4 bench, grid end |
-| divide-by-four upper edge (GHz) | ≥ 3.4 | ≥ 3.8 | 3.6 | ≥ 3.8 | div4 bench, grid end at 3.8 |
-| Q duty at 3.2 GHz (%) | 45 to 55 | 51.25 | 50.06 | 51.44 | div4 bench |
-| CLK to CLKB skew (ps) | target 10 | 6.0 | 9.7 | 3.3 | div4 bench |
+| VCO lowest band at the window bottom (GHz) | ≤ 3.14 | 2.965 | 2.930 | 3.003 | vco bench |
+| VCO highest band at the window top (GHz) | ≥ 3.26 | 3.668 | 3.661 | 3.664 | vco bench |
+| least overlap of adjacent bands (MHz) | ≥ 1 | 88.2 | 68.4 | 96.0 | vco bench |
+| tuning margin for 3.192 GHz with spread, temperature and supply drift (MHz) | ≥ 0 | 36.1 | 14.9 | 34.9 | vco bench |
+| VCO tail above saturation (mV) | ≥ 50 | 188.5 | 73.1 | 318.7 | vco bench |
+| VCO pushing (MHz/V) | −30 to 30 | −18.0 | −136.5, pending | 10.4 | vco bench |
+| bias start from EN (ns) | ≤ 2000 | 33.7 | 43.6 | 27.0 | bias_start bench |
+| bias and VCO start from EN, slower of −40 and 125 °C (ns) | ≤ 2000 | 436 | 474 | 400 | vco_start bench |
+| divide-by-four lower edge (GHz) | ≤ 3.0 | ≤ 2.8 (≤ 2.8) | ≤ 2.8 (≤ 2.8) | ≤ 2.8 (≤ 2.8) | div4 bench, extracted, grid end |
+| divide-by-four upper edge (GHz) | ≥ 3.4 | ≥ 3.8 (≥ 3.8) | 3.4 (3.6) | ≥ 3.8 (≥ 3.8) | div4 bench, extracted, grid end at 3.8 |
+| Q duty at 3.2 GHz (%) | 45 to 55 | 51.44 (51.64) | 52.26 (52.34) | 51.36 (51.66) | div4 bench, extracted |
+| CLK to CLKB skew (ps) | target 10 | 1.8 (2.5) | 1.7 (3.8) | 2.9 (3.4) | div4 bench, extracted |
+| drawn divide-by-four, lower / upper edge (GHz) | ≤ 3.0 / ≥ 3.4 | | ≤ 2.8 / 3.4 | | div4 configuration, extracted |
 | feedback divider count errors, P = 4 to 7 and all 16 changes | 0 | 0 | 0 | 0 | div47 bench |
 | lock detector wrong decisions | 0 | 0 | 0 | 0 | lockdet bench |
 | lock detector width threshold (ns) | 1.25 to 2.5 | 1.85 | 2.34 | 1.47 | lockdet bench |
 | detector reset, UP pulse in lock (ps) | ≤ 400 | 199 | 280 | 144 | pump bench |
 | pump charge per ps of offset at ±10 ps (%) | ≥ 90 | 106 | 104 | 107 | pump bench |
-| reference spur at the VCO (dBc) | ≤ −40 | −81.7 | −87.3 | −80.6 | model bench |
-| loop bandwidth (MHz) | 0.75 to 1.25, stretch | 0.99 | 0.99 | 1.04 | model bench |
-| phase margin (deg) | ≥ 45 | 59.5 | 58.7 | 59.1 | model bench |
-| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 2.60, pending | 2.18, pending | 2.52, pending | model bench, noise budget |
+| reference spur at the VCO (dBc) | ≤ −40 | −81.6 | −87.4 | −80.6 | model bench |
+| loop bandwidth (MHz) | 0.75 to 1.25, stretch | 0.99 | 1.00 | 1.05 | model bench |
+| phase margin (deg) | ≥ 45 | 59.4 | 58.6 | 59.1 | model bench |
+| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 2.58, pending | 2.15, pending | 2.50, pending | model bench, noise budget |
 | spread depth (%) | 0.45 to 0.55 | 0.500 | 0.501 | 0.500 | model bench |
-| spread rate (kHz) | 31.7 to 32.3 | 32.06 | 32.06 | 32.06 | model bench |
-| lock from reset, band search included (µs) | ≤ 40 | 15.2 | 15.2 | 15.2 | model bench, the RTL against the corner's bands |
+| spread rate (kHz) | 31.7 to 32.3 | 32.05 | 32.06 | 32.06 | model bench |
+| lock from reset, band search included (µs) | ≤ 40 | 15.2 | 13.3 | 13.3 | model bench, the RTL against the corner's bands |
 | logic bench failures, 14 cases and the reset test | 0 | 0 | | | logic bench, one run over all three corners' bands |
 | CK duty error after trim, 45/50/55 % in (%) | ≤ 1 | 0.35 | 0.10 | 0.18 | dcc bench |
 | CK duty error after trim, 30 mismatch samples, 45/55 % in (%) | ≤ 1 | | 0.66 | | dcc bench |
@@ -69,13 +70,13 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 | largest trim step (ps) | ≤ 3 | 2.14 | 2.16 | 1.83 | dcc_trim bench |
 | duty error with the code held at the other temperature end (%) | reported | 2.21 | CK stops | 2.61 | dcc_trim bench |
 | transistor loop holds lock (tx_locked) | 1 | 0, pending | 0, pending | 0, pending | loop bench, transistors |
-| run without a step, largest less smallest error over 20 cycles (ps) | < 10 | 30.4 | 19.6 | 23.5 | loop bench, transistors |
-| open pre-roll drift (ps a cycle) | < 1 | −0.29 | −0.32 | −0.39 | loop bench, transistors |
-| phase-step loop-gain error, model against transistors (%) | ≤ 20 | 12.5 | 0.8 | 16.4 | loop bench, transistors and model |
-| frequency-step loop-gain error, model against transistors (%) | ≤ 20 | 14.5 | 4.4 | 19.0 | loop bench, transistors and model |
-| supply power, corrector included (mW) | ≤ 90 at tt | 5.28 | 4.88 | 5.66 | loop bench, transistors |
+| run without a step, largest less smallest error over 20 cycles (ps) | < 10 | 30.3 | 19.5 | 22.5 | loop bench, transistors |
+| open pre-roll drift (ps a cycle) | < 1 | −0.22 | −0.30 | −0.35 | loop bench, transistors |
+| phase-step loop-gain error, model against transistors (%) | ≤ 20 | 11.6 | 0.6 | 14.7 | loop bench, transistors and model |
+| frequency-step loop-gain error, model against transistors (%) | ≤ 20 | 14.0 | 2.6 | 17.6 | loop bench, transistors and model |
+| supply power, corrector included (mW) | ≤ 90 at tt | 5.49 | 5.06 | 5.90 | loop bench, transistors |
 | behavioural loop settles, spread off and f = 0.97 | 1 | 1 | 1 | 1 | loop bench, behavioural |
-| behavioural settle, thirds of the last 2 µs, spread off / f = 0.97 (ps) | < 10 | 0.01 / 2.14 | 1.45 / 1.30 | 0.00 / 2.73 | loop bench, behavioural, detector and pump fitted to the pump bench |
+| behavioural settle, thirds of the last 2 µs, spread off / f = 0.97 (ps) | < 10 | 0.01 / 2.09 | 2.84 / 0.55 | 0.00 / 2.83 | loop bench, behavioural, detector and pump fitted to the pump bench |
 
 The reference in the jitter budget is an assumed crystal oscillator of −140 dBc/Hz at 10 kHz
 with a −155 dBc/Hz floor. The VCO's tail current dominates the jitter (review case NB-1).
@@ -109,8 +110,8 @@ make test       # builds the Verilog-A and the behavioural counter, then runs th
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list, `signoff/pending`, which CI prints. CI
-prints its own CPU time at its end. Its last run on a clean clone took 29 minutes on 8 cores
-and 165.6 CPU-minutes, within the 200 it is allowed.
+prints its own CPU time at its end. Its last run on a clean clone took 23 minutes on 8 cores
+and 99.8 CPU-minutes, within the 200 it is allowed.
 
 | target | runs |
 |---|---|
