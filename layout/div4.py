@@ -126,7 +126,6 @@ def m1_track(y, x0, x1):
     box(METAL1, x0, y - CNT / 2, x1, y + CNT / 2)
 
 
-
 def m2_track(y, x0, x1):
     box(METAL2, x0, y - M2_WIDTH / 2, x1, y + M2_WIDTH / 2)
 
