@@ -17,7 +17,10 @@ OUTPUTS = ["en_bias", "en_vco", "band", "cp_en", "preset", "p", "trim", "chop", 
 RESET_VALUES = {"en_bias": 0, "en_vco": 0, "cp_en": 0, "preset": 1, "p": 2, "trim": 64, "chop": 0,
                 "cmp_clk": 0, "lock": 0, "lol": 0, "cal_fail": 0, "ready": 0}
 CONTROL, STATUS, BAND, TRIM = range(4)
+RESTART = 0b1000
 LOCK_LIMIT_US = 40.0
+# the sequencer's wait for the bias and VCO start
+START_CYCLES = 267
 # the corrector's comparator resolves within 0.7 ns of its clock at ss
 COMPARATOR_DELAY = 0.7e-9
 
@@ -577,6 +580,54 @@ async def duty_tracking(dut):
                    error is not None and error <= abs(duty.offset) + 2 * duty.step + 1e-9, error)
         case.check("ready held while tracking", not driver.ever("ready", 0, drift))
     await run_case("duty_tracking", body, dut)
+
+
+# Software may write CONTROL as soon as the register port works, while the VCO is still starting.
+# The plant's VCO takes 1.9 us of the 2 us wait here, so an early search counts a dead divider.
+@cocotb.test()
+async def restart_in_start(dut):
+    async def body(case, dut):
+        await restart_during_start(case, dut, 3)
+    await run_case("restart_in_start", body, dut)
+
+
+# a write at the end of the START count, one cycle either side of it
+@cocotb.test()
+async def restart_at_start_end(dut):
+    async def body(case, dut):
+        for cycle in (START_CYCLES - 2, START_CYCLES - 1, START_CYCLES, START_CYCLES + 1):
+            await restart_during_start(case, dut, cycle, f"write at cycle {cycle}: ")
+    await run_case("restart_at_start_end", body, dut)
+
+
+async def restart_during_start(case, dut, cycle, label=""):
+    """Restart written `cycle` reference cycles after reset, with the VCO start at 1.9 us."""
+    plant = make_plant("tt")
+    plant.start = 1.9e-6
+    driver = await start(dut, plant)
+    released = driver.released
+    await driver.cycles(cycle - 3)
+    await driver.write(CONTROL, RESTART | 0b010)
+
+    # search_start is a one-cycle pulse, so every falling edge is sampled
+    searches = []
+    while plant.time < released + 45e-6:
+        await driver.cycles(0.5)
+        if dut.search_start.value.is_resolvable and int(dut.search_start.value) == 1:
+            searches.append(round((plant.time - released) / plant.ref_period, 1))
+    case.check(label + "one search", len(searches) == 1, searches)
+    case.check(label + "search after the start count", searches and
+               START_CYCLES <= searches[0] <= START_CYCLES + 6, searches)
+
+    locked = driver.first("lock", 1, released)
+    lock_us = (locked - released) * 1e6 if locked else None
+    case.figures[label + "lock_us"] = lock_us and round(lock_us, 2)
+    case.check(label + "lock within the limit", locked is not None and lock_us <= LOCK_LIMIT_US, lock_us)
+    case.check(label + "band nearest 3.192 GHz", driver.values.get("band") in expected_bands(plant),
+               (driver.values.get("band"), sorted(expected_bands(plant))))
+    case.check(label + "no calibration failure", not driver.ever("cal_fail", 1, released))
+    case.check(label + "no loss of lock", not driver.ever("lol", 1, released))
+    case.check(label + "no unknown output after reset", not driver.unknown, sorted(driver.unknown))
 
 
 # lock time for the model bench, on the corner's own fitted bands

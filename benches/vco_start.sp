@@ -31,6 +31,9 @@ cskew clk 0 12f
 set num_threads=1
 let tedge = 20e-9
 let tstop = 1.5e-6
+* a cell whose start-up bypass releases at a set time needs its first check after the release
+let tfirst = tedge + 40e-9
+let nmax = ceil((tstop - tfirst)/10e-9) + 2
 let threshold = @vdd[dc]/2
 let temps = vector(2)
 let temps[0] = -40
@@ -44,8 +47,10 @@ while j < 2
   let tj = temps[j]
   option temp = $&tj
 
-  * run in 10 ns steps until two windows 10 ns apart agree to 0.01 %
-  let tcheck = tedge + 40e-9
+  * 24-period windows every 10 ns, from the first check on
+  let fhist = vector(nmax)*0
+  let n = 0
+  let tcheck = tfirst
   * delete all also drops a save, so clk is saved again after it
   delete all
   save v(clk)
@@ -55,45 +60,67 @@ while j < 2
   let tprev = 0
   while done = 0
     let tnow = time[length(time) - 1]
-    let tlate = tnow - 2.5e-9
-    let tearly = tnow - 12.5e-9
+    let topen = tnow - 9e-9
     let ta = 0
     let tb = 1
-    let tc = 0
-    let td = 1
-    meas tran ta when v(clk)=$&threshold rise=1 td=$&tlate > /dev/null
-    meas tran tb when v(clk)=$&threshold rise=7 td=$&tlate > /dev/null
-    meas tran tc when v(clk)=$&threshold rise=1 td=$&tearly > /dev/null
-    meas tran td when v(clk)=$&threshold rise=7 td=$&tearly > /dev/null
-    let flate = 6/(tb - ta)
-    let fearly = 6/(td - tc)
+    * A crossing in the time step just after td comes out a few ps early, so every window
+    * starts at the second rising edge after its opening.
+    meas tran ta when v(clk)=$&threshold rise=2 td=$&topen > /dev/null
+    meas tran tb when v(clk)=$&threshold rise=26 td=$&topen > /dev/null
 
-    * both windows must open on a running clock, or a late start or a stale measure reads as settled
-    let running = 0
-    if ta > tlate
-      if ta < tlate + 1e-9
-        if tc > tearly
-          if tc < tearly + 1e-9
-            if tb < tnow
-              let running = 1
-            end
-          end
+    * a window must open on a running clock, or a late start or a stale measure reads as settled
+    let fnow = 0
+    if ta > topen
+      if ta < topen + 1e-9
+        if tb < tnow
+          let fnow = 24/(tb - ta)
         end
       end
     end
+    if n < nmax
+      let fhist[n] = fnow
+      let n = n + 1
+    end
+
+    * The overshoot after the onset lasts tens of ns, so every window over the last span must
+    * agree, and the span grows with the run to catch a slow approach.
+    let span = 60e-9
+    if (tnow - tedge)/8 > span
+      let span = (tnow - tedge)/8
+    end
+    let m = ceil(span/10e-9) + 1
+    let settled = 0
+    if n >= m
+      let fmax = 0
+      let fmin = 1e12
+      let k = n - m
+      while k < n
+        if fhist[k] > fmax
+          let fmax = fhist[k]
+        end
+        if fhist[k] < fmin
+          let fmin = fhist[k]
+        end
+        let k = k + 1
+      end
+      if fmin > 1e9
+        if fmax/fmin - 1 < 1e-4
+          let settled = 1
+        end
+      end
+    end
+
     * an aborted transient does not resume, so a run whose time stands still ends here with no final frequency
     if tnow < tprev + 1e-12
       let done = 1
+      let settled = 0
     end
     let tprev = tnow
     if tnow > tstop - 1e-9
       let done = 1
-    else
-      if running = 1
-        if abs(flate/fearly - 1) < 1e-4
-          let done = 1
-        end
-      end
+    end
+    if settled = 1
+      let done = 1
     end
     if done = 0
       delete all
@@ -102,47 +129,36 @@ while j < 2
       resume
     end
   end
-
-  * final frequency over the last 24 periods
-  let tfinal = tnow - 9e-9
-  let tfa = 0
-  let tfb = 1
-  meas tran tfa when v(clk)=$&threshold rise=1 td=$&tfinal > /dev/null
-  meas tran tfb when v(clk)=$&threshold rise=25 td=$&tfinal > /dev/null
-  let ffinal = 24/(tfb - tfa)
-  if tfa < tfinal
-    let ffinal = 0
-  end
-  if tfb > tnow
+  * a run that ends unsettled has no final frequency
+  let ffinal = fnow
+  if settled = 0
     let ffinal = 0
   end
 
-  * six-period windows, every 2 ns from the edge
-  let nwin = floor((tnow - 3e-9 - tedge)/2e-9)
-  let fwin = vector(nwin)*0
+  * last six-period window from the edge that misses 0.1 %, searched backwards
   let tsettle = tnow
-  let k = 0
-  while k < nwin
-    let ts = tedge + 2e-9*k
-    let ta = 0
-    let tb = 0
-    meas tran ta when v(clk)=$&threshold rise=1 td=$&ts > /dev/null
-    meas tran tb when v(clk)=$&threshold rise=7 td=$&ts > /dev/null
-    if ta > ts
-      if tb > ta
-        let fwin[k] = 6/(tb - ta)
-      end
-    end
-    let k = k + 1
-  end
-
-  * last window that misses 0.1 %
-  let k = nwin - 1
+  let k = floor((tnow - 3e-9 - tedge)/2e-9) - 1
   let found = 0
-  while k >= 0
-    if found = 0
-      if abs(fwin[k]/ffinal - 1) > 1e-3
-        let tsettle = tedge + 2e-9*(k + 1) + 6/ffinal
+  if ffinal < 1e9
+    let found = 1
+  end
+  while found = 0
+    if k < 0
+      let found = 1
+    else
+      let ts = tedge + 2e-9*k
+      let fwin = 0
+      let ta = 0
+      let tb = 0
+      meas tran ta when v(clk)=$&threshold rise=2 td=$&ts > /dev/null
+      meas tran tb when v(clk)=$&threshold rise=8 td=$&ts > /dev/null
+      if ta > ts
+        if tb > ta
+          let fwin = 6/(tb - ta)
+        end
+      end
+      if abs(fwin/ffinal - 1) > 1e-3
+        let tsettle = tedge + 2e-9*(k + 1) + 7/ffinal
         let found = 1
       end
     end

@@ -121,7 +121,9 @@ module snapspread_ctrl (
             if (lol_clear)
                 lol <= 1'b0;
 
-            if (restart) begin
+            // A restart written during START waits for the end of its count. START then moves to
+            // QUIET exactly as a restart would, so the request is served there and never repeated.
+            if (restart && state != START) begin
                 state        <= QUIET;
                 wait_count   <= QUIET_TIMEOUT;
                 quiet_blocks <= '0;

@@ -69,6 +69,28 @@ def test_reset_test_catches_an_unreset_flop(tmp_path, corners):
     assert any("cal_fail" in check["check"] or "cal_fail" in check["detail"] for check in failed)
 
 
+def restart_case(folder, corners, rtl):
+    records = run_cases(folder, {"tt": {**corners["tt"], "start_ns": 30.0}}, SETTINGS,
+                        cases=["restart_in_start"], rtl=rtl)
+    return {check["check"] for check in records[0]["checks"] if not check["passed"]}
+
+
+def test_restart_in_start_passes_the_rtl(tmp_path, corners):
+    assert restart_case(tmp_path, corners, ROOT / "rtl") == set()
+
+
+# a restart that cuts START short searches on a dead divider and must fail the case
+def test_restart_case_catches_an_early_search(tmp_path, corners):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    top = rtl / "snapspread_ctrl.sv"
+    text = top.read_text()
+    assert text.count("if (restart && state != START) begin") == 1
+    top.write_text(text.replace("if (restart && state != START) begin", "if (restart) begin"))
+    failed = restart_case(tmp_path / "run", corners, rtl)
+    assert {"search after the start count", "no calibration failure"} <= failed
+
+
 def test_missing_rtl_fails(tmp_path, corners):
     with pytest.raises(RuntimeError):
         run_cases(tmp_path, {"tt": {**corners["tt"], "start_ns": 30.0}}, SETTINGS,
