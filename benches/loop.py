@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import importlib
+import importlib.util
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,8 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import behav, fit, measure, spice  # noqa: E402
+from model import behav, fit, measure, running, spice  # noqa: E402
 from model.loop import Loop, fit_gain, gain_error_pct, lock_checks, simulate  # noqa: E402
+from model.running import TANK, ic_lines, netlist_cells, running_state, tank_start  # noqa: E402
 
 T_REF = 7.5e-9
 N_TOTAL = 24
@@ -28,12 +30,9 @@ PREROLL_CYCLES = 2
 CLOSED_CYCLES = 20
 WARM_NS = 450.0
 SETTLE_CELLS = ("bias", "vco", "cp", "dcc_trim", "dcc_det")
-TANK = ["outp", "outn"]
-KICK = 0.2
-COIL_Q = 10.0
 PHASE_STEP = 200e-12
 FREQ_STEP = 1e-3
-BLOCK_BENCHES = {"vco": "benches/vco.sp", "div4": "benches/div4.sp", "div47": "benches/div47.sp"}
+BLOCK_BENCHES = {"vco": "benches/vco.py", "div4": "benches/div4.sp", "div47": "benches/div47.sp"}
 # the divide-by-four's delay only places the behavioural settle's phase
 MODE_BENCHES = {"model": ("vco", "div47"), "loop": ("vco", "div4", "div47")}
 MODES = ("model", "loop")
@@ -44,18 +43,7 @@ START_BOUND_NS = 2000.0
 
 
 def corner():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"loop: run under signoff, {' '.join(missing)} not set")
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "name": os.environ["SIGNOFF_CORNER"],
-        "temp": float(os.environ["SIGNOFF_TEMP"]),
-    }
+    return spice.command_setup("loop")
 
 
 def report(figures):
@@ -66,11 +54,30 @@ def report(figures):
 
 # block benches and fit
 
+def script(path):
+    spec = importlib.util.spec_from_file_location(path.stem + "_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# The vco bench is a script: here it settles only the corner's own state, which is all the fit reads.
+def block_bench(setup, block):
+    path = ROOT / BLOCK_BENCHES[block]
+    if path.suffix == ".py":
+        return script(path).measure_corner(setup, complete=False)
+    return spice.run_bench(setup, BLOCK_BENCHES[block], block)
+
+
+def is_block_run(block):
+    return lambda path: path.name == block or path.name.startswith(f"{block}_")
+
+
 def block_benches(setup, blocks):
     with ThreadPoolExecutor(max_workers=len(blocks)) as pool:
-        runs = {block: pool.submit(spice.run_bench, setup, BLOCK_BENCHES[block], block) for block in blocks}
+        runs = {block: pool.submit(block_bench, setup, block) for block in blocks}
         benches = {block: run.result() for block, run in runs.items()}
-    report({f"cpu_{block}_s": spice.cpu_seconds(lambda path, block=block: path.name == block) for block in blocks})
+    report({f"cpu_{block}_s": spice.cpu_seconds(is_block_run(block)) for block in blocks})
     return benches, fit.read_points(Path(setup["folder"]) / "vco_points.txt")
 
 
@@ -128,64 +135,9 @@ def band_pins(band):
 TRACES = ["v(ref)", "v(fdiv)", "v(xtop.vcoclk)", "v(vt)", "v(xtop.xlf.vz)", "v(xtop.up)", "v(xtop.dn)", "i(vdd)"]
 
 
-def netlist_cells(paths):
-    """Ports and element lines of every subcircuit in the files, in lower case and without parameters."""
-    cells, current = {}, None
-    for path in paths:
-        lines = []
-        for line in Path(path).read_text().lower().splitlines():
-            line = line.split(";")[0].strip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
-        for line in lines:
-            words = [word for word in line.split() if "=" not in word]
-            if words[0] == ".subckt":
-                current = cells[words[1]] = {"ports": set(words[2:]), "elements": []}
-            elif words[0] == ".ends":
-                current = None
-            elif current is not None and not words[0].startswith("."):
-                current["elements"].append(words)
-    return cells
-
-
 def slow_nodes(cells, cell="snapspread", path="xtop"):
     """Internal nodes of the settle cells under the top instance, by hierarchical name."""
-    nodes = set()
-    for words in cells[cell]["elements"]:
-        kind = words[0][0]
-        if kind == "x" and words[-1] in cells:
-            nodes |= slow_nodes(cells, words[-1], f"{path}.{words[0]}")
-        elif cell in SETTLE_CELLS:
-            terminals = words[1:-1] if kind == "x" else words[1:3] if kind in "rcl" else words[1:5] if kind == "m" else []
-            nodes |= {f"{path}.{node}" for node in terminals if node not in cells[cell]["ports"] and node != "0"}
-    return nodes
-
-
-def running_means(wave, nodes, start, stop):
-    return {node: measure.window_mean(wave["time"], wave[f"v({node})"], start, stop) for node in nodes}
-
-
-def running_state(wave, nodes):
-    """Node means and the tank's differential amplitude over the last reference cycle."""
-    stop = wave["time"][-1]
-    inside = wave["time"] >= stop - T_REF
-    amplitude = float(np.ptp(wave["v(outp)"][inside] - wave["v(outn)"][inside]) / 2)
-    return running_means(wave, nodes, stop - T_REF, stop) | {"amplitude": amplitude}
-
-
-# The operating point holds the coil as a short, so the kick sets its current to the kick
-# voltage over its series resistance. A kick of the running amplitude over Q starts the tank at
-# its zero crossing with its running current, about its running common mode (near 0.41 V at
-# tt). A 0.2 V kick about half the supply put five times that current in the coil, and the
-# overshoot took about 40 mV off VB, which then needed hundreds of ns to recover.
-def tank_start(start, vdd):
-    if "amplitude" not in start:
-        return f"v(outp)={vdd / 2 + KICK:.4f} v(outn)={vdd / 2 - KICK:.4f}"
-    centre = (start["outp"] + start["outn"]) / 2
-    kick = start["amplitude"] / COIL_Q / 2
-    return f"v(outp)={centre + kick:.4f} v(outn)={centre - kick:.4f}"
+    return running.internal_nodes(cells, cell, path, SETTLE_CELLS)
 
 
 # The slow nodes of the tank's bias (VB behind 10 pF, the regulator's X, the tail gate filter)
@@ -226,12 +178,6 @@ def warm_start(setup, band, vtune, nodes):
     wave = measure.read_wrdata(setup["folder"] / "warm.txt", [f"v({node})" for node in local + TANK])
     state = running_state(wave, local + TANK)
     return {node if node in TANK + ["amplitude"] else f"xtop.{node}": value for node, value in state.items()}
-
-
-def ic_lines(values):
-    pairs = [f"v({node})={value:.6f}" for node, value in sorted(values.items()) if node.startswith("xtop.")]
-    lines = [" ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
-    return ".ic " + "\n+ ".join(lines) if lines else ""
 
 
 def transistor_deck(setup, name, vtune, jump, band, reference_edges, close_at, stop, start, nodes=()):

@@ -79,6 +79,22 @@ def run(deck, folder, name):
     return text
 
 
+def command_setup(bench):
+    """The corner that signoff hands a command bench through its environment."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"{bench}: run under signoff, {' '.join(missing)} not set")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
 def read_figures(text):
     """The name = number lines of a log, as a bench prints its figures."""
     figures = {}

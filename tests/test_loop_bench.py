@@ -181,49 +181,6 @@ def test_slow_nodes_are_the_internal_nodes_of_the_settle_cells():
     assert bench.slow_nodes(cells) == {"xtop.xvco.tail", "xtop.xvco.vb", "xtop.xdcc.xdet.mid"}
 
 
-def test_slow_nodes_refuse_a_missing_netlist():
-    with pytest.raises(FileNotFoundError):
-        bench.netlist_cells([Path(__file__).parent / "cases" / "no_such_netlist.sp"])
-
-
-def test_running_means_take_the_window_of_every_node():
-    time = np.linspace(0, 10e-9, 1001)
-    wave = {"time": time,
-            "v(a)": np.where(time < 5e-9, 0.2, 0.5 + 0.01 * np.sin(2 * np.pi * time / 1e-9)),
-            "v(b)": 0.6 + 0.3 * np.sin(2 * np.pi * time / 1e-9),
-            "v(c)": 0.3 + 4 * time}
-    means = bench.running_means(wave, ["a", "b", "c"], 6e-9, 10e-9)
-    assert means["a"] == pytest.approx(0.5, abs=1e-4)
-    assert means["b"] == pytest.approx(0.6, abs=1e-4)
-    assert means["c"] == pytest.approx(0.3 + 4 * 8e-9)
-    with pytest.raises(KeyError):
-        bench.running_means(wave, ["d"], 6e-9, 10e-9)
-
-
-def test_tank_is_kicked_about_its_running_common_mode_with_its_running_current():
-    assert bench.tank_start({"outp": 0.43, "outn": 0.39, "amplitude": 0.8}, 1.2) == "v(outp)=0.4500 v(outn)=0.3700"
-    assert bench.tank_start({"outp": 0.43, "outn": 0.39, "amplitude": 0.4}, 1.2) == "v(outp)=0.4300 v(outn)=0.3900"
-    assert bench.tank_start({}, 1.2) == "v(outp)=0.8000 v(outn)=0.4000"
-
-
-def test_running_state_reads_the_tank_amplitude_over_the_last_cycle():
-    time = np.linspace(0, 20e-9, 20001)
-    swing = np.where(time < 10e-9, 0.1, 0.4) * np.sin(2 * np.pi * time * 3.2e9)
-    wave = {"time": time, "v(outp)": 0.41 + swing, "v(outn)": 0.41 - swing}
-    state = bench.running_state(wave, ["outp", "outn"])
-    assert state["amplitude"] == pytest.approx(0.8, rel=1e-3)
-    assert state["outp"] == pytest.approx(0.41, abs=2e-3)
-
-
-def test_ic_lines_name_every_node_once():
-    text = bench.ic_lines({f"xtop.n{index}": index / 10 for index in range(6)})
-    assert text.startswith(".ic v(xtop.n0)=0.000000")
-    assert text.count("\n+ ") == 1
-    assert "v(xtop.n5)=0.500000" in text
-    assert bench.ic_lines({}) == ""
-    assert "outp" not in bench.ic_lines({"outp": 0.41, "outn": 0.41, "xtop.n0": 0.1})
-
-
 def test_calibration_chains_the_slow_nodes_and_hands_the_last_start_on(monkeypatch):
     starts = []
 
@@ -251,3 +208,18 @@ def test_secant_gain_takes_the_last_two_runs_within_reason():
     assert bench.secant_gain((0.64, 3.202e9), (0.60, 3.19e9), 250e6) == pytest.approx(300e6)
     assert bench.secant_gain((0.6000, 3.19e9), (0.6005, 3.2e9), 250e6) == 250e6
     assert bench.secant_gain((0.60, 3.2e9), (0.64, 3.19e9), 250e6) == 250e6
+
+
+def test_the_vco_block_runs_the_vco_bench_script_on_its_own_state(monkeypatch):
+    calls = []
+    fake = SimpleNamespace(measure_corner=lambda setup, complete=True: calls.append(complete) or {"fmin_ghz": 3.0})
+    monkeypatch.setattr(bench, "script", lambda path: fake if path.name == "vco.py" else None)
+    assert bench.BLOCK_BENCHES["vco"] == "benches/vco.py"
+    assert bench.block_bench({}, "vco") == {"fmin_ghz": 3.0}
+    assert calls == [False]
+
+
+def test_block_cpu_counts_a_bench_and_its_own_runs_only():
+    select = bench.is_block_run("div4")
+    assert select(Path("/run/div4")) and select(Path("/run/div4_extra"))
+    assert not select(Path("/run/div47"))

@@ -1,0 +1,580 @@
+#!/usr/bin/env python3
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import fit, running, spice  # noqa: E402
+
+T_STEP = fit.T_STEP
+WINDOW_EDGE = fit.WINDOW_EDGE
+F_CENTRE = fit.TARGET_SEARCH
+F_LOCK = fit.TARGET_SPREAD_OFF
+F_SPREAD = (3.184e9, 3.200e9)
+SUPPLIES = (1.14, 1.20, 1.26)
+TEMPERATURES = (-40.0, 125.0)
+SETTLE_CELLS = ("vco", "bias")
+BANK = ("b3", "b2", "b1", "b0")
+KICK = "ikick outn outp pulse(0 5m 0 10p 10p 40p 1)"
+WORKERS = 2
+
+# The corner's own state settles first at this band, before the sweep has found the centre.
+SETTLE_BAND = 10
+
+# A vco whose bias filters have a start-up bypass holds it closed while its node TIMER is low.
+TIMER = "tmr"
+HOLD_OHMS = 5
+
+
+@dataclass(frozen=True)
+class StopRule:
+    """A settle runs `least` and then on in chunks, until the frequency has stayed within
+    `tolerance` (Hz) of one value for `quiet` chunks in a row; past `most` it has not settled."""
+    least: float
+    chunk: float
+    most: float
+    tolerance: float
+    quiet: int
+
+
+# settle lengths and stop rules
+SETTLE_START = StopRule(least=200e-9, chunk=25e-9, most=800e-9, tolerance=50e3, quiet=2)
+SETTLE_STATE = StopRule(least=50e-9, chunk=25e-9, most=600e-9, tolerance=50e3, quiet=2)
+REFERENCE = StopRule(least=200e-9, chunk=25e-9, most=1000e-9, tolerance=50e3, quiet=2)
+TRACE_CYCLES = 16
+TRACE_WINDOW = 6e-9
+
+# point reading: the bank and varactor gates settle in about 3 ns after the start
+POINT_FROM = 4e-9
+POINT_CYCLES = 8
+POINT_STOP = 7.5e-9
+
+TAIL_STEP = 20e-6
+TAIL_STEP_AT = 7.5e-9
+TAIL_STOP = 15e-9
+
+
+@dataclass(frozen=True)
+class State:
+    vdd: float
+    temp: float
+
+    @property
+    def label(self):
+        return f"{self.vdd:.2f}v_{self.temp:.0f}c".replace(".", "p").replace("-", "m")
+
+
+# measurements
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values:
+        raise ValueError("no values")
+    if not all(np.isfinite(values)):
+        raise ValueError(f"a value is not finite: {values}")
+    return max(values, key=abs)
+
+
+def neighbour_slope(points):
+    """Of the slopes between neighbouring (x, y) points in x, the one of largest magnitude."""
+    points = sorted((float(x), float(y)) for x, y in points)
+    if len(points) < 2:
+        raise ValueError("a slope needs two points")
+    steps = [x1 - x0 for (x0, _), (x1, _) in zip(points, points[1:])]
+    if min(steps) <= 0:
+        raise ValueError(f"two points share x: {points}")
+    return largest_magnitude([(y1 - y0) / (x1 - x0) for (x0, y0), (x1, y1) in zip(points, points[1:])])
+
+
+def settled(trace, rule):
+    """Whether a (time, frequency) trace meets the stop rule at its end."""
+    if len(trace) < rule.quiet + 1 or trace[-rule.quiet - 1][0] < rule.least - 1e-12:
+        return False
+    anchor = trace[-rule.quiet - 1][1]
+    return all(abs(frequency - anchor) < rule.tolerance for _, frequency in trace[-rule.quiet:])
+
+
+def choose_centre(low, high, target=F_CENTRE):
+    """Band whose window centre lies nearest the target, kept one band inside the bank."""
+    if sorted(low) != list(range(16)) or sorted(high) != list(range(16)):
+        raise ValueError("the centre needs both window ends of all 16 bands")
+    centre = min(range(16), key=lambda band: abs((low[band] + high[band]) / 2 - target))
+    return min(max(centre, 1), 14)
+
+
+def candidate_bands(mids, centre, target=F_CENTRE):
+    """Bands the search can choose: mid-window within three quarters of a band step of the target."""
+    step = (mids[centre - 1] - mids[centre + 1]) / 2
+    if not np.isfinite(step):
+        raise ValueError(f"a mid-window frequency is not a number: {mids}")
+    # a bank whose bands do not fall in frequency leaves the search nothing to choose
+    if step <= 0:
+        return [], step
+    return [band for band in (centre - 1, centre, centre + 1) if abs(mids[band] - target) <= 0.75 * step], step
+
+
+def band_edges(low, high):
+    """Lowest and highest frequency over the bank and the least overlap of neighbouring bands."""
+    overlap = min(high[band + 1] - low[band] for band in range(15))
+    return min(low.values()), max(high.values()), overlap
+
+
+def tune_margin(candidates, low, high, temperature, supply, spread=F_SPREAD):
+    """Least tuning left over the candidates, from the worst temperature end less the supply drift.
+
+    low and high hold the corner's window ends by band, temperature and supply a list of the
+    same for each drift point. Returns the margin and the largest supply drift.
+    """
+    if not candidates:
+        return -1e9, 0.0
+    margins, drift = [], 0.0
+    for band in candidates:
+        margin_low = min([spread[0] - low[band]] + [spread[0] - ends[0][band] for ends in temperature])
+        margin_high = min([high[band] - spread[1]] + [ends[1][band] - spread[1] for ends in temperature])
+        drift_low = max([0.0] + [ends[0][band] - low[band] for ends in supply])
+        drift_high = max([0.0] + [high[band] - ends[1][band] for ends in supply])
+        margins += [margin_low - drift_low, margin_high - drift_high]
+        drift = max(drift, drift_low, drift_high)
+    return min(margins), drift
+
+
+def lock_point(vlow, vmid, vhigh, flow, fmid, fhigh, target=F_LOCK):
+    """VTUNE and gain at the target, from a parabola through the window ends and mid-window."""
+    half = vmid - vlow
+    if not half > 0 or abs(vhigh - vmid - half) > 1e-9:
+        raise ValueError("the three VTUNE points must be evenly spaced")
+    slope = (fhigh - flow) / (2 * half)
+    curve = (fhigh - 2 * fmid + flow) / (2 * half * half)
+    if abs(curve) > 1e-3:
+        offset = (-slope + np.sqrt(slope * slope + 4 * curve * (target - fmid))) / (2 * curve)
+    else:
+        offset = (target - fmid) / slope
+    return vmid + offset, slope + 2 * curve * offset
+
+
+def tail_fm(before, after, step=TAIL_STEP):
+    """Frequency change (kHz) per uA more tail current, from a step of current out of the tail node."""
+    if not step > 0:
+        raise ValueError("the step must take current out of the tail")
+    return (after - before) / 1e3 / (-step * 1e6)
+
+
+# ngspice output
+
+PRINTED = re.compile(r"^([a-z_]\w*)\s*=\s*([-+0-9.e]+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def printed(text):
+    """Every `name = number` line of a log, in order, as lists by name."""
+    values = {}
+    for name, value in PRINTED.findall(text):
+        values.setdefault(name.lower(), []).append(float(value))
+    return values
+
+
+def last(values, name):
+    if name not in values:
+        raise spice.SimulationError(f"the log gave no {name}")
+    return values[name][-1]
+
+
+def read_trace(text):
+    values = printed(text)
+    times, frequencies = values.get("trace_time", []), values.get("trace_hz", [])
+    if not times or len(times) != len(frequencies):
+        raise spice.SimulationError(f"{len(times)} trace times and {len(frequencies)} frequencies")
+    return list(zip(times, frequencies))
+
+
+def read_state(text, nodes):
+    values = printed(text)
+    state = {node: last(values, f"s_{index}") for index, node in enumerate(nodes)}
+    return state | {"amplitude": last(values, "amplitude")}
+
+
+# decks
+
+def bit_levels(band, vdd):
+    return [vdd * (band >> bit & 1) for bit in (3, 2, 1, 0)]
+
+
+def fixture(vdd, band, vtune, hold):
+    levels = bit_levels(band, vdd)
+    lines = [f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", f"vtune vtune 0 {vtune:.6f}"]
+    lines += [f"v{bit} {bit} 0 {level}" for bit, level in zip(BANK, levels)]
+    lines += ["",
+              "* bias, pump and corrector sinks returned to vdd",
+              "xbias vdd 0 en vdd ibias vdd vbp4 bias",
+              "xvco vdd 0 en vtune b3 b2 b1 b0 ibias outp outn vco",
+              "xcoil outp outn 0 coil",
+              "xs2c vdd 0 outp outn clk s2c",
+              "* est. gate load of the skew block input",
+              "cskew clk 0 12f"]
+    if hold:
+        lines += ["", "* start-up bypass held closed", f"rhold xvco.{TIMER} 0 {HOLD_OHMS}"]
+    return "\n".join(lines)
+
+
+def deck(setup, title, body, control):
+    return f"""* vco bench: {title}
+.include {Path(setup['header']).resolve()}
+.include {Path(setup['netlist']).resolve()}
+
+{body}
+.option method=trap
+
+.control
+set num_threads=1
+set numdgt=12
+{control}
+.endc
+.end
+"""
+
+
+def start_lines(start, nodes):
+    """.ic of the started nodes and the tank, or the kick from the operating point."""
+    if start is None:
+        return KICK
+    values = {node: start[node] for node in nodes}
+    return f"{running.ic_lines(values)}\n.ic {running.tank_start(start, 0.0)}"
+
+
+# A measure keeps its result to the seven digits that it prints, so an edge time late in a
+# settle resolves only 0.1 ps. The span between two edges is measured directly instead.
+def frequency_lines(name, start, cycles):
+    return f"""let vd = v(outp) - v(outn)
+meas tran span trig vd val=0 rise=1 td={start} targ vd val=0 rise={cycles + 1} td={start}
+let {name} = {cycles}/span
+print {name}"""
+
+
+def settle_control(state, rule, dump):
+    lines = [f"""option temp = {state.temp}
+let quiet = 0
+let anchor = 0
+let done = 0
+let stopat = {rule.least}
+stop when time > $&stopat
+tran {T_STEP:.4e} {rule.most:.4e} 0 {T_STEP:.4e}
+while done = 0
+  let vd = v(outp) - v(outn)
+  let trace_time = time[length(time) - 1]
+  let window_start = trace_time - {TRACE_WINDOW}
+  meas tran span trig vd val=0 rise=1 td=$&window_start targ vd val=0 rise={TRACE_CYCLES + 1} td=$&window_start
+  let trace_hz = {TRACE_CYCLES}/span
+  print trace_time
+  print trace_hz
+  if abs(trace_hz - anchor) < {rule.tolerance}
+    let quiet = quiet + 1
+  else
+    let quiet = 0
+    let anchor = trace_hz
+  end
+  if quiet >= {rule.quiet}
+    let done = 1
+  else
+    if stopat >= {rule.most}
+      let done = 2
+    else
+      delete all
+      let stopat = stopat + {rule.chunk}
+      stop when time > $&stopat
+      resume
+    end
+  end
+end
+delete all"""]
+    if dump:
+        lines.append(f"""let vd = v(outp) - v(outn)
+meas tran crossing when vd=0 fall=last
+let window_start = crossing - {TRACE_WINDOW}
+meas tran top max vd from=$&window_start to=$&crossing
+meas tran bottom min vd from=$&window_start to=$&crossing
+let amplitude = (top - bottom)/2
+print amplitude""")
+        for index, node in enumerate(dump):
+            lines.append(f"meas tran s_{index} find v({node}) at=$&crossing\nprint s_{index}")
+    return "\n".join(lines)
+
+
+class Bench:
+    def __init__(self, setup):
+        self.setup = setup
+        self.folder = Path(setup["folder"])
+        self.own = State(setup["vdd"], setup["temp"])
+        self.vlow = WINDOW_EDGE
+        self.vhigh = setup["vdd"] - WINDOW_EDGE
+        self.vmid = (self.vlow + self.vhigh) / 2
+        cells = running.netlist_cells([setup["netlist"]])
+        for cell in SETTLE_CELLS:
+            if cell not in cells:
+                raise spice.SimulationError(f"the netlist has no {cell} cell")
+        nodes = running.internal_nodes(cells, "vco", "xvco", SETTLE_CELLS) | \
+            running.internal_nodes(cells, "bias", "xbias", SETTLE_CELLS)
+        bank = {f"xvco.{node}" for node in running.nodes_beside(cells, "vco", BANK)}
+        timer = f"xvco.{TIMER}"
+        self.hold = timer in nodes
+        # The state holds every node, and starts all but the bank's, which follow the band, and
+        # the timer's, which the operating point puts at its released value.
+        self.nodes = sorted(nodes) + running.TANK
+        self.started = sorted(nodes - bank - {timer})
+
+    def run(self, name, text):
+        return spice.run(text, self.folder, name)
+
+    def settle(self, name, state, band, vtune, start, rule):
+        """Settles the fixture at one point, from the operating point (start None) or a state."""
+        body = fixture(state.vdd, band, vtune, self.hold) + "\n\n" + start_lines(start, self.started)
+        text = self.run(name, deck(self.setup, f"settle {name}", body, settle_control(state, rule, self.nodes)))
+        trace = read_trace(text)
+        if not settled(trace, rule):
+            raise spice.SimulationError(f"{name}: the frequency still moved after {trace[-1][0] * 1e9:.0f} ns")
+        return read_state(text, self.nodes) | {"frequency": trace[-1][1], "length": trace[-1][0]}
+
+    def reference(self, name, state, band, vtune):
+        """A point settled to steady state on its own, from the operating point and the kick."""
+        body = fixture(state.vdd, band, vtune, self.hold) + "\n\n" + KICK
+        text = self.run(name, deck(self.setup, f"reference {name}", body, settle_control(state, REFERENCE, [])))
+        trace = read_trace(text)
+        if not settled(trace, REFERENCE):
+            raise spice.SimulationError(f"{name}: the frequency still moved after {trace[-1][0] * 1e9:.0f} ns")
+        return trace[-1][1], trace[-1][0]
+
+    def operating_point(self, name, state, band, vtune):
+        body = fixture(state.vdd, band, vtune, self.hold)
+        control = [f"option temp = {state.temp}", "op"]
+        control += [f"let s_{index} = v({node})\nprint s_{index}" for index, node in enumerate(self.nodes)]
+        values = printed(self.run(name, deck(self.setup, f"operating point {name}", body, "\n".join(control))))
+        return {node: last(values, f"s_{index}") for index, node in enumerate(self.nodes)}
+
+    def predicted(self, name, start, state, band, vtune):
+        """The own running state moved by the change of the operating point to another state."""
+        base = self.operating_point(f"{name}_op_own", self.own, band, vtune)
+        moved = self.operating_point(f"{name}_op", state, band, vtune)
+        return {node: value + moved[node] - base[node] if node in moved else value for node, value in start.items()}
+
+    def points(self, name, state, start, points, centre=None):
+        """Frequency of each (band, vtune) from the started state; the centre point also gives the
+        tank, supply and tail figures."""
+        body = fixture(state.vdd, *points[0], self.hold) + "\n\n" + start_lines(start, self.started)
+        control = [f"option temp = {state.temp}"]
+        if centre is not None:
+            control.append("save all @n.xvco.xm2.nsg13_lv_pmos[vdss]")
+        for index, (band, vtune) in enumerate(points):
+            control += [f"alter v{bit} dc = {level}" for bit, level in zip(BANK, bit_levels(band, state.vdd))]
+            control += [f"alter vtune dc = {vtune:.6f}",
+                        f"tran {T_STEP:.4e} {POINT_STOP:.4e} 0 {T_STEP:.4e}",
+                        frequency_lines(f"point_{index}", POINT_FROM, POINT_CYCLES)]
+            if centre is not None and key(band, vtune) == key(*centre):
+                window = f"from={POINT_FROM} to={POINT_STOP}"
+                control += [f"meas tran tank_peak max vd {window}",
+                            f"meas tran tank_cm avg v(outp) {window}",
+                            f"meas tran supply_current avg i(vdd) {window}",
+                            f"meas tran tail_voltage avg v(xvco.tail) {window}",
+                            f"meas tran tail_vdsat avg @n.xvco.xm2.nsg13_lv_pmos[vdss] {window}",
+                            "print tank_peak", "print tank_cm", "print supply_current",
+                            "print tail_voltage", "print tail_vdsat"]
+            control.append("destroy all")
+        values = printed(self.run(name, deck(self.setup, f"points {name}", body, "\n".join(control))))
+        readings = {key(band, vtune): last(values, f"point_{index}") for index, (band, vtune) in enumerate(points)}
+        extras = {}
+        if centre is not None:
+            extras = {name: last(values, name) for name in
+                      ("tank_peak", "tank_cm", "supply_current", "tail_voltage", "tail_vdsat")}
+        return readings, extras
+
+    def tail_step(self, name, start, band, vtune):
+        state = self.own
+        body = fixture(state.vdd, band, vtune, self.hold) + "\n\n" + start_lines(start, self.started)
+        body += (f"\n\n* current out of the tail node\n"
+                 f"istep xvco.tail 0 pwl(0 0 {TAIL_STEP_AT:.4e} 0 {TAIL_STEP_AT + 50e-12:.4e} {TAIL_STEP})")
+        control = [f"option temp = {state.temp}",
+                   f"tran {T_STEP:.4e} {TAIL_STOP:.4e} 0 {T_STEP:.4e}",
+                   frequency_lines("before", POINT_FROM, POINT_CYCLES),
+                   frequency_lines("after", TAIL_STEP_AT + POINT_FROM, POINT_CYCLES)]
+        values = printed(self.run(name, deck(self.setup, f"tail step {name}", body, "\n".join(control))))
+        return tail_fm(last(values, "before"), last(values, "after"))
+
+
+def key(band, vtune):
+    return band, round(vtune, 4)
+
+
+def pool_map(jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def own_state(bench):
+    """Settles the corner's own state, sweeps the bank from it and reads the centre band."""
+    vlow, vmid, vhigh = bench.vlow, bench.vmid, bench.vhigh
+    first = bench.settle("vco_settle", bench.own, SETTLE_BAND, vmid, None, SETTLE_START)
+    ends = [(band, vtune) for band in range(16) for vtune in (vlow, vhigh)]
+    readings, _ = bench.points("vco_ends", bench.own, first, ends)
+    centre = choose_centre({b: readings[key(b, vlow)] for b in range(16)},
+                           {b: readings[key(b, vhigh)] for b in range(16)})
+
+    # The centre band gets its own settle when the first one ran at another band.
+    start = first
+    curve = list(np.linspace(vlow, vhigh, fit.SWEEP_POINTS))
+    mids = [(centre, vtune) for vtune in curve] + [(centre - 1, vmid), (centre + 1, vmid)]
+    if centre != SETTLE_BAND:
+        start = bench.settle("vco_centre", bench.own, centre, vmid, first, SETTLE_STATE)
+        mids += [(band, vtune) for band in (centre - 1, centre + 1) for vtune in (vlow, vhigh)]
+    else:
+        mids = [point for point in mids if key(*point) not in readings]
+    more, extras = bench.points("vco_mid", bench.own, start, mids, centre=(centre, vmid))
+    readings.update(more)
+
+    # The fit picks its band by the mid-window frequency, which can name the centre's neighbour.
+    rows = [(band, bench.own.temp, vtune, frequency) for (band, vtune), frequency in readings.items()]
+    fitted = fit.choose_band(rows, F_CENTRE, bench.own.temp, vmid)
+    missing = [(fitted, vtune) for vtune in curve if key(fitted, vtune) not in readings]
+    if missing:
+        readings.update(bench.points("vco_fit", bench.own, start, missing)[0])
+    return {"first": first, "start": start, "centre": centre, "readings": readings, "extras": extras}
+
+
+def own_figures(bench, own):
+    vlow, vmid, vhigh = bench.vlow, bench.vmid, bench.vhigh
+    readings, centre, extras = own["readings"], own["centre"], own["extras"]
+    low = {band: readings[key(band, vlow)] for band in range(16)}
+    high = {band: readings[key(band, vhigh)] for band in range(16)}
+    fmin, fmax, overlap = band_edges(low, high)
+    mids = {band: readings[key(band, vmid)] for band in (centre - 1, centre, centre + 1)}
+    _, step = candidate_bands(mids, centre)
+    vlock, gain = lock_point(vlow, vmid, vhigh, low[centre], mids[centre], high[centre])
+    vdd = bench.own.vdd
+    vsd = vdd - extras["tail_voltage"]
+    return {
+        "fmin_ghz": fmin / 1e9,
+        "fmax_ghz": fmax / 1e9,
+        "overlap_mhz": overlap / 1e6,
+        "tail_margin_mv": (vsd - extras["tail_vdsat"]) * 1e3,
+        "tail_vsd_mv": vsd * 1e3,
+        "tail_vdsat_mv": extras["tail_vdsat"] * 1e3,
+        "centre_band": centre,
+        "band_step_mhz": step / 1e6,
+        "kvco_mhz_per_v": (high[centre] - low[centre]) / (vhigh - vlow) / 1e6,
+        "kvco_lock_mhz_per_v": gain / 1e6,
+        "vtune_lock_v": vlock,
+        "tank_amp_diff_v": extras["tank_peak"],
+        "tank_cm_v": extras["tank_cm"],
+        "vco_power_mw": -extras["supply_current"] * vdd * 1e3,
+        "settle_ns": own["first"]["length"] * 1e9,
+    }
+
+
+def drift_states(own):
+    """Pushing states at the corner's temperature, its own supply among them, and drift states at its supply."""
+    supplies = [State(vdd, own.temp) for vdd in sorted(set(SUPPLIES) | {own.vdd})]
+    temperatures = [State(own.vdd, temp) for temp in TEMPERATURES]
+    return supplies, temperatures
+
+
+def other_state(bench, own, state, centre, bands, pushing):
+    vlow, vmid, vhigh = bench.vlow, bench.vmid, bench.vhigh
+    label = state.label
+    start = bench.predicted(f"vco_{label}", own["start"], state, centre, vmid)
+    settle = bench.settle(f"vco_{label}_settle", state, centre, vmid, start, SETTLE_STATE)
+    points = [(band, vtune) for band in bands for vtune in (vlow, vhigh)]
+    if pushing:
+        points.append((centre, vmid))
+    readings, _ = bench.points(f"vco_{label}_points", state, settle, points)
+    return {"settle": settle, "readings": readings}
+
+
+def full(bench, own, figures):
+    vlow, vmid, vhigh = bench.vlow, bench.vmid, bench.vhigh
+    readings, centre = own["readings"], own["centre"]
+    low = {band: readings[key(band, vlow)] for band in range(16)}
+    high = {band: readings[key(band, vhigh)] for band in range(16)}
+    mids = {band: readings[key(band, vmid)] for band in (centre - 1, centre, centre + 1)}
+    candidates, _ = candidate_bands(mids, centre)
+    bands = sorted(set(candidates) | {centre})
+    supplies, temperatures = drift_states(bench.own)
+    others = [state for state in supplies + temperatures if state != bench.own]
+
+    # Each state other than the corner's own is checked at the centre band's window end
+    # that leaves less tuning.
+    binding = vlow if F_SPREAD[0] - low[centre] < high[centre] - F_SPREAD[1] else vhigh
+    checks = {"window_low": (bench.own, vlow), "window_high": (bench.own, vhigh)}
+    for state in others:
+        kind = "supply" if state in supplies else "temp"
+        value = f"{state.vdd:.2f}".replace(".", "p") if kind == "supply" else f"{state.temp:.0f}".replace("-", "m")
+        checks[f"{kind}_{value}"] = (state, binding)
+
+    jobs = {name: (lambda state=state, vtune=vtune, name=name:
+                   bench.reference(f"vco_ref_{name}", state, centre, vtune)) for name, (state, vtune) in checks.items()}
+    jobs |= {state: (lambda state=state: other_state(bench, own, state, centre, bands, state in supplies))
+             for state in others}
+    jobs["tail"] = lambda: bench.tail_step("vco_tail", own["start"], centre, vmid)
+    done = pool_map(jobs)
+
+    by_state = {bench.own: readings} | {state: done[state]["readings"] for state in others}
+    pushing = neighbour_slope([(state.vdd, by_state[state][key(centre, vmid)]) for state in supplies])
+    temperature = [({b: by_state[s][key(b, vlow)] for b in bands}, {b: by_state[s][key(b, vhigh)] for b in bands})
+                   for s in temperatures if s != bench.own]
+    supply = [({b: by_state[s][key(b, vlow)] for b in bands}, {b: by_state[s][key(b, vhigh)] for b in bands})
+              for s in supplies if s != bench.own]
+    margin, drift = tune_margin(candidates, low, high, temperature, supply)
+
+    errors = {name: by_state[state][key(centre, vtune)] - done[name][0] for name, (state, vtune) in checks.items()}
+    figures |= {
+        "tune_margin_mhz": margin / 1e6,
+        "pushing_mhz_per_v": pushing / 1e6,
+        "supply_drift_mhz": drift / 1e6,
+        "settle_err_mhz": largest_magnitude(errors.values()) / 1e6,
+        "tail_fm_khz_per_ua": done["tail"],
+        "candidates": len(candidates),
+        "reference_ns_max": max(done[name][1] for name in checks) * 1e9,
+        "state_settle_ns_max": max(done[state]["settle"]["length"] for state in others) * 1e9,
+    }
+    figures |= {f"settle_err_{name}_mhz": error / 1e6 for name, error in errors.items()}
+    figures |= {f"pushing_{state.label}_mhz": by_state[state][key(centre, vmid)] / 1e6 for state in supplies}
+    extra = [(state.temp, band, vtune, by_state[state][key(band, vtune)])
+             for state in temperatures if state != bench.own for band in bands for vtune in (vlow, vhigh)]
+    return figures, extra
+
+
+def write_points(path, temp, readings, extra=()):
+    rows = [(band, temp, vtune, frequency) for (band, vtune), frequency in sorted(readings.items())]
+    rows += [(band, point_temp, vtune, frequency) for point_temp, band, vtune, frequency in extra]
+    with open(path, "w") as output:
+        output.write("# band temp vtune f_ghz\n")
+        for band, point_temp, vtune, frequency in rows:
+            output.write(f"{band} {point_temp:g} {vtune:.4f} {frequency / 1e9:.7f}\n")
+
+
+def measure_corner(setup, complete=True):
+    """Runs the bench at one corner; without complete, only the corner's own state, for the fit."""
+    bench = Bench(setup)
+    own = own_state(bench)
+    figures = own_figures(bench, own)
+    extra = []
+    if complete:
+        figures, extra = full(bench, own, figures)
+    write_points(bench.folder / "vco_points.txt", bench.own.temp, own["readings"], extra)
+    figures["cpu_s"] = spice.cpu_seconds(lambda path: path.parent == bench.folder.resolve() and path.name.startswith("vco"))
+    return figures
+
+
+def main():
+    setup = spice.command_setup("vco")
+    # a figure that is not a number is left out, so that its row fails as missing
+    for name, value in measure_corner(setup).items():
+        if np.isfinite(value):
+            print(f"{name} = {float(value):.6g}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -197,7 +197,7 @@ settled frequency and uses 12.5 ps.
 
 | bench | holds | prints |
 |---|---|---|
-| vco | vco, coil, s2c, bias | `fmin_ghz`, `fmax_ghz`, `overlap_mhz`, `tune_margin_mhz` (spread, temperature and ±5 % supply), `tail_margin_mv`, `pushing_mhz_per_v`, and `vco_points.txt` for the fit |
+| vco | vco, coil, s2c, bias | `fmin_ghz`, `fmax_ghz`, `overlap_mhz`, `tune_margin_mhz` (spread, temperature and the three supplies), `tail_margin_mv`, `pushing_mhz_per_v`, `settle_err_mhz`, `tail_fm_khz_per_ua`, and `vco_points.txt` for the fit |
 | vco_start | bias, vco, coil, s2c | `vco_start_ns`, the slower of −40 and 125 °C, from EN low to a frequency within 0.1 % of its final value |
 | bias_start | bias | `bias_start_ns` from EN low |
 | div4 | s2c, skew, div4, bias, the first div23 and dcc_trim on Q | `fmin_ghz` and `fmax_ghz` from every start state and after three dropped cycles, `skew_ps`, `duty_pct`, `q_delay_ps` |
@@ -210,8 +210,25 @@ settled frequency and uses 12.5 ps.
 | model | every leaf | the block figures, then `bw_mhz`, `pm_deg`, `spur_dbc`, `jitter_ps`, `ssc_depth_pct`, `ssc_rate_khz`, `lock_us` |
 | loop | every leaf | the fit, the behavioural settle and the transistor runs below |
 
-The model bench (`python3 benches/loop.py model`) runs the vco and div47 benches, fits
-the tuning curve of the band chosen for 3.192 GHz, and runs the pump bench with the nulled
+The vco bench (`python3 benches/vco.py`) reads every point from the running state of its own
+supply and temperature. A state is the corner's own, each of 1.14, 1.20 and 1.26 V at the
+corner's temperature, or −40 °C or 125 °C at the corner's supply. The corner's state settles
+from the operating point at band 10 and mid-window, and the bank is swept from it. The band
+chosen for 3.192 GHz is then settled from that state, and every other state from it moved by
+the change in the operating point. A settle runs in 25 ns chunks until the frequency stays
+within 50 kHz for two chunks, and records every vco and bias node at the tank's last falling
+zero crossing. Each point starts there by `.ic` (the bank's nodes and the bypass timer `tmr`
+from the operating point) and is read from 4 ns on. `pushing_mhz_per_v` is the steeper of the
+two slopes between neighbouring supplies at mid-window. `settle_err_mhz` is the largest
+difference between a reading and a reference run of the same point that settles from the
+operating point on its own, at both window ends of the chosen band and, for every other state,
+at the window end with less tuning. `tail_fm_khz_per_ua` is the frequency change for 20 µA
+taken out of the tail node. While a vco with a node `tmr` settles, 5 Ω holds `tmr` low, so its
+bias filters' bypass stays closed.
+
+The model bench (`python3 benches/loop.py model`) runs the vco bench on the corner's own
+state only and the div47 bench, fits the tuning curve of the band chosen for 3.192 GHz from
+five settled points, and runs the pump bench with the nulled
 spur runs of `model/spur.py`. The loop model `model/loop.py` takes the pump's charge slope, R1,
 C1, C2 and the varactor's capacitance, and gives the bandwidth and phase margin. The noise
 budget `model/noise.py` weights `.noise` of each source with the VCO's impulse sensitivity
