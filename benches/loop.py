@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import behav, fit, measure, running, spice  # noqa: E402
 from model.loop import Loop, fit_gain, gain_error_pct, lock_checks, simulate  # noqa: E402
-from model.running import TANK, ic_lines, netlist_cells, running_state, tank_start  # noqa: E402
+from model.running import HOLD_OHMS, TANK, TIMER, ic_lines, netlist_cells, running_state, tank_start  # noqa: E402
 
 T_REF = 7.5e-9
 N_TOTAL = 24
@@ -146,6 +146,7 @@ def slow_nodes(cells, cell="snapspread", path="xtop"):
 def warm_deck(setup, name, vtune, band, nodes):
     vdd = setup["vdd"]
     stop = WARM_NS * 1e-9
+    hold = f"* start-up bypass held closed\nrhold xvco.{TIMER} 0 {HOLD_OHMS}" if f"xvco.{TIMER}" in nodes else ""
     return f"""* vco warm-up {name}
 .include {setup['header']}
 .include {setup['netlist']}
@@ -156,6 +157,7 @@ xvco VDD 0 VDD vt {band_pins(band)} ivco outp outn vco
 xs2c VDD 0 outp outn vcoclk s2c
 xskew VDD 0 vcoclk clk clkb skew
 xcoil outp outn 0 coil
+{hold}
 .ic {tank_start({}, vdd)}
 .options method=trap
 .tran 1p {stop:.6e} {stop - T_REF:.6e} {T_MAX:.4e}
@@ -177,6 +179,8 @@ def warm_start(setup, band, vtune, nodes):
     spice.run(warm_deck(setup, "warm", vtune, band, local + TANK), setup["folder"], "warm")
     wave = measure.read_wrdata(setup["folder"] / "warm.txt", [f"v({node})" for node in local + TANK])
     state = running_state(wave, local + TANK)
+    # the timer starts at its operating point, where the bypass has released
+    state.pop(f"xvco.{TIMER}", None)
     return {node if node in TANK + ["amplitude"] else f"xtop.{node}": value for node, value in state.items()}
 
 
@@ -452,7 +456,8 @@ def run_loop(setup, fitted):
         slope = detector_gain(spur, pump.result(), calibration["tx_vtune_v"], setup["vdd"])
         loop = loop_model(pump.result(), fitted, slope)
     report(calibration)
-    report({"model_detector_gain_ua": slope * 1e6})
+    report({"model_detector_gain_ua": slope * 1e6,
+            "fit_vtune_err_mv": (fitted["vtune"] - calibration["tx_vtune_v"]) * 1e3})
     figures, step = judge(runs, close_at, setup["vdd"], loop)
     report(figures)
     report(compare(step, loop))

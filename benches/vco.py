@@ -27,10 +27,6 @@ WORKERS = 2
 # The corner's own state settles first at this band, before the sweep has found the centre.
 SETTLE_BAND = 10
 
-# A vco whose bias filters have a start-up bypass holds it closed while its node TIMER is low.
-TIMER = "tmr"
-HOLD_OHMS = 5
-
 
 @dataclass(frozen=True)
 class StopRule:
@@ -218,7 +214,7 @@ def fixture(vdd, band, vtune, hold):
               "* est. gate load of the skew block input",
               "cskew clk 0 12f"]
     if hold:
-        lines += ["", "* start-up bypass held closed", f"rhold xvco.{TIMER} 0 {HOLD_OHMS}"]
+        lines += ["", "* start-up bypass held closed", f"rhold xvco.{running.TIMER} 0 {running.HOLD_OHMS}"]
     return "\n".join(lines)
 
 
@@ -320,7 +316,7 @@ class Bench:
         nodes = running.internal_nodes(cells, "vco", "xvco", SETTLE_CELLS) | \
             running.internal_nodes(cells, "bias", "xbias", SETTLE_CELLS)
         bank = {f"xvco.{node}" for node in running.nodes_beside(cells, "vco", BANK)}
-        timer = f"xvco.{TIMER}"
+        timer = f"xvco.{running.TIMER}"
         self.hold = timer in nodes
         # The state holds every node, and starts all but the bank's, which follow the band, and
         # the timer's, which the operating point puts at its released value.

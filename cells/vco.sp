@@ -2,15 +2,15 @@
 .subckt vco VDD VSS EN VTUNE B3 B2 B1 B0 IBIAS OUTP OUTN
 
 * tail current reference
-* the tail takes its current from VB rather than from IBIAS, so the bias cell's output conductance does not reach it
-XM39 TD VB RR VSS sg13_lv_nmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u ; weak inversion, its falling vgs raises the current about 15 % from -40 to 125 C against the tank's rising loss
-XR39 RR VSS VSS rppd w=1u l=16.7u ; 4.3 kohm, 100 uA at tt after XR40 takes its share
-XR40 VDD RR VSS rppd w=0.5u l=38.5u ; 20 kohm from the supply takes about 50 uA/V off the reference, against the tail's own output conductance
-XM38 TD TD VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u
+* the reference takes its gate from VBR rather than from IBIAS, so the bias cell's output conductance does not reach the tail
+XM39 TD VBR RR VSS sg13_lv_nmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u ; weak inversion, its falling vgs raises the current about 15 % from -40 to 125 C against the tank's rising loss
+XR39 RR VSS VSS rppd w=2u l=16.8u ; 2.2 kohm, 200 uA at tt after XR40 takes its share
+XR40 VDD RR VSS rppd w=0.5u l=42.35u ; 22 kohm takes about 45 uA/V off the reference, against the output conductance of the tail and of XM39
+XM38 TD TD VDD VDD sg13_lv_pmos w=1536u l=2u ng=384 as=293.04p ad=291.84p ps=1690.52u pd=1681.92u
 
 * tail mirror
-XR1 TD VG VSS rppd w=1u l=16u ; with the 12 pF tail gate, a corner near 3 MHz
-XM2 TAIL VG VDD VDD sg13_lv_pmos w=2816u l=0.5u ng=704 as=536.2p ad=535p ps=3092u pd=3084u ; 22 times the diode, long for output resistance, 90 mV clear of saturation at ss
+XR1 TD VG VSS rppd w=0.5u l=295u ; R_T = 150 kohm against the tail's own 210 pF of gate, fc = 1/(2 pi R_T C_G) = 5 kHz, fc/C = 2.4e13 Hz/F
+XM2 TAIL VG VDD VDD sg13_lv_pmos w=16896u l=2u ng=4224 as=3211.44p ad=3210.24p ps=18509.72u pd=18501.12u ; 11 times the diode, L 2 um so that XR40 stays small and its rppd spread moves the pushing little, its gate returns VG to VDD
 XC2 TAIL VSS cap_cmim w=80u l=80u ; 10 pF shunts the second harmonic on the tail node
 XM36 VG EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the tail off while EN is low
 
@@ -21,7 +21,7 @@ XM6 OUTP OUTN VSS VSS sg13_lv_nmos w=160u l=0.13u ng=40 as=31.6p ad=30.4p ps=183
 XM7 OUTN OUTP VSS VSS sg13_lv_nmos w=160u l=0.13u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 
 * fixed tank capacitance
-XC5 OUTP OUTN cap_cmim w=11.5u l=11.5u ; 0.2 pF trims the bands onto 3.2 GHz
+XC5 OUTP OUTN cap_cmim w=12.1u l=12.1u ; 0.22 pF trims the bands onto 3.2 GHz
 
 * est. wire load
 CW1 OUTP VSS 10f
@@ -38,17 +38,35 @@ XM10 VTUNE GN VTUNE VSS sg13_lv_nmos w=62.5u l=0.35u ng=5 as=13.75p ad=13.75p ps
 XM11 VTUNE GN VTUNE VSS sg13_lv_nmos w=62.5u l=0.35u ng=5 as=13.75p ad=13.75p ps=77.2u pd=77.2u rfmode=1
 
 * varactor gate bias
-* VB is regulated by a shunt follower, so the feed may leave saturation at low supply without moving VB
-XM1 IBIAS IBIAS VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u ; takes the 100 uA sink of the bias cell
+XM1 IBIAS IBIAS VDD VDD sg13_lv_pmos w=512u l=1u ng=128 as=98.48p ad=97.28p ps=569.24u pd=560.64u ; takes the 100 uA sink of the bias cell
 XM3 IBIAS EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM35 VB IBIAS VDD VDD sg13_lv_pmos w=128u l=0.5u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u ; feeds the regulator and charges VB at start-up
-XR46 VB VM VSS rppd w=1u l=355u ; VB is 1.89 times the sense vgs
+XM35 VBR IBIAS VDD VDD sg13_lv_pmos w=1536u l=1u ng=384 as=293.04p ad=291.84p ps=1690.52u pd=1681.92u ; 300 uA charges C_B within the start-up bypass, L 1 um for output resistance
+XR46 VBR VM VSS rppd w=1u l=308u ; VBR is 1.77 times the sense vgs, less XR45's share
+XR45 VDD VM VSS rppd w=0.5u l=2100u ; 1.07 Mohm cancels the regulator's own rise with the supply, about 75 mV/V
 XR47 VM VSS VSS rppd w=1u l=400u
 XM30 X VM VSS VSS sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long and narrow, near its zero temperature coefficient at 3 uA
-XR48 VB X VSS rppd w=0.5u l=400u
+XR48 VBR X VSS rppd w=0.5u l=400u
 XC48 X VSS cap_cmim w=22.5u l=22.5u ; 0.77 pF, dominant pole of the regulator loop
-XM37 VSS X VB VB sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XC46 VB VSS cap_cmim w=80u l=80u ; 10 pF holds VB against the varactors' second harmonic
+XM37 VSS X VBR VBR sg13_lv_pmos w=48u l=0.5u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+XC46 VBR VSS cap_cmim w=80u l=80u ; 10 pF
+
+* varactor gate filter
+XR49 VBR VB VSS rppd w=0.5u l=295u ; R_B = 150 kohm, fc = 1/(2 pi R_B C_B) = 8.8 kHz, fc/C = 7.3e13 Hz/F
+XC49 VB VSS cap_cmim w=283u l=283u ; C_B = 120 pF, so VTUNE reaches VB through the varactor gates by under 1 %
+
+* start-up bypass
+* EN charges tmr, and R_T and R_B stay shorted until tmr reaches the inverter threshold, about 1.3 us after EN at tt
+XM51 ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM52 ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XR50 EN tmr VSS rppd w=0.5u l=1154u ; 590 kohm, with XC50 the release is R C ln 2 after EN
+XC50 tmr VSS cap_cmim w=44.7u l=44.7u ; 3 pF
+XM50 tmr ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sized to empty tmr within one reference cycle of EN falling
+XM53 BYP tmr VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM54 BYP tmr VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM55 BYPB BYP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM56 BYPB BYP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM57 TD BYPB VG VDD sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; shorts R_T, a few hundred ohm against C_T
+XM58 VBR BYPB VB VDD sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; shorts R_B
 
 * bank bit 0
 XC01 OUTP P0 cap_cmim w=6.35u l=6.35u ; 26 fF differential, a band step of about 35 MHz

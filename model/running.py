@@ -11,6 +11,10 @@ REF_PERIOD = 7.5e-9
 KICK = 0.2
 COIL_Q = 10.0
 
+# A vco whose bias filters have a start-up bypass holds it closed while its node TIMER is low.
+TIMER = "tmr"
+HOLD_OHMS = 5
+
 
 def netlist_cells(paths):
     """Ports and element lines of every subcircuit in the files, in lower case and without parameters."""

@@ -142,7 +142,7 @@ def test_a_timer_in_the_vco_holds_the_bypass_and_is_not_started():
     assert "xvco.tmr" in timed.nodes and "xvco.tmr" not in timed.started
     assert {"xvco.p0", "xvco.n0"} & set(timed.started) == set()
     assert "xvco.vg" in timed.started and "xbias.nb" in timed.started
-    assert f"rhold xvco.tmr 0 {bench.HOLD_OHMS}" in bench.fixture(1.2, 10, 0.6, True)
+    assert f"rhold xvco.tmr 0 {bench.running.HOLD_OHMS}" in bench.fixture(1.2, 10, 0.6, True)
     assert "rhold" not in bench.fixture(1.2, 10, 0.6, False)
 
 
