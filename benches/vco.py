@@ -40,9 +40,9 @@ class StopRule:
 
 
 # settle lengths and stop rules
-SETTLE_START = StopRule(least=200e-9, chunk=25e-9, most=800e-9, tolerance=50e3, quiet=2)
-SETTLE_STATE = StopRule(least=50e-9, chunk=25e-9, most=600e-9, tolerance=50e3, quiet=2)
-REFERENCE = StopRule(least=200e-9, chunk=25e-9, most=1000e-9, tolerance=50e3, quiet=2)
+SETTLE_START = StopRule(least=200e-9, chunk=25e-9, most=800e-9, tolerance=100e3, quiet=2)
+SETTLE_STATE = StopRule(least=50e-9, chunk=25e-9, most=600e-9, tolerance=100e3, quiet=2)
+REFERENCE = StopRule(least=200e-9, chunk=25e-9, most=1000e-9, tolerance=100e3, quiet=2)
 TRACE_CYCLES = 16
 TRACE_WINDOW = 6e-9
 
@@ -114,6 +114,16 @@ def candidate_bands(mids, centre, target=F_CENTRE):
     if step <= 0:
         return [], step
     return [band for band in (centre - 1, centre, centre + 1) if abs(mids[band] - target) <= 0.75 * step], step
+
+
+def bank_order_errors(low, high):
+    """Neighbouring bands, at either window end, whose frequency does not fall as the code rises."""
+    if sorted(low) != list(range(16)) or sorted(high) != list(range(16)):
+        raise ValueError("the bank order needs both window ends of all 16 bands")
+    values = list(low.values()) + list(high.values())
+    if not all(np.isfinite(values)):
+        raise ValueError(f"a band frequency is not a number: {values}")
+    return sum(int(ends[band + 1] >= ends[band]) for ends in (low, high) for band in range(15))
 
 
 def band_edges(low, high):
@@ -564,10 +574,30 @@ def measure_corner(setup, complete=True):
     return figures
 
 
+# The bank's order shows as well 4 ns after a kick from the operating point, where every band
+# reads some tens of MHz low by about the same amount, at a twentieth of the settled sweep's cost.
+def measure_bank(setup):
+    """Order of the 16 bands at both window ends, read from the operating point."""
+    bench = Bench(setup)
+    ends = [(band, vtune) for band in range(16) for vtune in (bench.vlow, bench.vhigh)]
+    readings, _ = bench.points("vco_bank", bench.own, None, ends)
+    low = {band: readings[key(band, bench.vlow)] for band in range(16)}
+    high = {band: readings[key(band, bench.vhigh)] for band in range(16)}
+    steps = [low[band] - low[band + 1] for band in range(15)] + [high[band] - high[band + 1] for band in range(15)]
+    return {"bank_order_errors": bank_order_errors(low, high), "bank_step_min_mhz": min(steps) / 1e6,
+            "cpu_s": spice.cpu_seconds(lambda path: path.name.startswith("vco"))}
+
+
+MODES = {"full": measure_corner, "bank": measure_bank}
+
+
 def main():
-    setup = spice.command_setup("vco")
+    mode = sys.argv[1] if len(sys.argv) > 1 else "full"
+    if mode not in MODES:
+        sys.exit(f"vco: mode must be one of {', '.join(MODES)}, not {mode}")
+    setup = spice.command_setup("vco_bank" if mode == "bank" else "vco")
     # a figure that is not a number is left out, so that its row fails as missing
-    for name, value in measure_corner(setup).items():
+    for name, value in MODES[mode](setup).items():
         if np.isfinite(value):
             print(f"{name} = {float(value):.6g}", flush=True)
 

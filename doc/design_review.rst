@@ -253,6 +253,140 @@ The noise budget, built after these repairs, found one more case.
        phase through the tail's mean sensitivity, and the tail-gate filter's corner (about
        3 MHz) lies above the loop bandwidth. The estimate is 2.40 ps at tt and ff.
      - major
-     - Open: a tail-gate filter well below the loop bandwidth with a start-up bypass, less
-       flicker in the mirror and a quieter VB.
-     - ``model.jitter_ps`` at every corner, pending.
+     - The tail gate filtered near 5 kHz and VB near 9 kHz, with a start-up bypass timed
+       from EN, and an 11:1 mirror at L 2 µm (RV-10).
+     - Rows ``jitter`` and ``vco_noise`` at every corner.
+
+A review of the calibrated loop read its cells, benches, notes and the transistor loop's
+waveforms at tt, with runs of the VCO at band 10 and VTUNE 0.6 V for 480 ns at tt and ss. Its
+cases are entered under RV, after the first eight.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-9
+     - The vco bench read each point 1.2 ns after a kick from the operating point, while VB,
+       the tail gate and the tail node need hundreds of ns to reach their running values.
+       Band 10 at VTUNE 0.6 V read 3.1816 GHz there and 3.2274 GHz after 480 ns at tt
+       (+45.8 MHz). The transistor loop locked at VTUNE 0.506 V where the fit put 0.630 V.
+     - major
+     - Every VCO figure from a state settled at its own supply and temperature, with the
+       filters' bypass held while settling. The model and loop benches settle only the
+       state that the fit needs.
+     - Row ``settle_err`` (``vco.settle_err_mhz`` within 2 MHz at every kind of point that feeds a row) and row ``fit_vtune`` (the fit's lock VTUNE within 20 mV of the transistor loop's), at every corner.
+   * - RV-10
+     - Slow noise of the tail current sets the jitter: 2.60, 2.18 and 2.52 ps at tt, ss and
+       ff, with the free-running VCO at −91.3 dBc/Hz at 1 MHz. The tail gate's filter sat near
+       3 MHz, so the 22:1 mirror passed the reference's noise, and VB moved the varactor.
+     - major
+     - Tail gate and VB filtered near 10 kHz, each sized by fc/C at most about 1e14 Hz/F, the
+       tail gate's capacitor returned to VDD, and a start-up bypass timed from EN.
+     - Row ``vco_noise`` (``model.vco_pn_1mhz_dbc`` at most −110 dBc/Hz) and row ``jitter``, at every corner. The gate leakage behind the tail filter is pending (``vco_gate_leak``).
+   * - RV-11
+     - Pushing read −137 MHz/V at ss because the VB feed left saturation at 1.083 V, a point
+       outside the supply range, and every pushing point came from the operating point.
+     - major
+     - VB lowered with the varactor re-centred, a wider feed, and pushing taken at 1.14,
+       1.20 and 1.26 V from settled states, the largest slope between neighbours.
+     - Row ``pushing`` at every corner, with the tail and feed margins at the ss −40 °C crossing in doc/notes/vco-quiet-tail.md.
+   * - RV-12
+     - At ss and −40 °C the divide-by-four does not divide at 3.2 GHz, and the duty trim
+       finds no code for a 45 % input, because the constant-gm current falls to about 0.6 of
+       typical.
+     - major
+     - Open: divider loads and trim current referred to what each needs over temperature.
+     - Pending rows ``div4_cold_slow`` and ``dcc_cold_trim``.
+   * - RV-13
+     - The loop closes at whatever phase FDIV has when the pump is enabled. With FDIV 0.5 ns
+       behind REF, VTUNE falls from 0.549 to 0.17 V and a cycle slips, about one close in
+       ten.
+     - major
+     - Open: close with FDIV aligned to REF.
+     - Pending row ``pump_close_state``.
+   * - RV-14
+     - The transistor loop starts 30 to 40 ps from its own static phase, so the run without
+       a step moves 30.4, 19.6 and 23.5 ps at tt, ss and ff against 10 ps.
+     - major
+     - Open: the static phase from the transistor loop's own edges and pump.
+     - Pending rows ``lock_typical`` and ``lock``.
+   * - RV-15
+     - The lock detector is not placed in the top cell, so WIDE never reaches the logic, and
+       spread at f = 0.97 at ff comes within about 0.14 ns of its threshold.
+     - major
+     - Open: place the leaf, with its threshold clear of the spread's swing at every corner.
+     - Pending row ``lockdet_top``.
+   * - RV-16
+     - A restart written during START overrode it. A write at the third reference cycle
+       after reset started the search about 40 ns after reset, the first coarse gate counted
+       about 80 of 99.75 and the search ended in ``cal_fail``.
+     - major
+     - A restart is taken only outside START, so a write during START is served when its
+       count runs out. The bypass is timed from EN inside the VCO.
+     - Logic bench cases ``restart_in_start`` (a write at cycle 3) and
+       ``restart_at_start_end`` (cycles 265 to 268): one search at cycle 271 to 273 and lock
+       in 15.2 µs.
+
+The VCO plan that answers RV-9 to RV-11 (filtered tail gate and VB, a start-up bypass timed from
+EN, VB lowered with the varactor re-centred) was reviewed before its design by a reviewer who
+had only the requirements and the plan, with own runs of the kit's devices. Its cases are
+entered under VP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - VP-1
+     - A thin-oxide NMOS as the 100 pF VB capacitor leaks 0.1 µA (ss, −40 °C) to 4.7 µA
+       (ff, 125 °C) at 0.88 V. Behind 150 kΩ that leaves VB 11 to 189 mV below the
+       regulator, and after the bypass opens VB drifts with 15 µs through the band search,
+       by up to about 2.5 bands at ff and 125 °C.
+     - blocker
+     - VB's filter capacitor is cap_cmim.
+     - Settled VB against the regulator in every vco bench state (no DC path but the varactor gates), row ``settle_err``.
+   * - VP-2
+     - The PMOS planned as the tail gate's capacitor sits in depletion at VDD − VG of 0.32 to
+       0.51 V, at 25 to 32 % of its oxide capacitance, so the filter's fc/C is 8.6 times the
+       plan's and the tail sees 38 to 53 pA/√Hz of its resistor.
+     - major
+     - No PMOS capacitor. The tail is 16896 µm at L 2 µm, whose own gate (about 210 pF,
+       in inversion, returned to VDD) is the filter's capacitor.
+     - Row ``vco_noise`` at every corner. The tail gate's own leakage through R_T is pending (``vco_gate_leak``).
+   * - VP-3
+     - Doubling the reference and halving the mirror ratio with the same 20 kΩ supply
+       term halves the tail's supply compensation, about 31 MHz/V of pushing at tt.
+     - major
+     - The supply term re-derived for the new reference (XR40 22 kΩ with the longer tail).
+     - Row ``pushing`` at 1.14, 1.20 and 1.26 V, each from its own settled state.
+   * - VP-4
+     - The four varactor gates are about 1.1 pF in inversion, so 100 pF on VB passes 1.1 %
+       of a VTUNE step at the bottom of the window.
+     - minor
+     - C_B of 120 pF.
+     - Settled KVCO and the fit's lock VTUNE against the transistor loop's (row ``fit_vtune``).
+   * - VP-5
+     - A feed three times the current at the same size saturates at about 0.25 V, more than
+       the 0.236 V left at ss, 125 °C and 1.14 V.
+     - minor
+     - A feed of 1536 µm at L 1 µm.
+     - Feed margin 47 mV at ss and 1.14 V and 154 mV at the ss −40 °C crossing (settled runs,
+       doc/notes/vco-quiet-tail.md), and row ``pushing``.
+   * - VP-6
+     - A 3 pF timer that EN empties slowly would skip the bypass after a short EN-low pulse,
+       and one logic case at cycle 3 misses the edges of START.
+     - minor
+     - The timer's discharge device empties tmr within 1.5 ns. Logic cases at cycles 265 to
+       268.
+     - Timer runs with EN low for one reference cycle at every process, both temperature ends
+       and both supply ends (doc/notes/vco-quiet-tail.md), and logic case
+       ``restart_at_start_end``.

@@ -172,3 +172,34 @@ def test_states_cover_the_three_supplies_and_both_temperature_ends():
     assert [state.vdd for state in supplies] == [1.14, 1.20, 1.26]
     assert {state.temp for state in supplies} == {125.0}
     assert [(state.vdd, state.temp) for state in temperatures] == [(1.14, -40.0), (1.14, 125.0)]
+
+
+def falling_bank(step=35e6):
+    low = {band: 3.5e9 - step * band for band in range(16)}
+    high = {band: low[band] + 80e6 for band in range(16)}
+    return low, high
+
+
+def test_bank_order_counts_each_band_that_fails_to_fall():
+    low, high = falling_bank()
+    assert bench.bank_order_errors(low, high) == 0
+    low[8], low[1] = low[1], low[8]
+    assert bench.bank_order_errors(low, high) == 2
+    high[15] = high[14]
+    assert bench.bank_order_errors(low, high) == 3
+
+
+def test_bank_order_of_a_bank_that_rises_is_every_pair():
+    low, high = falling_bank(-35e6)
+    assert bench.bank_order_errors(low, high) == 30
+
+
+@pytest.mark.parametrize("drop", ["band", "nan"])
+def test_bank_order_refuses_a_missing_or_bad_band(drop):
+    low, high = falling_bank()
+    if drop == "band":
+        del high[7]
+    else:
+        low[3] = math.nan
+    with pytest.raises(ValueError):
+        bench.bank_order_errors(low, high)

@@ -67,7 +67,7 @@ the two windows agree within 0.07 MHz. The tt figures come from 300 ns runs.
 | `pushing_mhz_per_v` | 2.5 | | | vco bench |
 | KVCO at lock (MHz/V) | 224 | | | vco bench |
 | `vco_power_mw` | 4.05 | | | vco bench |
-| `vco_start_ns` | 608 (before the tail change) | 692 at 125 °C, −40 °C aborted | 536 | vco_start bench |
+| `vco_start_ns` | 772 | 972 | no final frequency at 125 °C | vco_start bench |
 | `vco_pn_1mhz_dbc` | −110.9 (before the tail change) | −113.4 | −111.9 | model bench |
 | `jitter_ps` | 0.64 (before the tail change) | 0.85 | 0.47 | model bench |
 | tail sensitivity, 20 µA out of TAIL (kHz/µA) | −73 (before the tail change) | | | settled runs |
@@ -76,9 +76,8 @@ The ss crossing at −40 °C and 1.14 V reads a tail margin of 179 mV and a feed
 154 mV (settled run). A start run there (band 11, VTUNE 0.6 V, EN at 20 ns) oscillates from
 about 650 ns, is within 0.1 % of its final 3.2151 GHz by 1000 ns and within the 0.3 MHz
 resolution of a 32-period window by 1300 ns, and the bypass releases 1537 ns after EN with no
-step beyond that resolution. At ss the vco_start bench's cold run stopped at 565 ns with a time
-step too small on the VTUNE source, while the tank was building up, so that row has no value
-at ss.
+step beyond that resolution. The vco_start bench now runs past the release and reads the step
+there, 0.12 to 0.48 MHz in magnitude at every corner and temperature.
 
 The timer section alone (the cell's own XM50 to XM56, XR50 and XC50) was run with EN low for
 one 7.5 ns reference cycle after tmr had charged fully, at −40 and 125 °C and 1.14 and 1.26 V.
