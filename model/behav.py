@@ -263,7 +263,7 @@ def settle_run(setup, corner, tuning, pump, delay, mode_name):
     folder.mkdir(parents=True, exist_ok=True)
 
     target = mean_division(mode) * fit.F_REF
-    vlock = fit.lock_vtune(tuning, target, fit.WINDOW_EDGE - 0.2, corner["vdd"] - fit.WINDOW_EDGE + 0.2)
+    vlock = fit.window_lock(tuning, target, corner["vdd"])
     vpre = vlock + mode["offset"]
     ref_start = FIRST_EDGE - PHASE_PRESET + T_REF
 

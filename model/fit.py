@@ -93,6 +93,15 @@ def lock_vtune(fit, target, vlow, vhigh):
     return 0.5 * (vlow + vhigh)
 
 
+# The cubic is fitted over the window only and may bend back beyond it, so the lock is sought
+# inside the window first and 0.2 V beyond each end only when the window does not hold it.
+def window_lock(fit, target, vdd):
+    try:
+        return lock_vtune(fit, target, WINDOW_EDGE, vdd - WINDOW_EDGE)
+    except ValueError:
+        return lock_vtune(fit, target, WINDOW_EDGE - 0.2, vdd - WINDOW_EDGE + 0.2)
+
+
 def vco_fixture(band, vtune_source, vdd):
     """The vco with its coil, s2c load and bias, as in the vco bench."""
     bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
@@ -219,7 +228,7 @@ def fit_corner(setup, benches, points):
     for mode, lock in (("off", TARGET_SPREAD_OFF), ("ssc", SPREAD_BOTTOM)):
         tuning = fit_tuning(vtune, frequency, vdd / 2)
         tuning["band"] = band
-        tuning["vlock"] = lock_vtune(tuning, lock, WINDOW_EDGE - 0.2, vdd - WINDOW_EDGE + 0.2)
+        tuning["vlock"] = window_lock(tuning, lock, vdd)
         tuning["kvco"] = kvco(tuning, tuning["vlock"])
         tuning["cvtune"] = vtune_capacitance(setup["header"], setup["netlist"], band, tuning["vlock"],
                                              vdd, folder / f"fit_{mode}")

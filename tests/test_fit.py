@@ -84,3 +84,23 @@ def test_sweep_deck_uses_the_vco_bench_step_and_load():
     assert "cskew clk 0 12f" in deck
     assert "ikick outn outp pulse(0 5m 0 10p 10p 40p 1)" in deck
     assert ".ic" not in deck
+
+
+def test_lock_inside_the_window_of_a_curve_that_bends_back_beyond_it():
+    # band 13 at ff: flat at the top of the window, so the cubic falls again beyond 0.96 V
+    vtune = [0.30, 0.465, 0.63, 0.795, 0.96]
+    frequency = [3.0954338e9, 3.1469265e9, 3.1927716e9, 3.2170620e9, 3.2199223e9]
+    tuning = fit.fit_tuning(vtune, frequency, 0.63)
+    with pytest.raises(ValueError):
+        fit.lock_vtune(tuning, 3.2e9, 0.1, 1.16)
+    v = fit.window_lock(tuning, 3.2e9, 1.26)
+    assert 0.63 < v < 0.795
+    assert fit.tuning(tuning, v) == pytest.approx(3.2e9, abs=1e3)
+
+
+def test_lock_beyond_the_window_when_the_window_does_not_hold_it():
+    tuning = fit.fit_tuning([0.3, 0.6, 0.9], [3.10e9, 3.16e9, 3.22e9], 0.6)
+    v = fit.window_lock(tuning, 3.23e9, 1.2)
+    assert 0.9 < v < 1.1
+    with pytest.raises(ValueError):
+        fit.window_lock(tuning, 3.40e9, 1.2)
