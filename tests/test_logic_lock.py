@@ -58,13 +58,19 @@ def test_reset_test_passes_the_rtl(tmp_path, corners):
 
 
 # a flop left out of the reset must show as an unknown output
-def test_reset_test_catches_an_unreset_flop(tmp_path, corners):
-    rtl = tmp_path / "rtl"
+def patched_rtl(folder, old, new):
+    """A copy of the RTL with one line of the sequencer replaced."""
+    rtl = folder / "rtl"
     shutil.copytree(ROOT / "rtl", rtl)
     top = rtl / "snapspread_ctrl.sv"
     text = top.read_text()
-    assert text.count("            cal_fail <= 1'b0;\n") == 1
-    top.write_text(text.replace("            cal_fail <= 1'b0;\n", ""))
+    assert text.count(old) == 1
+    top.write_text(text.replace(old, new))
+    return rtl
+
+
+def test_reset_test_catches_an_unreset_flop(tmp_path, corners):
+    rtl = patched_rtl(tmp_path, "            cal_fail <= 1'b0;\n", "")
     failed = reset_case(tmp_path / "run", corners, rtl)
     assert any("cal_fail" in check["check"] or "cal_fail" in check["detail"] for check in failed)
 
@@ -81,12 +87,7 @@ def test_restart_in_start_passes_the_rtl(tmp_path, corners):
 
 # a restart that cuts START short searches on a dead divider and must fail the case
 def test_restart_case_catches_an_early_search(tmp_path, corners):
-    rtl = tmp_path / "rtl"
-    shutil.copytree(ROOT / "rtl", rtl)
-    top = rtl / "snapspread_ctrl.sv"
-    text = top.read_text()
-    assert text.count("if (restart && state != START) begin") == 1
-    top.write_text(text.replace("if (restart && state != START) begin", "if (restart) begin"))
+    rtl = patched_rtl(tmp_path, "if (restart && state != START) begin", "if (restart) begin")
     failed = restart_case(tmp_path / "run", corners, rtl)
     assert {"search after the start count", "no calibration failure"} <= failed
 

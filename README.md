@@ -79,10 +79,13 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 | behavioural settle, thirds of the last 2 µs, spread off / f = 0.97 (ps) | < 10 | 0.01 / 2.09 | 2.84 / 0.55 | 0.00 / 2.83 | loop bench, behavioural, detector and pump fitted to the pump bench |
 
 The reference in the jitter budget is an assumed crystal oscillator of −140 dBc/Hz at 10 kHz
-with a −155 dBc/Hz floor. The VCO's tail current dominates the jitter (review case NB-1).
-Pushing still misses at ss because the VB feed leaves saturation below 1.14 V. The transistor
-loop keeps its counts, corrects a phase step and moves VTUNE as the model does, but its run
-without a step still moves 20 to 30 ps, so `tx_locked` reads 0 against the stricter verdict.
+with a −155 dBc/Hz floor. With the tail gate and VB filtered near 5 and 9 kHz, the VCO gives
+0.30 ps of the 0.63 ps at tt, and the divide-by-four and corrector outside the loop (0.37 ps)
+now lead, ahead of the detector (0.23 ps) and the dividers in the loop (0.23 ps). Every VCO
+figure is read from the running state of its own supply and temperature. The transistor
+loop, started from that state, now holds lock at tt and ss. The tuning margin misses at ff,
+where the only band the search can choose flattens at the top of the window, and the start
+bench's 125 °C run at ff does not settle to its criterion.
 
 ![VCO bands at tt](doc/vco_tuning_tt.png)
 
@@ -133,7 +136,7 @@ Leaf cells are in `cells/`, one subcircuit a file. The parents `div47`, `dcc` an
 | cell | ports | function |
 |---|---|---|
 | bias | VDD VSS EN ICP IVCO IDCC VBP4 | constant-gm reference on rppd with start-up. ICP sinks 20 µA set by a voltage over rppd, so ICP·R1 holds over corners. IVCO sinks 100 µA mirrored from that reference, IDCC 10 µA. VBP4 biases the divide-by-four loads. |
-| vco | VDD VSS EN VTUNE B3 B2 B1 B0 IBIAS OUTP OUTN | NMOS-PMOS cross-coupled core on a tail referenced to a regulated VB, 4-bit cap_cmim bank (B = 1 adds capacitance), MOS varactor. Frequency rises with VTUNE. |
+| vco | VDD VSS EN VTUNE B3 B2 B1 B0 IBIAS OUTP OUTN | NMOS-PMOS cross-coupled core on an 11:1 tail referenced to a regulated VB, 4-bit cap_cmim bank (B = 1 adds capacitance), MOS varactor. The tail gate (150 kΩ against its own 210 pF) and VB (150 kΩ, 120 pF) are filtered near 5 and 9 kHz, and a timer from EN holds both filters shorted for about 1.3 µs after EN. Frequency rises with VTUNE. |
 | coil | P N VSS | pi model of the 2 nH tank coil, Q of 10 at 3.2 GHz, outside any drawn block |
 | s2c | VDD VSS INP INN OUT | self-biased sine-to-CMOS buffer |
 | skew | VDD VSS IN CLK CLKB | two minimum inverters to CLK, one longer and wider inverter to CLKB |
@@ -198,7 +201,8 @@ settled frequency and uses 12.5 ps.
 | bench | holds | prints |
 |---|---|---|
 | vco | vco, coil, s2c, bias | `fmin_ghz`, `fmax_ghz`, `overlap_mhz`, `tune_margin_mhz` (spread, temperature and the three supplies), `tail_margin_mv`, `pushing_mhz_per_v`, `settle_err_mhz`, `tail_fm_khz_per_ua`, and `vco_points.txt` for the fit |
-| vco_start | bias, vco, coil, s2c | `vco_start_ns`, the slower of −40 and 125 °C, from EN low to a frequency within 0.1 % of its final value |
+| vco_start | bias, vco, coil, s2c | `vco_start_ns`, the slower of −40 and 125 °C, from EN low to a frequency within 0.1 % of its final value after the bypass releases, `release_ns` and `release_step_mhz` |
+| vco_bank | vco, coil, s2c, bias | `bank_order_errors`, neighbouring bands that do not fall in frequency as the code rises, read 4 ns after a kick from the operating point |
 | bias_start | bias | `bias_start_ns` from EN low |
 | div4 | s2c, skew, div4, bias, the first div23 and dcc_trim on Q | `fmin_ghz` and `fmax_ghz` from every start state and after three dropped cycles, `skew_ps`, `duty_pct`, `q_delay_ps` |
 | div47 | retime, div47 clocked through a copy of div4's output stage, pfd on FDIV | `count_errors` over P = 4 to 7 and all 16 modulus changes, `fdiv_delay_ps` |
@@ -216,7 +220,7 @@ corner's temperature, or −40 °C or 125 °C at the corner's supply. The corner
 from the operating point at band 10 and mid-window, and the bank is swept from it. The band
 chosen for 3.192 GHz is then settled from that state, and every other state from it moved by
 the change in the operating point. A settle runs in 25 ns chunks until the frequency stays
-within 50 kHz for two chunks, and records every vco and bias node at the tank's last falling
+within 100 kHz for two chunks, and records every vco and bias node at the tank's last falling
 zero crossing. Each point starts there by `.ic` (the bank's nodes and the bypass timer `tmr`
 from the operating point) and is read from 4 ns on. `pushing_mhz_per_v` is the steeper of the
 two slopes between neighbouring supplies at mid-window. `settle_err_mhz` is the largest
