@@ -249,8 +249,12 @@ def start_lines(start, nodes):
     """.ic of the started nodes and the tank, or the kick from the operating point."""
     if start is None:
         return KICK
-    values = {node: start[node] for node in nodes}
-    return f"{running.ic_lines(values)}\n.ic {running.tank_start(start, 0.0)}"
+    return running.start_lines(started_state(start, nodes))
+
+
+def started_state(start, nodes):
+    """The started nodes of a settled state, with its tank and amplitude."""
+    return {node: start[node] for node in list(nodes) + running.TANK + ["amplitude"]}
 
 
 # A measure keeps its result to the seven digits that it prints, so an edge time late in a
@@ -565,6 +569,7 @@ def measure_corner(setup, complete=True):
     """Runs the bench at one corner; without complete, only the corner's own state, for the fit."""
     bench = Bench(setup)
     own = own_state(bench)
+    running.write_state(bench.folder / running.STATE_FILE, started_state(own["start"], bench.started))
     figures = own_figures(bench, own)
     extra = []
     if complete:

@@ -278,7 +278,8 @@ cases are entered under RV, after the first eight.
      - major
      - Every VCO figure from a state settled at its own supply and temperature, with the
        filters' bypass held while settling. The model and loop benches settle only the
-       state that the fit needs.
+       state that the fit needs, and the noise model's impulse sensitivity starts from it
+       (doc/notes/vco-noise-isf-running-state.md).
      - Row ``settle_err`` (``vco.settle_err_mhz`` within 2 MHz at every kind of point that feeds a row) and row ``fit_vtune`` (the fit's lock VTUNE within 20 mV of the transistor loop's), at every corner.
    * - RV-10
      - Slow noise of the tail current sets the jitter: 2.60, 2.18 and 2.52 ps at tt, ss and

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, measure, spice
+from . import fit, measure, running, spice
 
 F_REF = fit.F_REF
 N_TOTAL = 24
@@ -359,8 +359,11 @@ def oscillator(setup, band, vtune):
     return Oscillator(fixture, devices, core, tails, gates)
 
 
-def isf_deck(setup, vco, kicks, stop, nets, extra):
-    vdd = setup["vdd"]
+# The kicks need the oscillator in its running state: 20 cycles after a start from the operating
+# point the tank's amplitude and the bias nodes still move, and the lines that the crossings
+# follow between kicks bend. The deck starts from the vco bench's settled state with the bias
+# filters' bypass held, as the bench reads its points.
+def isf_deck(setup, vco, kicks, stop, nets, extra, state):
     sources = [kick_source(f"ikick{k}", node, times, KICK_CHARGE) for k, (node, times) in enumerate(kicks.items()) if len(times)]
     sources += extra
     return f"""impulse sensitivity of the vco, charge kicks
@@ -371,7 +374,9 @@ def isf_deck(setup, vco, kicks, stop, nets, extra):
 * kicks
 {chr(10).join(sources)}
 
-.ic v(outp)={vdd * 0.7:.3f} v(outn)={vdd * 0.2:.3f}
+* running state
+{running.start_lines(state)}
+{hold_line(vco)}
 .option method=trap
 .control
 set num_threads=1
@@ -391,8 +396,34 @@ def interleave(groups):
     return [label for _, _, label in sorted(ranked)]
 
 
-def sensitivity(setup, vco):
-    """The ISF of the tank node outp and of each tail, with one settled cycle of the core's nets."""
+def largest_gap(theta):
+    """Largest gap (rad) between neighbouring phases around the cycle."""
+    ordered = np.sort(np.mod(np.asarray(theta, dtype=float), 2 * math.pi))
+    if len(ordered) < 2:
+        return 2 * math.pi
+    return float(max(np.max(np.diff(ordered)), ordered[0] + 2 * math.pi - ordered[-1]))
+
+
+# The kicks are timed for F_VCO. A VCO 1 % off it walks them through about a fifth of the cycle,
+# and the fitted ISF is then an extrapolation, so such a run fails.
+def check_cover(theta, node, spacings=3):
+    gap = largest_gap(theta)
+    if gap > spacings * 2 * math.pi / max(len(theta), 1):
+        raise NoiseError(f"the kicks on {node} leave {gap:.2f} rad of the cycle uncovered: "
+                         "the vco does not run near F_VCO")
+
+
+def hold_line(vco):
+    """A resistor that holds a vco's start-up bypass closed, or nothing for a vco without one."""
+    timer = f"xvco.{running.TIMER}"
+    if any(timer in [node.lower() for node in device.nodes] for device in vco.devices):
+        return f"rhold {timer} 0 {running.HOLD_OHMS}"
+    return ""
+
+
+def sensitivity(setup, vco, state):
+    """The ISF of the tank node outp and of each tail, with one settled cycle of the core's nets,
+    from the running state."""
     period = 1 / F_VCO
     start = SETTLE_CYCLES * period
     targets = np.array(interleave([("outp", TANK_KICKS)] + [(tail, TAIL_KICKS) for tail in vco.tails]))
@@ -407,7 +438,7 @@ def sensitivity(setup, vco):
              f"{on + span + 100e-12:.6e} 0)" for k, (tail, on) in enumerate(zip(vco.tails, starts))]
     stop = quiet + STEP_WINDOW + 2 * span * len(vco.tails)
     nets = sorted({n for device in vco.core for n in device.nodes if n != "0"} | {"outp", "outn"})
-    spice.run(isf_deck(setup, vco, kicks, stop, nets, extra), setup["folder"], "noise_isf")
+    spice.run(isf_deck(setup, vco, kicks, stop, nets, extra, state), setup["folder"], "noise_isf")
     wave = measure.read_wrdata(Path(setup["folder"]) / "noise_isf.txt", [vector(net) for net in nets])
     time = wave["time"]
     differential = wave["v(outp)"] - wave["v(outn)"]
@@ -416,6 +447,8 @@ def sensitivity(setup, vco):
     theta, shift = kick_shifts(rises, falls, times, period, end=quiet + STEP_WINDOW)
     gain = shift / KICK_CHARGE
 
+    for node in ["outp"] + vco.tails:
+        check_cover(theta[targets == node], node)
     tank = Isf.fit(theta[targets == "outp"], gain[targets == "outp"], min(5, (TANK_KICKS - 1) // 3))
     tails = {}
     for k, (tail, on) in enumerate(zip(vco.tails, starts)):
@@ -539,7 +572,8 @@ def tank_noise(setup, vco, isf, kvco):
 def vco_phase_noise(setup, fitted):
     """Free-running phase noise density of the VCO (rad^2/Hz on GRID) by part, and its ISF."""
     vco = oscillator(setup, fitted["band"], fitted["vtune"])
-    isf = sensitivity(setup, vco)
+    state = running.read_state(Path(setup["folder"]) / running.STATE_FILE)
+    isf = sensitivity(setup, vco, state)
     white, flicker = core_noise(setup, vco, isf)
     low, high = tank_noise(setup, vco, isf, fitted["kvco"])
     omega2 = (2 * math.pi * GRID) ** 2

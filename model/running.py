@@ -95,3 +95,46 @@ def ic_lines(values):
     pairs = [f"v({node})={value:.6f}" for node, value in sorted(values.items()) if "." in node]
     lines = [" ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
     return ".ic " + "\n+ ".join(lines) if lines else ""
+
+
+# The vco bench leaves the corner's own running state in its folder, so that a later deck in the
+# same folder (the noise model's impulse sensitivity) starts from it and not from a kick.
+STATE_FILE = "vco_state.txt"
+STATE_HEADER = "# running state of the vco and its bias, written by the vco bench: node volts"
+
+
+def write_state(path, values):
+    """Writes node voltages and the tank's amplitude, one name and value a line."""
+    missing = [name for name in TANK + ["amplitude"] if name not in values]
+    if missing:
+        raise ValueError(f"a running state needs {' '.join(missing)}")
+    lines = [STATE_HEADER] + [f"{name} {float(value):.9g}" for name, value in sorted(values.items())]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_state(path):
+    """The state that write_state left; a missing file, a garbled line or a missing tank fails."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"no running state at {path}: the vco bench has not run in this folder")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != STATE_HEADER:
+        raise ValueError(f"{path} does not start with the running state's header")
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != 2:
+            raise ValueError(f"{path}:{number}: expected a name and a value, read {line!r}")
+        value = float(words[1])
+        if not np.isfinite(value):
+            raise ValueError(f"{path}:{number}: {words[0]} is not a number")
+        values[words[0]] = value
+    missing = [name for name in TANK + ["amplitude"] if name not in values]
+    if missing:
+        raise ValueError(f"{path} holds no {' '.join(missing)}")
+    return values
+
+
+def start_lines(values):
+    """.ic lines of a state's nodes and its tank, started at its zero crossing."""
+    return f"{ic_lines(values)}\n.ic {tank_start(values, 0.0)}"

@@ -306,3 +306,46 @@ def test_frequency_between_reads_a_step_in_frequency():
     assert noise.frequency_between(rises, falls, first[-1] + 0.2e-9, second[-1]) == pytest.approx(3.21e9, rel=1e-9)
     with pytest.raises(noise.NoiseError):
         noise.frequency_between(rises, falls, 1.0, 2.0)
+
+
+def isf_oscillator(with_timer):
+    devices = [noise.Device("xvco.xm6", ["outp", "outn", "0", "0"], "sg13_lv_nmos", "")]
+    if with_timer:
+        devices.append(noise.Device("xvco.xm50", ["xvco.tmr", "xvco.enb", "0", "0"], "sg13_lv_nmos", ""))
+    return noise.Oscillator("xvco vdd 0 en vtune b3 b2 b1 b0 ivco outp outn vco", devices, devices[:1], [], [])
+
+
+def test_the_isf_deck_starts_from_the_running_state_with_the_bypass_held():
+    setup = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+    start = {"xvco.vb": 0.8593, "xbias.n1": 0.5, "outp": 0.43, "outn": 0.39, "amplitude": 0.77}
+    deck = noise.isf_deck(setup, isf_oscillator(True), {"outp": np.array([7e-9])}, 20e-9, ["outp", "outn"], [], start)
+    assert "v(xvco.vb)=0.859300" in deck and "v(xbias.n1)=0.500000" in deck
+    assert "v(outp)=0.4485 v(outn)=0.3715" in deck
+    assert "rhold xvco.tmr 0 5" in deck
+    # no start of its own from a fixed tank voltage
+    assert "v(outp)=0.840" not in deck
+    plain = noise.isf_deck(setup, isf_oscillator(False), {"outp": np.array([7e-9])}, 20e-9, ["outp", "outn"], [], start)
+    assert "rhold" not in plain
+
+
+def test_the_vco_noise_needs_the_running_state_in_its_folder(tmp_path):
+    setup = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "folder": tmp_path, "vdd": 1.2}
+    (tmp_path / "cells.spice").write_text(".subckt vco VDD VSS EN VTUNE B3 B2 B1 B0 IBIAS OUTP OUTN\n"
+                                          "XM6 OUTP OUTN VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends vco\n")
+    with pytest.raises(FileNotFoundError):
+        noise.vco_phase_noise(setup, {"band": 11, "vtune": 0.6, "kvco": 2.5e8})
+
+
+def test_kicks_spread_over_the_cycle_pass_and_kicks_bunched_by_a_frequency_error_fail():
+    even = 2 * math.pi * (np.arange(12) + 0.5) / 12
+    assert noise.largest_gap(even) == pytest.approx(2 * math.pi / 12)
+    noise.check_cover(even, "outp")
+    # the same twelve kicks with the vco 1 % slow cover about 1.3 rad
+    bunched = np.linspace(1.59, 0.29, 12)
+    assert noise.largest_gap(bunched) == pytest.approx(2 * math.pi - 1.30)
+    with pytest.raises(noise.NoiseError):
+        noise.check_cover(bunched, "outp")
+    # order does not matter
+    with pytest.raises(noise.NoiseError):
+        noise.check_cover(bunched[::-1], "outp")
+    noise.check_cover(even[::-1], "outp")

@@ -63,3 +63,38 @@ def test_ic_lines_name_every_hierarchical_node_once():
     assert running.ic_lines({}) == ""
     assert "outp" not in running.ic_lines({"outp": 0.41, "outn": 0.41, "amplitude": 0.8, "xvco.vb": 0.94})
     assert "v(xvco.vb)=0.940000" in running.ic_lines({"xvco.vb": 0.94})
+
+
+def test_a_written_state_reads_back_and_starts_its_nodes_and_tank(tmp_path):
+    values = {"xvco.vb": 0.8593, "xvco.vg": 0.8046, "outp": 0.43, "outn": 0.39, "amplitude": 0.77}
+    path = tmp_path / running.STATE_FILE
+    running.write_state(path, values)
+    back = running.read_state(path)
+    assert back == pytest.approx(values)
+    lines = running.start_lines(back)
+    assert "v(xvco.vb)=0.859300" in lines and "v(xvco.vg)=0.804600" in lines
+    # the tank starts at its zero crossing about its common mode, 0.41 V, with amplitude / Q / 2
+    assert "v(outp)=0.4485 v(outn)=0.3715" in lines
+
+
+def test_a_state_without_its_tank_is_refused(tmp_path):
+    with pytest.raises(ValueError):
+        running.write_state(tmp_path / "state.txt", {"xvco.vb": 0.86, "outp": 0.4, "outn": 0.4})
+
+
+def test_a_missing_or_garbled_state_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        running.read_state(tmp_path / "no_state.txt")
+    path = tmp_path / "state.txt"
+    path.write_text("xvco.vb 0.86\n")
+    with pytest.raises(ValueError):
+        running.read_state(path)
+    path.write_text(f"{running.STATE_HEADER}\nxvco.vb 0.86 0.87\noutp 0.4\noutn 0.4\namplitude 0.7\n")
+    with pytest.raises(ValueError):
+        running.read_state(path)
+    path.write_text(f"{running.STATE_HEADER}\nxvco.vb nan\noutp 0.4\noutn 0.4\namplitude 0.7\n")
+    with pytest.raises(ValueError):
+        running.read_state(path)
+    path.write_text(f"{running.STATE_HEADER}\nxvco.vb 0.86\noutp 0.4\namplitude 0.7\n")
+    with pytest.raises(ValueError):
+        running.read_state(path)
