@@ -26,9 +26,10 @@ xs2c vdd 0 outp outn clk s2c
 cskew clk 0 12f
 * est. gate load of the skew block input
 
-* a 12.5 ps step and a loose trtol cut the cost but run the tank up to 0.6 % slow, which cancels because every window is compared with the same run's own settled frequency
-* keep the 12.5 ps step, because 16 ps and longer abort with a time step too small as the oscillation builds up
-.option method=trap trtol=25
+* Keep the 6.25 ps step. At 12.5 ps with a loose trtol the core's own charges cut the step on
+* part of every cycle, so the 24-period windows scattered by 3e-5 to 4.5e-5 rms at ff and 125 C
+* against the 1e-4 rule, and the ss -40 C onset aborted with a time step too small on vtune.
+.option method=trap
 
 .control
 set num_threads=1
@@ -60,7 +61,7 @@ while j < 2
   delete all
   save v(clk) v(xvco.bypb)
   stop when time > $&tcheck
-  tran 12.5p $&tstop
+  tran 6.25p $&tstop
   let done = 0
   let aborted = 0
   let tprev = 0

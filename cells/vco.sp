@@ -3,8 +3,9 @@
 
 * tail current reference
 * the reference takes its gate from VBR rather than from IBIAS, so the bias cell's output conductance does not reach the tail
-XM39 TD VBR RR VSS sg13_lv_nmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u ; weak inversion, its falling vgs raises the current about 15 % from -40 to 125 C against the tank's rising loss
-XR39 RR VSS VSS rppd w=2u l=16.8u ; 2.2 kohm, 200 uA at tt after XR40 takes its share
+XM39 TD VBR RR VSS sg13_lv_nmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u ; weak inversion, its falling vgs raises the drop across XR39 and XR44 about 40 % from -40 to 125 C
+XR39 RR RS VSS rsil w=0.5u l=94u ; 1.29 kohm of rsil at +3100 ppm/K, so the tail current holds within about 3 % from -40 to 125 C, because its rise moved every band down by about 40 MHz
+XR44 RS VSS VSS rppd w=2u l=6.95u ; 0.91 kohm, 200 uA at tt after XR40 takes its share
 XR40 VDD RR VSS rppd w=0.5u l=42.35u ; 22 kohm takes about 45 uA/V off the reference, against the output conductance of the tail and of XM39
 XM38 TD TD VDD VDD sg13_lv_pmos w=1536u l=2u ng=384 as=293.04p ad=291.84p ps=1690.52u pd=1681.92u
 

@@ -31,7 +31,6 @@ in a region where VTUNE can no longer make it up.
 
 ## Fix
 
-Not made in this change, which left every cell as it was. The varactor's C-V step must be
-centred in the VTUNE window in the running state at ff, with a VB whose temperature
-coefficient at ff is lower, or the bank's band step must be cut so that a band centre always
-lies within a quarter step of 3.192 GHz. The row is on the pending list until then.
+A law for VB alone recovers at most about −3 MHz (doc/notes/vco-tuning-margin-vb-law.md). The
+tail current's rise of about 35 % over the range was the larger part of the drift, and the
+tail reference's source resistor now cancels it (doc/notes/vco-tail-current-drift-hot.md).
