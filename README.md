@@ -37,17 +37,17 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| VCO lowest band at the window bottom (GHz) | ≤ 3.14 | 2.986 | 2.932 | 3.040 | vco bench |
-| VCO highest band at the window top (GHz) | ≥ 3.26 | 3.723 | 3.684 | 3.727 | vco bench |
-| least overlap of adjacent bands (MHz) | ≥ 1 | 93.7 | 79.2 | 91.9 | vco bench |
-| tuning margin for 3.192 GHz with spread, temperature and supply drift (MHz) | ≥ 0 | 13.4 | 16.9 | −32.3, pending | vco bench |
-| VCO tail above saturation (mV) | ≥ 50 | 275.9 | 147.7 | 404.5 | vco bench |
-| VCO pushing (MHz/V) | −30 to 30 | −5.9 | −21.1 | 12.0 | vco bench |
-| VCO bench reading less its own settled reference (MHz) | ±2 | 1.28 | 1.00 | 1.12 | vco bench, references settled on their own |
+| VCO lowest band at the window bottom (GHz) | ≤ 3.14 | 2.986 | 2.943 | 3.021 | vco bench |
+| VCO highest band at the window top (GHz) | ≥ 3.26 | 3.724 | 3.728 | 3.678 | vco bench |
+| least overlap of adjacent bands (MHz) | ≥ 1 | 93.9 | 87.0 | 85.9 | vco bench |
+| tuning margin for 3.192 GHz with spread, temperature and supply drift (MHz) | ≥ 0 | 39.7 | 22.1 | 20.2 | vco bench |
+| VCO tail above saturation (mV) | ≥ 50 | 277.2 | 195.8 | 363.9 | vco bench |
+| VCO pushing (MHz/V) | −30 to 30 | −6.0 | −12.3 | 8.7 | vco bench |
+| VCO bench reading less its own settled reference (MHz) | ±2 | 1.20 | 0.54 | −1.02 | vco bench, references settled on their own |
 | VCO bands out of order in the bank code | 0 | 0 | 0 | 0 | vco_bank bench, from the operating point |
 | bias start from EN (ns) | ≤ 2000 | 33.7 | 43.6 | 27.0 | bias_start bench |
-| bias and VCO start from EN, slower of −40 and 125 °C (ns) | ≤ 2000 | 772 | 972 | no value at 125 °C, pending | vco_start bench |
-| bypass release, frequency step (MHz) | reported | 0.48 | 0.15 | no value | vco_start bench |
+| bias and VCO start from EN, slower of −40 and 125 °C (ns) | ≤ 2000 | 584 | 1026 | 512 | vco_start bench |
+| bypass release, frequency step (MHz) | reported | 0.33 | 0.17 | 0.56 | vco_start bench |
 | divide-by-four lower edge (GHz) | ≤ 3.0 | ≤ 2.8 (≤ 2.8) | ≤ 2.8 (≤ 2.8) | ≤ 2.8 (≤ 2.8) | div4 bench, extracted, grid end |
 | divide-by-four upper edge (GHz) | ≥ 3.4 | ≥ 3.8 (≥ 3.8) | 3.4 (3.6) | ≥ 3.8 (≥ 3.8) | div4 bench, extracted, grid end at 3.8 |
 | Q duty at 3.2 GHz (%) | 45 to 55 | 51.44 (51.64) | 52.26 (52.34) | 51.36 (51.66) | div4 bench, extracted |
@@ -58,14 +58,14 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 | lock detector width threshold (ns) | 1.25 to 2.5 | 1.85 | 2.34 | 1.47 | lockdet bench |
 | detector reset, UP pulse in lock (ps) | ≤ 400 | 199 | 280 | 144 | pump bench |
 | pump charge per ps of offset at ±10 ps (%) | ≥ 90 | 106 | 104 | 107 | pump bench |
-| reference spur at the VCO (dBc) | ≤ −40 | −79.4 | −83.5 | −77.8 | model bench |
-| loop bandwidth (MHz) | 0.75 to 1.25, stretch | 1.02 | 1.07 | 0.81 | model bench |
-| phase margin (deg) | ≥ 45 | 59.8 | 58.5 | 57.3 | model bench |
-| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 0.63 | 0.86 | 0.60 | model bench, noise budget |
-| free-running VCO phase noise at 1 MHz, estimate (dBc/Hz) | ≤ −110 | −110.7 | −112.4 | −108.4, pending | model bench, noise budget |
+| reference spur at the VCO (dBc) | ≤ −40 | −79.4 | −86.0 | −79.1 | model bench |
+| loop bandwidth (MHz) | 0.75 to 1.25, stretch | 1.03 | 1.12 | 0.79 | model bench |
+| phase margin (deg) | ≥ 45 | 59.8 | 58.5 | 56.9 | model bench |
+| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 0.60 | 0.84 | 0.50 | model bench, noise budget |
+| free-running VCO phase noise at 1 MHz, estimate (dBc/Hz) | ≤ −110 | −112.9 | −113.7 | −111.5 | model bench, noise budget |
 | spread depth (%) | 0.45 to 0.55 | 0.500 | 0.501 | 0.500 | model bench |
 | spread rate (kHz) | 31.7 to 32.3 | 32.05 | 32.06 | 32.05 | model bench |
-| lock from reset, band search included (µs) | ≤ 40 | 15.2 | 15.2 | 13.3 | model bench, the RTL against the corner's bands |
+| lock from reset, band search included (µs) | ≤ 40 | 15.2 | 15.2 | 15.2 | model bench, the RTL against the corner's bands |
 | logic bench failures, 16 cases and the reset test | 0 | 0 | | | logic bench, one run over all three corners' bands |
 | CK duty error after trim, 45/50/55 % in (%) | ≤ 1 | 0.35 | 0.10 | 0.18 | dcc bench |
 | CK duty error after trim, 30 mismatch samples, 45/55 % in (%) | ≤ 1 | | 0.66 | | dcc bench |
@@ -74,19 +74,20 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 | largest trim step (ps) | ≤ 3 | 2.14 | 2.16 | 1.83 | dcc_trim bench |
 | duty error with the code held at the other temperature end (%) | reported | 2.21 | CK stops | 2.61 | dcc_trim bench |
 | transistor loop holds lock (tx_locked) | 1 | 1 | 1 | 1 | loop bench, transistors |
-| run without a step, largest less smallest error over 20 cycles (ps) | < 10 | 3.8 | 2.8 | 2.3 | loop bench, transistors |
-| open pre-roll drift (ps a cycle) | < 1 | −0.04 | −0.15 | 0.02 | loop bench, transistors |
-| phase-step loop-gain error, model against transistors (%) | ≤ 20 | 7.8 | 5.3 | 1.1 | loop bench, transistors and model |
-| frequency-step loop-gain error, model against transistors (%) | ≤ 20 | 4.6 | 5.2 | 3.9 | loop bench, transistors and model |
-| fit lock VTUNE less the transistor loop's (mV) | ±20 | 3.1 | 2.8 | 10.6 | loop bench, fit against transistors |
-| supply power, corrector included (mW) | ≤ 90 at tt | 5.82 | 5.45 | 6.27 | loop bench, transistors |
+| run without a step, largest less smallest error over 20 cycles (ps) | < 10 | 4.0 | 4.6 | 2.0 | loop bench, transistors |
+| open pre-roll drift (ps a cycle) | < 1 | −0.04 | −0.10 | −0.09 | loop bench, transistors |
+| phase-step loop-gain error, model against transistors (%) | ≤ 20 | 7.7 | 7.7 | 2.1 | loop bench, transistors and model |
+| frequency-step loop-gain error, model against transistors (%) | ≤ 20 | 4.7 | 7.9 | 11.3 | loop bench, transistors and model |
+| fit lock VTUNE less the transistor loop's (mV) | ±20 | 3.2 | 1.4 | 6.8 | loop bench, fit against transistors |
+| supply power, corrector included (mW) | ≤ 90 at tt | 5.81 | 4.98 | 6.72 | loop bench, transistors |
 | behavioural loop settles, spread off and f = 0.97 | 1 | 1 | 1 | 1 | loop bench, behavioural |
-| behavioural settle, thirds of the last 2 µs, spread off / f = 0.97 (ps) | < 10 | 0.00 / 2.40 | 1.35 / 1.63 | 0.03 / 2.72 | loop bench, behavioural, detector and pump fitted to the pump bench |
+| behavioural settle, thirds of the last 2 µs, spread off / f = 0.97 (ps) | < 10 | 0.01 / 2.60 | 1.77 / 3.95 | 0.15 / 3.07 | loop bench, behavioural, detector and pump fitted to the pump bench |
 
 The reference in the jitter budget is an assumed crystal oscillator of −140 dBc/Hz at 10 kHz
 with a −155 dBc/Hz floor. With the tail gate and VB filtered near 5 and 9 kHz, the VCO gives
-0.30 ps of the 0.63 ps at tt, and the divide-by-four and corrector outside the loop (0.37 ps)
-now lead, ahead of the detector (0.23 ps) and the dividers in the loop (0.23 ps). Every VCO
+0.24 ps of the 0.60 ps at tt, and the divide-by-four and corrector outside the loop (0.38 ps)
+lead, ahead of the detector (0.24 ps) and the dividers in the loop (0.23 ps). The figures in
+this section are from the clean-clone CI run of commit 59198f3. Every VCO
 figure is read from the running state of its own supply and temperature, the noise model's
 included. The tail reference holds the tail current within about 3 % from −40 to 125 °C at tt
 and ff, which halved the bands' drift with temperature.
