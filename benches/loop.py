@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import behav, fit, measure, running, spice  # noqa: E402
 from model.loop import Loop, fit_gain, gain_error_pct, lock_checks, simulate  # noqa: E402
-from model.running import HOLD_OHMS, TANK, TIMER, ic_lines, netlist_cells, running_state, tank_start  # noqa: E402
+from model.running import TANK, TIMER, hold_line, ic_lines, netlist_cells, running_state, tank_start  # noqa: E402
 
 T_REF = 7.5e-9
 N_TOTAL = 24
@@ -146,7 +146,7 @@ def slow_nodes(cells, cell="snapspread", path="xtop"):
 def warm_deck(setup, name, vtune, band, nodes):
     vdd = setup["vdd"]
     stop = WARM_NS * 1e-9
-    hold = f"* start-up bypass held closed\nrhold xvco.{TIMER} 0 {HOLD_OHMS}" if f"xvco.{TIMER}" in nodes else ""
+    hold = f"* start-up bypass held closed\n{hold_line()}" if f"xvco.{TIMER}" in nodes else ""
     return f"""* vco warm-up {name}
 .include {setup['header']}
 .include {setup['netlist']}

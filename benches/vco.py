@@ -224,7 +224,7 @@ def fixture(vdd, band, vtune, hold):
               "* est. gate load of the skew block input",
               "cskew clk 0 12f"]
     if hold:
-        lines += ["", "* start-up bypass held closed", f"rhold xvco.{running.TIMER} 0 {running.HOLD_OHMS}"]
+        lines += ["", "* start-up bypass held closed", running.hold_line()]
     return "\n".join(lines)
 
 

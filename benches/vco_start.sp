@@ -26,7 +26,7 @@ xs2c vdd 0 outp outn clk s2c
 cskew clk 0 12f
 * est. gate load of the skew block input
 
-* Keep the 6.25 ps step. At 12.5 ps with a loose trtol the core's own charges cut the step on
+* keep the 6.25 ps step. At 12.5 ps with a loose trtol the core's own charges cut the step on
 * part of every cycle, so the 24-period windows scattered by 3e-5 to 4.5e-5 rms at ff and 125 C
 * against the 1e-4 rule, and the ss -40 C onset aborted with a time step too small on vtune.
 .option method=trap

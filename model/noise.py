@@ -417,7 +417,7 @@ def hold_line(vco):
     """A resistor that holds a vco's start-up bypass closed, or nothing for a vco without one."""
     timer = f"xvco.{running.TIMER}"
     if any(timer in [node.lower() for node in device.nodes] for device in vco.devices):
-        return f"rhold {timer} 0 {running.HOLD_OHMS}"
+        return running.hold_line()
     return ""
 
 

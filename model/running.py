@@ -16,6 +16,11 @@ TIMER = "tmr"
 HOLD_OHMS = 5
 
 
+def hold_line(instance="xvco"):
+    """The resistor that holds the bypass of the vco at instance closed."""
+    return f"rhold {instance}.{TIMER} 0 {HOLD_OHMS}"
+
+
 def netlist_cells(paths):
     """Ports and element lines of every subcircuit in the files, in lower case and without parameters."""
     cells, current = {}, None
@@ -103,11 +108,15 @@ STATE_FILE = "vco_state.txt"
 STATE_HEADER = "# running state of the vco and its bias, written by the vco bench: node volts"
 
 
-def write_state(path, values):
-    """Writes node voltages and the tank's amplitude, one name and value a line."""
+def check_tank(values, where):
     missing = [name for name in TANK + ["amplitude"] if name not in values]
     if missing:
-        raise ValueError(f"a running state needs {' '.join(missing)}")
+        raise ValueError(f"{where} holds no {' '.join(missing)}")
+
+
+def write_state(path, values):
+    """Writes node voltages and the tank's amplitude, one name and value a line."""
+    check_tank(values, "the running state")
     lines = [STATE_HEADER] + [f"{name} {float(value):.9g}" for name, value in sorted(values.items())]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -129,9 +138,7 @@ def read_state(path):
         if not np.isfinite(value):
             raise ValueError(f"{path}:{number}: {words[0]} is not a number")
         values[words[0]] = value
-    missing = [name for name in TANK + ["amplitude"] if name not in values]
-    if missing:
-        raise ValueError(f"{path} holds no {' '.join(missing)}")
+    check_tank(values, path)
     return values
 
 
