@@ -33,7 +33,7 @@ Cwire ck 0 8f
 * FDIV load, the pfd with its reference running
 Vref refx 0 pulse(0 {vdd} 1n 50p 50p {3.75n-50p} 7.5n)
 Rref refx ref 200
-Xpfd vdd 0 ref fdiv up upb dn dnb pfd
+Xpfd vdd 0 ref fdiv up upb dn dnb 0 pfd
 * estimated: the logic's FDIV input and route
 Cfdiv fdiv 0 5f
 * estimated: pump steering switch gates

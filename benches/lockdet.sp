@@ -43,7 +43,7 @@ vdiv divs 0 pwl(0 0
 + {at(27,0)} 0 {at(27,0)+tedge} {vdd} {at(27,0)+thigh} {vdd} {at(27,0)+thigh+tedge} 0)
 rdiv divs div 200
 
-xpfd vdd 0 ref div up upb dn dnb pfd
+xpfd vdd 0 ref div up upb dn dnb 0 pfd
 xdut vdd 0 up dn wide lockdet
 * estimated: pump steering switch gates
 cup up 0 10f

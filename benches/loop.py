@@ -202,8 +202,8 @@ Rref refsrc ref 50
 * logic outputs: pump enable, spread off (P = 6), middle trim code
 Vcpen cpensrc 0 {pwl(cpen)}
 Rcpen cpensrc cpen 200
-xtop VDD 0 VDD ref {band_pins(band)} VDD 0 cpen 0 0
-+ VDD 0 0 0 0 0 0 0 0 outp outn ck ckb d fdiv vt snapspread
+xtop VDD 0 VDD ref {band_pins(band)} VDD 0 cpen 0 0 0
++ VDD 0 0 0 0 0 0 0 0 outp outn ck ckb d wide fdiv vt snapspread
 xcoil outp outn 0 coil
 
 * VTUNE starts below C1 by the step that the tank's start-up puts on it

@@ -22,7 +22,7 @@ rcpen cpens cpen 1k
 
 * loop path
 xbias vddb 0 en icp ivco idcc vbp4 bias
-xpfd vdd 0 ref div up upb dn dnb pfd
+xpfd vdd 0 ref div up upb dn dnb 0 pfd
 xcp vdd 0 cpen up upb dn dnb icp preset vpre out cp
 vout out vt 0
 xlf vt 0 lf

@@ -1,5 +1,5 @@
-* true single-phase detector, flip-flops with d tied high and a shared clear (VDD VSS REF DIV UP UPB DN DNB)
-.subckt pfd VDD VSS REF DIV UP UPB DN DNB
+* true single-phase detector, flip-flops with d tied high and a shared clear, CLR high holds both clear (VDD VSS REF DIV UP UPB DN DNB CLR)
+.subckt pfd VDD VSS REF DIV UP UPB DN DNB CLR
 
 * reference flip-flop
 * XU is precharged while REF is low and QUB holds its state by charge for at most half a reference

@@ -691,7 +691,7 @@ xs2c vdd 0 inp inn vcoclk s2c
 xskew vdd 0 vcoclk clk clkb skew
 xdiv4 vdd 0 clk clkb vbp4 q div4
 xdiv47 vdd 0 q vdd 0 fdiv div47
-xpfd vdd 0 0 fdiv up upb dn dnb pfd
+xpfd vdd 0 0 fdiv up upb dn dnb 0 pfd
 xtrim vdd 0 q {code} idcc trimmed dcc_trim
 xbuf vdd 0 trimmed ck ckb ckbuf
 cck ck 0 {TREE_LOAD:.3e}
@@ -783,7 +783,7 @@ xbias vdd 0 en icp ivco idcc vbp4 bias
 xlv ivco ivco vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 as=3.4p ad=3.4p ps=21u pd=21u
 xld idcc idcc vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 cvbp vbp4 vdd 200f
-xpfd vdd 0 ref fdiv up upb dn dnb pfd
+xpfd vdd 0 ref fdiv up upb dn dnb 0 pfd
 xcp vdd 0 vdd up upb dn dnb icp 0 vpre vt cp
 xlf vt 0 lf
 cvar vt 0 {cvtune:.4e}
