@@ -280,7 +280,7 @@ cases are entered under RV, after the first eight.
        filters' bypass held while settling. The model and loop benches settle only the
        state that the fit needs, and the noise model's impulse sensitivity starts from it
        (doc/notes/vco-noise-isf-running-state.md).
-     - Row ``settle_err`` (``vco.settle_err_mhz`` within 2 MHz at every kind of point that feeds a row) and row ``fit_vtune`` (the fit's lock VTUNE within 20 mV of the transistor loop's), at every corner.
+     - Row ``settle_err`` (``vco.settle_err_mhz`` within 2 MHz at every kind of point that feeds a row) and row ``fit_vtune`` (the fit's lock VTUNE within 20 mV of the transistor loop's), at every corner. They read 1.20, 0.54 and −1.02 MHz and 3.2, 1.4 and 6.8 mV at tt, ss and ff in the clean-clone CI run of 59198f3.
    * - RV-10
      - Slow noise of the tail current sets the jitter: 2.60, 2.18 and 2.52 ps at tt, ss and
        ff, with the free-running VCO at −91.3 dBc/Hz at 1 MHz. The tail gate's filter sat near
@@ -288,14 +288,14 @@ cases are entered under RV, after the first eight.
      - major
      - Tail gate and VB filtered near 10 kHz, each sized by fc/C at most about 1e14 Hz/F, the
        tail gate's capacitor returned to VDD, and a start-up bypass timed from EN.
-     - Row ``vco_noise`` (``model.vco_pn_1mhz_dbc`` at most −110 dBc/Hz) and row ``jitter``, at every corner. The gate leakage behind the tail filter is pending (``vco_gate_leak``).
+     - Row ``vco_noise`` (``model.vco_pn_1mhz_dbc`` at most −110 dBc/Hz) and row ``jitter``, at every corner: −112.9, −113.7 and −111.5 dBc/Hz and 0.60, 0.84 and 0.50 ps at tt, ss and ff in the clean-clone CI runs of 59198f3 and of 13e867e, which changed no deck. The gate leakage behind the tail filter is pending (``vco_gate_leak``).
    * - RV-11
      - Pushing read −137 MHz/V at ss because the VB feed left saturation at 1.083 V, a point
        outside the supply range, and every pushing point came from the operating point.
      - major
      - VB lowered with the varactor re-centred, a wider feed, and pushing taken at 1.14,
        1.20 and 1.26 V from settled states, the largest slope between neighbours.
-     - Row ``pushing`` at every corner, with the tail and feed margins at the ss −40 °C crossing in doc/notes/vco-quiet-tail.md.
+     - Row ``pushing`` at every corner (−6.0, −12.3 and +8.7 MHz/V at tt, ss and ff in the clean-clone CI run of 59198f3), with the tail and feed margins at the ss −40 °C crossing in doc/notes/vco-quiet-tail.md.
    * - RV-12
      - At ss and −40 °C the divide-by-four does not divide at 3.2 GHz, and the duty trim
        finds no code for a 45 % input, because the constant-gm current falls to about 0.6 of
@@ -331,7 +331,7 @@ cases are entered under RV, after the first eight.
        count runs out. The bypass is timed from EN inside the VCO.
      - Logic bench cases ``restart_in_start`` (a write at cycle 3) and
        ``restart_at_start_end`` (cycles 265 to 268): one search at cycle 271 to 273 and lock
-       in 15.2 µs.
+       in 15.2 µs, in the logic bench of the clean-clone CI run of 156c356.
 
 The VCO plan that answers RV-9 to RV-11 (filtered tail gate and VB, a start-up bypass timed from
 EN, VB lowered with the varactor re-centred) was reviewed before its design by a reviewer who

@@ -201,7 +201,8 @@ Benches are plain ngspice decks in `benches/`, or one Python script where a benc
 simulations, run by `signoff` with the corner's models. Every deck that times the VCO, feeds
 the fit or joins the step comparison uses a 6.25 ps maximum step (50 a VCO cycle), so that
 trap integration detunes every deck alike. The start bench compares the VCO only with its own
-settled frequency and uses 12.5 ps.
+settled frequency and also runs at 6.25 ps, because at 12.5 ps the step control scattered its
+windows.
 
 | bench | holds | prints |
 |---|---|---|
