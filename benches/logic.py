@@ -14,7 +14,7 @@ from model.lock import run_cases
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ["reset_from_unknown", "lock_tt_duty45", "lock_ss_duty55", "lock_ff_duty50", "no_band_brackets",
          "fdiv_off_frequency", "fdiv_fault_after_lock", "spread_on_and_off_tt", "spread_on_and_off_ff",
-         "reference_jump_relock", "reset_in_search", "restart_in_start", "restart_at_start_end",
+         "reference_jump_relock", "close_order", "reset_in_search", "restart_in_start", "restart_at_start_end",
          "duty_out_of_range", "duty_tracking", "slip_at_the_rail"]
 # bias and VCO start from EN, from the vco_start bench
 START_NS = {"tt": 29.9, "ss": 63.9, "ff": 21.8}

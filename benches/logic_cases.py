@@ -5,16 +5,16 @@ from pathlib import Path
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import Timer
+from cocotb.triggers import First, Timer
 
 from model.loop import Loop
 from model.plant import (F_REF, SEARCH_TARGET, Bands, Duty, Plant, duty_reference, expected_bands,
                          spread_depth)
 
 SETTINGS = json.loads(Path(os.environ["LOGIC_SETTINGS"]).read_text())
-OUTPUTS = ["en_bias", "en_vco", "band", "cp_en", "preset", "p", "trim", "chop", "cmp_clk", "lock",
+OUTPUTS = ["en_bias", "en_vco", "band", "cp_en", "preset", "pfd_clr", "p", "trim", "chop", "cmp_clk", "lock",
            "lol", "cal_fail", "ready", "rdata"]
-RESET_VALUES = {"en_bias": 0, "en_vco": 0, "cp_en": 0, "preset": 1, "p": 2, "trim": 64, "chop": 0,
+RESET_VALUES = {"en_bias": 0, "en_vco": 0, "cp_en": 0, "preset": 1, "pfd_clr": 1, "p": 2, "trim": 64, "chop": 0,
                 "cmp_clk": 0, "lock": 0, "lol": 0, "cal_fail": 0, "ready": 0}
 CONTROL, STATUS, BAND, TRIM = range(4)
 RESTART = 0b1000
@@ -41,6 +41,7 @@ class Driver:
         plant.time = self.now_ps * 1e-12
         self.ref_rise = plant.time + plant.ref_period / 2
         self.ref_fall = None
+        self.last_fall = None
         self.fdiv_fall = None
         self.fdiv_last = None
         self.values = {}
@@ -115,6 +116,8 @@ class Driver:
             if edge is not None:
                 when, kind = edge, "fdiv_rise"
             await self.wait_to(when)
+            if kind in ("ref_rise", "fdiv_rise"):
+                self.detector_clear()
 
             if kind == "ref_rise":
                 dut.clk_ref.value = 1
@@ -128,6 +131,7 @@ class Driver:
             elif kind == "ref_fall":
                 dut.clk_ref.value = 0
                 self.ref_fall = None
+                self.last_fall = when
                 self.falling_edge(when)
             elif kind == "fdiv_rise":
                 # FDIV that suddenly runs faster can rise before its falling edge was due
@@ -149,6 +153,11 @@ class Driver:
 
             if kind == "ref_fall" and when >= until:
                 return
+
+    # pfd_clr changes only on a falling clk_ref edge, so its value at a detector edge is settled;
+    # an unknown value holds the detector clear
+    def detector_clear(self):
+        self.plant.set_clear(self.read("pfd_clr") != 0)
 
     def fdiv_falls(self, when):
         self.dut.fdiv.value = 0
@@ -276,7 +285,11 @@ async def lock_from_reset(case, dut, corner, duty):
     ready = driver.first("ready", 1, released)
     case.check("ready after lock", ready is not None and locked is not None and ready > locked)
     case.check("pump on and preset off in lock", driver.values.get("cp_en") == 1 and driver.values.get("preset") == 0)
-    case.check("P stays 6 with spread off", not driver.ever("p", 0) and not driver.ever("p", 1) and not driver.ever("p", 3))
+    # the alignment steps P to 5 or 7 for single periods before the pump is enabled
+    closed = driver.first("cp_en", 1, released)
+    case.check("P stays 6 with spread off once the loop is closed", closed is not None and
+               not any(driver.ever("p", value, closed) for value in (0, 1, 3)))
+    case.check("P never 4 with spread off", not driver.ever("p", 0))
     low, high = 0.3, plant.vdd - 0.3
     case.check("VTUNE inside its window in lock", low <= plant.v2 <= high, round(plant.v2, 3))
     errors = [abs(error) for when, error in plant.errors if when > plant.time - 2e-6]
@@ -580,6 +593,107 @@ async def duty_tracking(dut):
                    error is not None and error <= abs(duty.offset) + 2 * duty.step + 1e-9, error)
         case.check("ready held while tracking", not driver.ever("ready", 0, drift))
     await run_case("duty_tracking", body, dut)
+
+
+CLOSE_SIGNALS = ("preset", "cp_en", "pfd_clr")
+ACQUIRE, QUIET = 3, 1
+# FDIV placed this far from REF before the alignment, three Q periods of steps away
+PLACED_LAG = 3.0e-9
+# a quarter period: one Q period of alignment step and the preset VCO's drift until the release
+ALIGNED_LIMIT = 1.875e-9
+
+
+async def watch_close(dut, driver, events):
+    """Every change of the close's outputs, with the state, the clk_ref level and its last falling edge."""
+    values = {name: int(getattr(dut, name).value) for name in CLOSE_SIGNALS}
+    while True:
+        await First(*(getattr(dut, name).value_change for name in CLOSE_SIGNALS))
+        when = get_sim_time("ps") * 1e-12
+        for name in CLOSE_SIGNALS:
+            value = getattr(dut, name).value
+            value = int(value) if value.is_resolvable else None
+            if value != values[name]:
+                events.append({"time": when, "name": name, "value": value, "state": int(dut.state.value),
+                               "clk_ref": int(dut.clk_ref.value), "fall": driver.last_fall})
+                values[name] = value
+
+
+async def until_acquire(driver, dut, limit):
+    while int(dut.state.value) != ACQUIRE and driver.plant.time < limit:
+        await driver.cycles(1)
+
+
+def place_fdiv(driver, plant, lag):
+    """Moves the running divider so that its next edge lags the next reference edge by lag."""
+    frequency = plant.vco_frequency()
+    plant.phase = plant.target - (driver.ref_rise + lag - plant.time) * frequency
+
+
+def close_checks(case, label, events, plant, after):
+    """Preset released, pump enabled, then the clear released on the next falling clk_ref edge."""
+    def first(name, value):
+        return next((event for event in events if event["name"] == name and event["value"] == value and
+                     event["time"] >= after), None)
+
+    period = plant.ref_period
+    preset, enable, release = first("preset", 0), first("cp_en", 1), first("pfd_clr", 0)
+    if not case.check(f"{label}: preset released, pump enabled, clear released", preset and enable and release,
+                      (preset, enable, release)):
+        return
+    case.check(f"{label}: preset released no later than the pump is enabled", preset["time"] <= enable["time"],
+               (preset["time"], enable["time"]))
+    early = [event for event in events if event["name"] == "pfd_clr" and after <= event["time"] < release["time"]]
+    case.check(f"{label}: clear held until the close", not early, early)
+    case.check(f"{label}: clear released in ACQUIRE", release["state"] == ACQUIRE, release["state"])
+    case.check(f"{label}: clear released on a falling clk_ref edge", release["clk_ref"] == 0 and
+               release["fall"] is not None and abs(release["time"] - release["fall"]) < 2e-12, release)
+    case.check(f"{label}: clear released half a period after the pump is enabled",
+               abs(release["time"] - enable["time"] - period / 2) < 2e-12,
+               round((release["time"] - enable["time"]) * 1e9, 4))
+    paired = next(((when, error) for when, error in plant.errors if when > release["time"]), None)
+    case.check(f"{label}: first pair within a period of the release, FDIV aligned to REF",
+               paired is not None and paired[0] <= release["time"] + period and abs(paired[1]) <= ALIGNED_LIMIT,
+               paired)
+    if paired is not None:
+        case.figures[f"{label} first error ns"] = round(paired[1] * 1e9, 3)
+
+
+# The detector is held clear through the search, FDIV is aligned to REF, and the clear is released
+# on the falling clk_ref edge after the pump is enabled: at the first close with FDIV placed late,
+# and again after a reference jump reopens the loop with FDIV placed early.
+@cocotb.test()
+async def close_order(dut):
+    async def body(case, dut):
+        plant = make_plant("tt")
+        driver = await start(dut, plant)
+        events = []
+        watcher = cocotb.start_soon(watch_close(dut, driver, events))
+        released = driver.released
+        await until_acquire(driver, dut, released + 20e-6)
+        place_fdiv(driver, plant, PLACED_LAG)
+        await driver.run(released + 25e-6)
+        case.check("locked", driver.values.get("lock") == 1)
+        close_checks(case, "first close", events, plant, released)
+
+        jump = plant.time
+        plant.ref_period /= 1.03
+        await driver.cycles(4)
+        await until_acquire(driver, dut, jump + 20e-6)
+        place_fdiv(driver, plant, -PLACED_LAG)
+        await driver.run(jump + 32e-6)
+        watcher.cancel()
+        case.check("locked again", driver.values.get("lock") == 1)
+        opened = next((event for event in events if event["name"] == "cp_en" and event["value"] == 0 and
+                       event["time"] >= jump), None)
+        raised = next((event for event in events if event["name"] == "pfd_clr" and event["value"] == 1 and
+                       event["time"] >= jump), None)
+        if case.check("loop reopened and clear raised", opened and raised, (opened, raised)):
+            case.check("clear raised in QUIET, half a period before the pump is disabled",
+                       abs(opened["time"] - raised["time"] - plant.ref_period / 2) < 2e-12 and raised["state"] == QUIET,
+                       (round((opened["time"] - raised["time"]) * 1e9, 4), raised["state"]))
+            close_checks(case, "second close", events, plant, raised["time"] + 1e-12)
+        case.check("no unknown output", not driver.unknown, sorted(driver.unknown))
+    await run_case("close_order", body, dut)
 
 
 # Software may write CONTROL as soon as the register port works, while the VCO is still starting.

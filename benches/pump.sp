@@ -1,6 +1,6 @@
 pump bench: bias, pfd, cp and lf with the varactor load
 
-.param off=0 vtic=0.6 tref=7.5n tedge=50p enlow={vdd} ten=14.95n skip=0
+.param off=0 vtic=0.6 tref=7.5n tedge=50p enlow={vdd} ten=14.95n skip=0 clrv=0 tclr=12.3n
 
 * supplies
 vdd vdd 0 {vdd}
@@ -20,9 +20,13 @@ rdiv divs div 200
 vcpen cpens 0 pulse({enlow} {vdd} {ten} 100p 100p 1 2)
 rcpen cpens cpen 1k
 
+* detector clear through 1 kohm, low unless clrv is set, released at tclr
+vclr clrs 0 pwl(0 {clrv} {tclr} {clrv} {tclr+100p} 0)
+rclr clrs clr 1k
+
 * loop path
 xbias vddb 0 en icp ivco idcc vbp4 bias
-xpfd vdd 0 ref div up upb dn dnb 0 pfd
+xpfd vdd 0 ref div up upb dn dnb clr pfd
 xcp vdd 0 cpen up upb dn dnb icp preset vpre out cp
 vout out vt 0
 xlf vt 0 lf
@@ -54,7 +58,7 @@ rta vta 0 1g
 vhold vhold 0 {vtic}
 rhold vt vhold 1g
 
-.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qub)=1.2 v(xpfd.qdb)=1.2 v(xpfd.clr)=1.2
+.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qub)=1.2 v(xpfd.qdb)=1.2 v(xpfd.rstb)=1.2
 .nodeset v(xbias.nb)=0.45 v(xbias.pb)=0.6
 * the operating point can leave a detector flip-flop set at ss, so the transients start both reset
 .ic v(vt)={vtic} v(xlf.vz)={vtic} v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qub)={vdd} v(xpfd.qdb)={vdd}
@@ -282,6 +286,26 @@ echo "cp_enable_first_pct = $&cp_enable_first_pct"
 echo "cp_en_q_fc = $&cp_en_q_fc"
 echo "cp_off_q_fc = $&cp_off_q_fc"
 echo "cp_enable_kick_fc = $&cp_enable_kick_fc"
+
+* clear held over two cycles with DIV 1 ns late, released just after the falling REF edge at 12.25 ns
+alterparam skip = 0
+alterparam enlow = $vddval
+alterparam clrv = $vddval
+reset
+tran 1p 20n 0 20p
+meas tran clrup max v(up) from=0.5n to=12n
+meas tran clrdn max v(dn) from=0.5n to=12n
+meas tran qclr integ i(vout) from=0.5n to=12n
+meas tran wfirst trig v(up) val=$vhalf rise=1 targ v(up) val=$vhalf fall=1
+meas tran tfirst when v(up)=$vhalf rise=1
+let clr_held_mv = max(clrup, clrdn)*1e3
+let clr_held_q_fc = qclr*1e15
+let clr_first_up_ps = wfirst*1e12
+let clr_first_at_ns = tfirst*1e9
+echo "clr_held_mv = $&clr_held_mv"
+echo "clr_held_q_fc = $&clr_held_q_fc"
+echo "clr_first_up_ps = $&clr_first_up_ps"
+echo "clr_first_at_ns = $&clr_first_at_ns"
 .endc
 
 .end

@@ -39,14 +39,17 @@ XDTP DN VSS DX VDD sg13_lv_pmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u
 XDI2P DNB QD VDD VDD sg13_lv_pmos w=3.6u l=0.13u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u  ; fast DNB rise
 XDI2N DNB QD VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; DNB falls slower than it rises
 
-* clear
-* There is no delay line. The loop through CLR, RST, XU and QUB times the reset by itself.
-XRP1 CLR QU VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; CLR rises after the pulse, no hurry
-XRP2 CLR QD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as XRP1
-XRN1 CLR QU r1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; two-high stack, starts the clear
+* shared reset, rstb low while clearing
+* There is no delay line. The loop through rstb, RST, XU and QUB times the reset by itself.
+* CLR joins the NAND as an and-or-invert gate, so it adds one small drain to rstb and nothing to RST.
+XRP3 r2 CLR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; series with XRP1/XRP2, twice their width so rstb rises about as fast
+XRP1 rstb QU r2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; rstb rises after the pulse, no hurry
+XRP2 rstb QD r2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; as XRP1
+XRN1 rstb QU r1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; two-high stack, starts the clear
 XRN2 r1 QD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as XRN1
-XRIP RST CLR VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; drives four clear gates
-XRIN RST CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; small, the release has time
+XRN3 rstb CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; least drain on rstb, the held clear has all the time it needs
+XRIP RST rstb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; drives four clear gates
+XRIN RST rstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; small, the release has time
 
 * est. wire load
 CW1 RST VSS 2f

@@ -15,10 +15,8 @@ PRESET_OFFSET = 0.030
 PHASE_PRESET = 1e-9
 RESET_RELEASE = 2e-9
 FIRST_EDGE = 3e-9
-CLEAR_DELAY = 1e-9
-CLEAR_WIDTH = 2e-9
-PRESET_LEAD = 1e-9
-CLOSE_LEAD = 0.1e-9
+# the logic's registered outputs settle this long after their clk_ref edge
+OUTPUT_DELAY = 0.3e-9
 REF_EDGE = 30e-12
 ENABLE_EDGE = 50e-12
 # the target bits only shape fdiv's falling edge, which the detector ignores
@@ -33,6 +31,23 @@ FDIV_CAPACITANCE = 10e-15
 PRESET_RESISTANCE = 2e3
 RUN_TIME = 5e-6
 SAMPLE_STEP = 0.25e-9
+
+# Closes from the clear's release at FDIV phases spread over the reference period, with the band
+# error of the preset either side. The excursion that decides a close is over within about 1 us.
+CLOSE_PHASES = 10
+CLOSE_TIME = 2.5e-6
+CLOSE_TAIL = 16
+# A close has settled once its error stays within 50 ps, under 1 % of the period and far inside the
+# lock detector's width threshold. The last 20 ps take about another microsecond at ss.
+CLOSE_BAND = 50e-12
+
+# The logic aligns FDIV before it closes: clk_ref taken at each FDIV edge gives the side, and each
+# step is one divider period of P = 5 or 7, a Q period, followed by ALIGN_WAIT periods. The release
+# follows the crossing by the wait, two synchroniser stages, the enable and half a period.
+ALIGN_STEPS = 7
+ALIGN_WAIT = 5
+ALIGN_LOOK = 2 + ALIGN_WAIT + 1
+ALIGN_RELEASE = ALIGN_WAIT - 1 + 2 + 1 + 0.5
 
 # a hundredth of the 7.5 ns period of the oscillator's own output, fdiv
 TMAX = 75e-12
@@ -67,15 +82,44 @@ def initial_phase(frequency, delay):
     return 1 + (delay - FIRST_EDGE) * frequency / 4
 
 
-# The first divider edge sets DN, which would pair every later divider edge with the next reference
-# edge, a cycle slip away from the intended start. A clearing reference edge after it leaves the
-# detector idle, and the pump is enabled only just before the first measured reference edge.
-def reference_points(ref_start, vdd):
-    clear = FIRST_EDGE + CLEAR_DELAY
-    points = [(0.0, 0.0), (clear, 0.0), (clear + REF_EDGE, vdd), (clear + CLEAR_WIDTH, vdd),
-              (clear + CLEAR_WIDTH + REF_EDGE, 0.0)]
-    rise = ref_start
-    while rise < RUN_TIME:
+# the first compared reference edge for fdiv's second edge, a divider period after the first, at phase after it
+def reference_start(phase, period=T_REF):
+    return FIRST_EDGE - phase + period
+
+
+def wrapped(lag):
+    return (lag + T_REF / 2) % T_REF - T_REF / 2
+
+
+def aligned_lag(lag, step, drift):
+    """FDIV's lag behind REF at the clear's release, as the logic's alignment leaves it.
+
+    lag is the lag when the alignment starts, step the Q period and drift the lag gained each
+    divider period by the preset VCO's frequency error.
+    """
+    lag = wrapped(lag + ALIGN_LOOK * drift)
+    late = lag >= 0
+    for _ in range(ALIGN_STEPS):
+        lag = wrapped(lag + (-step if late else step) + (ALIGN_WAIT + 1) * drift)
+        if (lag >= 0) != late:
+            break
+    return wrapped(lag + ALIGN_RELEASE * drift)
+
+
+def close_times(ref_start):
+    """Preset release with pump enable, and the detector's release, as the logic makes them.
+
+    The logic enables the pump and releases the preset on one rising clk_ref edge and the clear
+    on the falling edge after it, half a period before the first compared reference edge.
+    """
+    return ref_start - T_REF + OUTPUT_DELAY, ref_start - T_REF / 2 + OUTPUT_DELAY
+
+
+# The reference starts a period before the first compared edge, on the logic's closing edge.
+def reference_points(ref_start, vdd, run_time=RUN_TIME):
+    points = [(0.0, 0.0)]
+    rise = ref_start - T_REF
+    while rise < run_time:
         fall = rise + T_REF / 2
         points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd), (fall - REF_EDGE / 2, vdd),
                    (fall + REF_EDGE / 2, 0.0)]
@@ -122,14 +166,13 @@ def pwl(points):
     return "pwl(" + "\n+ ".join(" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)) + ")"
 
 
-def settle_deck(header, netlist, corner, tuning, pump, delay, mode, vpre, ref_start):
+def settle_deck(header, netlist, corner, tuning, pump, delay, mode, vpre, ref_start, run_time=RUN_TIME):
     vdd = corner["vdd"]
     code = frac_code(mode["frac"])
     frac_nodes = " ".join("one" if (code >> bit) & 1 else "zero" for bit in reversed(range(FRAC_BITS)))
     spread_node = "one" if mode["spread"] else "zero"
     phase0 = initial_phase(fit.tuning(tuning, vpre), delay)
-    release = ref_start - PRESET_LEAD
-    close = ref_start - CLOSE_LEAD - ENABLE_EDGE
+    enable, release = close_times(ref_start)
     return f"""behavioural loop settle, spread {'on' if mode['spread'] else 'off'}, band {tuning['band']}
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
@@ -137,11 +180,13 @@ def settle_deck(header, netlist, corner, tuning, pump, delay, mode, vpre, ref_st
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vvpre vpre 0 {vpre:.6f}
-vpreset preset 0 pwl 0 {vdd} {release:.6e} {vdd} {release + ENABLE_EDGE:.6e} 0
-vcpen cpensrc 0 pwl 0 0 {close:.6e} 0 {close + ENABLE_EDGE:.6e} {vdd}
+vpreset preset 0 pwl 0 {vdd} {enable:.6e} {vdd} {enable + ENABLE_EDGE:.6e} 0
+vcpen cpensrc 0 pwl 0 0 {enable:.6e} 0 {enable + ENABLE_EDGE:.6e} {vdd}
 rcpen cpensrc cpen {SOURCE_RESISTANCE}
+vclr clrsrc 0 pwl 0 {vdd} {release:.6e} {vdd} {release + ENABLE_EDGE:.6e} 0
+rclr clrsrc clr {SOURCE_RESISTANCE}
 vrst rst 0 pwl 0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {vdd}
-vref refsrc 0 {pwl(reference_points(ref_start, vdd))}
+vref refsrc 0 {pwl(reference_points(ref_start, vdd, run_time))}
 rref refsrc ref {SOURCE_RESISTANCE}
 
 * oscillator, divide-by-four and divide-by-P
@@ -165,14 +210,17 @@ adiv [{frac_nodes} {spread_node} rstd fdivd] [s5 s4 s3 s2 s1 s0] counter
 adac [s5 s4 s3 s2 s1 s0] [s5a s4a s3a s2a s1a s0a] dac
 .model dac dac_bridge out_low=0 out_high={vdd} t_rise={BIT_EDGE} t_fall={BIT_EDGE}
 
-* detector, flip-flops with d high cleared when both are set, and the pump fitted to its bench
-aref [ref] [refd] refadc
+* detector, flip-flops with d high cleared when both are set or while CLR is high, and the pump fitted to its bench
+aref [ref clr] [refd clrd] refadc
 .model refadc adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
-aup one refd zero clear up null flop
-adn one fdivd zero clear dn null flop
-.model flop d_dff clk_delay=1e-12 reset_delay=1e-12 ic=0
+aup one refd zero reset up null flop
+adn one fdivd zero reset dn null flop
+* d_dff adds its rise and fall delays to the clock and reset delays, 1 ns each unless set
+.model flop d_dff clk_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0
 aclear [up dn] clear both
 .model both d_and rise_delay={pump['reset'] - 1e-12:.6e} fall_delay=1e-12
+areset [clear clrd] reset either
+.model either d_or rise_delay=1e-12 fall_delay=1e-12
 apump [up dn] [upa dna] pumpdac
 .model pumpdac dac_bridge out_low=0 out_high=1 t_rise={PUMP_EDGE} t_fall={PUMP_EDGE}
 bpump 0 vtune i=v(cpen)/{vdd}*(v(upa)*{polynomial(pump['up'])} - v(dna)*{polynomial(pump['dn'])}
@@ -185,9 +233,11 @@ xlf vtune 0 lf
 
 .control
 set num_threads=1
-save v(vtune) v(fdiv)
-tran {SAMPLE_STEP} {RUN_TIME} 0 {TMAX}
+set wr_singlescale
+save v(vtune) v(fdiv) v(ref) v(upa) v(dna)
+tran {SAMPLE_STEP} {run_time:.6e} 0 {TMAX}
 wrdata fdiv.txt v(fdiv)
+wrdata edges.txt v(ref) v(upa) v(dna)
 linearize v(vtune)
 wrdata vtune.txt v(vtune)
 .endc
@@ -195,8 +245,8 @@ wrdata vtune.txt v(vtune)
 """
 
 
-def read_samples(path):
-    """Time and value columns of a two-column wrdata file.
+def read_samples(path, count=1):
+    """Time and count value columns of a wrdata file with one time column.
 
     ngspice writes a point twice where a digital event sets a breakpoint, so of points at the
     same time the last is kept.
@@ -205,12 +255,12 @@ def read_samples(path):
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise measure.MeasureError(f"{path}: {error}") from None
-    if data.shape[1] != 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise measure.MeasureError(f"{path}: not two finite columns over rising time")
+    if data.shape[1] != count + 1 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise measure.MeasureError(f"{path}: not {count + 1} finite columns over rising time")
     data = data[np.append(np.diff(data[:, 0]) > 0, True)]
     if len(data) < 2:
         raise measure.MeasureError(f"{path}: fewer than two time points")
-    return data[:, 0], data[:, 1]
+    return tuple(data[:, column] for column in range(count + 1))
 
 
 # phase error at each reference edge from ref_start on: fdiv's edge less the reference's
@@ -257,6 +307,118 @@ def judge(ref_edges, vco_phase, vtune_cycle):
             "settle_us": settle_time * 1e6}
 
 
+# verdicts of a close
+
+def matched_errors(fdiv_edges, ref_start, release):
+    """FDIV edge less reference edge, the k-th divider edge after the release against ref_start + k periods.
+
+    That is the pairing the detector starts from. It holds while every error stays within a period.
+    """
+    edges = np.asarray(fdiv_edges, dtype=float)
+    edges = edges[edges > release]
+    if len(edges) < 2 or np.any(np.diff(edges) <= 0) or not np.all(np.isfinite(edges)):
+        raise measure.MeasureError(f"{len(edges)} rising divider edges after the release")
+    if not -T_REF < edges[0] - ref_start < T_REF:
+        raise measure.MeasureError(f"first divider edge {(edges[0] - ref_start) * 1e9:.3f} ns from the first "
+                                   "reference edge, a period or more")
+    ref_edges = ref_start + T_REF * np.arange(len(edges))
+    return ref_edges, edges - ref_edges
+
+
+def detector_start(times, up, down, release, level):
+    """The instant after which the first divider edge is the first one the detector compares.
+
+    That is a quarter period before the first rise of UP or DN after the release, or the release
+    itself if later, so a divider edge that the clear's release still swallowed is left out.
+    """
+    rises = [measure.crossings(times, wave, level) for wave in (up, down)]
+    rises = [edges[edges > release] for edges in rises]
+    if not len(rises[0]) and not len(rises[1]):
+        raise measure.MeasureError("neither UP nor DN rises after the release")
+    first = min(edges[0] for edges in rises if len(edges))
+    return float(max(release, first - T_REF / 4))
+
+
+def swallowed_edges(times, up, down, ref_edges, fdiv_edges, level):
+    """Reference edges that find UP already high and divider edges that find DN high.
+
+    The detector drops each such edge, so every one is a cycle slip.
+    """
+    times, up, down = (np.asarray(values, dtype=float) for values in (times, up, down))
+    if times.ndim != 1 or up.shape != times.shape or down.shape != times.shape or len(times) < 2:
+        raise measure.MeasureError("UP, DN and time must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(up)) and np.all(np.isfinite(down))):
+        raise measure.MeasureError("a time, UP or DN value is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("time does not rise")
+    inside = [np.asarray(edges, dtype=float) for edges in (ref_edges, fdiv_edges)]
+    inside = [edges[(edges >= times[0]) & (edges <= times[-1])] for edges in inside]
+    if not len(inside[0]) or not len(inside[1]):
+        raise measure.MeasureError("no reference or divider edge inside the waveform")
+    return int(np.sum(np.interp(inside[0], times, up) > level) + np.sum(np.interp(inside[1], times, down) > level))
+
+
+def window_excursion(times, vtune, start, low, high):
+    """Lowest and highest VTUNE from start on, and 1 when both lie inside low to high."""
+    times, vtune = np.asarray(times, dtype=float), np.asarray(vtune, dtype=float)
+    if times.shape != vtune.shape or not np.all(np.isfinite(vtune)):
+        raise measure.MeasureError("VTUNE and time differ in length or hold a value that is not finite")
+    after = vtune[times >= start]
+    if len(after) < 2:
+        raise measure.MeasureError(f"fewer than two VTUNE points after {start * 1e9:.3f} ns")
+    lowest, highest = float(after.min()), float(after.max())
+    return lowest, highest, int(low <= lowest and highest <= high)
+
+
+def final_value(errors, tail):
+    """The value that the last errors approach, by Aitken's extrapolation over the means of the last
+    three runs of tail errors, or the last mean where those do not decay steadily."""
+    errors = np.asarray(errors, dtype=float)
+    first, second, last = (float(np.mean(errors[len(errors) - k * tail:len(errors) - (k - 1) * tail or None]))
+                           for k in (3, 2, 1))
+    earlier, later = second - first, last - second
+    if earlier == 0 or not 0 < later / earlier < 1:
+        return last
+    return last - later**2 / (later - earlier)
+
+
+def close_settle(ref_edges, errors, band=CLOSE_BAND, tail=CLOSE_TAIL):
+    """First reference edge from which every error stays within band of the value they approach.
+
+    The loop's last pole is slow beside a short run, so that value is extrapolated. settled is 0
+    when the last tail errors are not all within the band.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 3 * tail or len(ref_edges) != len(errors) or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError(f"{len(errors)} errors for {len(ref_edges)} edges, at least {3 * tail} needed")
+    away = np.nonzero(np.abs(errors - final_value(errors, tail)) > band)[0]
+    index = away[-1] + 1 if len(away) else 0
+    settled = int(index <= len(errors) - tail)
+    return float(ref_edges[min(index, len(errors) - 1)]), settled
+
+
+def updn_differences(times, up, down, level, start=0.0):
+    """Start and UP width less DN width of each detector cycle from start on.
+
+    UP and DN end together at the shared reset, so each UP pulse is paired with the DN pulse that
+    ends nearest to it, within a quarter period.
+    """
+    up_starts, up_widths = measure.pulse_widths(times, up, level)
+    down_starts, down_widths = measure.pulse_widths(times, down, level)
+    if not len(up_starts) or not len(down_starts):
+        raise measure.MeasureError("no whole UP or DN pulse")
+    down_ends = down_starts + down_widths
+    starts, differences = [], []
+    for begin, width in zip(up_starts, up_widths):
+        nearest = int(np.argmin(np.abs(down_ends - (begin + width))))
+        if abs(down_ends[nearest] - begin - width) < T_REF / 4 and min(begin, down_starts[nearest]) >= start:
+            starts.append(min(begin, down_starts[nearest]))
+            differences.append(width - down_widths[nearest])
+    if not differences:
+        raise measure.MeasureError("no UP pulse pairs with a DN pulse")
+    return np.array(starts), np.array(differences)
+
+
 def settle_run(setup, corner, tuning, pump, delay, mode_name):
     mode = MODES[mode_name]
     folder = Path(setup["folder"]) / f"behav_{mode_name}"
@@ -265,7 +427,7 @@ def settle_run(setup, corner, tuning, pump, delay, mode_name):
     target = mean_division(mode) * fit.F_REF
     vlock = fit.window_lock(tuning, target, corner["vdd"])
     vpre = vlock + mode["offset"]
-    ref_start = FIRST_EDGE - PHASE_PRESET + T_REF
+    ref_start = reference_start(PHASE_PRESET)
 
     # d_cosim only warns when it cannot load the counter, and the oscillator then divides by 64
     if not COUNTER.is_file():
@@ -287,6 +449,13 @@ def settle_run(setup, corner, tuning, pump, delay, mode_name):
     result = judge(ref_edges, errors - steps, vtune_cycle)
     result.update({"band": tuning["band"], "vlock_fit_v": vlock, "vpre_v": vpre,
                    "initial_err_ps": errors[0] * 1e12, "n_mean": 4 * float(np.mean(counts))})
+
+    # the lock detector sees UP less DN, over the whole run after the close and in the last window
+    times, _, up, down = read_samples(folder / "edges.txt", 3)
+    release = close_times(ref_start)[1]
+    starts, differences = updn_differences(times, up, down, 0.5, release)
+    result["updn_max_ns"] = float(np.max(np.abs(differences))) * 1e9
+    result["updn_lock_max_ns"] = float(np.max(np.abs(differences[starts >= starts[-1] - WINDOW]))) * 1e9
     return result
 
 
@@ -303,3 +472,96 @@ def settle_both(setup, fitted, pump_figures, delay):
         settled &= run["settled"]
         figures.update({f"behav_{name}_{key}": value for key, value in run.items()})
     return {"behav_settled": settled, **figures}
+
+
+# closes from the clear's release over the reference period
+
+def close_phases(count=CLOSE_PHASES):
+    """FDIV lags behind REF when the alignment starts, evenly over the period, and one either side
+    of the falling REF edge, where the alignment's first look changes side."""
+    even = -T_REF / 2 + (np.arange(count - 2) + 0.5) * T_REF / (count - 2)
+    return [float(phase) for phase in np.concatenate((even, [T_REF / 2 - 20e-12, -T_REF / 2 + 20e-12]))]
+
+
+def band_offsets(tuning, vdd):
+    """Preset less lock VTUNE either side: the corner's own band error at mid-supply, or PRESET_OFFSET if larger.
+
+    The search picks its band at the mid-supply preset, so the corner's lock VTUNE sets the band
+    error that its close starts from.
+    """
+    vlock = fit.window_lock(tuning, mean_division(MODES["off"]) * fit.F_REF, vdd)
+    offset = max(PRESET_OFFSET, abs(vdd / 2 - vlock))
+    return +offset, -offset
+
+
+def close_run(setup, corner, tuning, pump, delay, phase, offset, name):
+    folder = Path(setup["folder"]) / f"close_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    mode = MODES["off"]
+    vdd = corner["vdd"]
+    vlock = fit.window_lock(tuning, mean_division(mode) * fit.F_REF, vdd)
+    frequency = fit.tuning(tuning, vlock + offset)
+    period = mean_division(mode) / frequency
+    aligned = aligned_lag(phase, 4 / frequency, period - T_REF)
+    ref_start = reference_start(aligned, period)
+    enable, release = close_times(ref_start)
+
+    if not COUNTER.is_file():
+        raise RuntimeError(f"no behavioural counter {COUNTER}: build it first")
+    deck = settle_deck(setup["header"], setup["netlist"], corner, tuning, pump, delay, mode, vlock + offset,
+                       ref_start, CLOSE_TIME)
+    log = spice.run(deck, folder, "close")
+    if "mismatched XSPICE/co-simulator" in log:
+        raise RuntimeError(f"the counter did not load in {folder}")
+
+    fdiv_edges = measure.crossings(*read_samples(folder / "fdiv.txt"), vdd / 2)
+    times, reference, up, down = read_samples(folder / "edges.txt", 3)
+    ref_edges, errors = matched_errors(fdiv_edges, ref_start, detector_start(times, up, down, release, 0.5))
+    references = measure.crossings(times, reference, vdd / 2)
+    slips = swallowed_edges(times, up, down, references[references > release], fdiv_edges[fdiv_edges > release], 0.5)
+    lowest, highest, inside = window_excursion(*read_samples(folder / "vtune.txt"), enable,
+                                               fit.WINDOW_EDGE, vdd - fit.WINDOW_EDGE)
+    settled_at, settled = close_settle(ref_edges, errors)
+    np.savetxt(folder / "phase_error.txt", np.column_stack((ref_edges, errors)))
+    return {"phase_ns": phase * 1e9, "offset_mv": offset * 1e3, "aligned_ns": aligned * 1e9,
+            "initial_err_ns": errors[0] * 1e9,
+            "largest_err_ns": float(np.max(np.abs(errors))) * 1e9, "slipped": int(slips > 0),
+            "vtune_min_v": lowest, "vtune_max_v": highest, "inside": inside,
+            "settle_us": (settled_at - release) * 1e6, "settled": settled}
+
+
+def close_line(run):
+    return (f"close from {run['phase_ns']:+.3f} ns, preset {run['offset_mv']:+.0f} mV: aligned "
+            f"{run['aligned_ns']:+.3f} ns, first error "
+            f"{run['initial_err_ns']:+.3f} ns, slipped {run['slipped']}, VTUNE {run['vtune_min_v']:.3f} to "
+            f"{run['vtune_max_v']:.3f} V inside {run['inside']}, settled {run['settled']} after {run['settle_us']:.2f} us")
+
+
+def close_sweep(setup, fitted, pump_figures, delay):
+    """Closes at every phase of close_phases with the preset either side of the lock VTUNE.
+
+    close_failures counts the closes that slipped, left the window or did not settle in the run.
+    """
+    corner = {"name": setup["name"], "vdd": setup["vdd"], "temp": fitted["temp"]}
+    pump = pump_fit(pump_figures, setup["vdd"])
+    tuning = fitted["fits"]["off"]
+    plan = [(phase, offset) for offset in band_offsets(tuning, setup["vdd"]) for phase in close_phases()]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(close_run, setup, corner, tuning, pump, delay, phase, offset, f"{index:02d}")
+                   for index, (phase, offset) in enumerate(plan)]
+        runs = [future.result() for future in futures]
+    lines = [close_line(run) for run in runs]
+    (Path(setup["folder"]) / "closes.txt").write_text("\n".join(lines) + "\n")
+    for line in lines:
+        print(line, flush=True)
+    failed = [run for run in runs if run["slipped"] or not run["inside"] or not run["settled"]]
+    return {"close_count": len(runs),
+            "close_failures": len(failed),
+            "close_slips": sum(run["slipped"] for run in runs),
+            "close_outside": sum(1 - run["inside"] for run in runs),
+            "close_unsettled": sum(1 - run["settled"] for run in runs),
+            "close_settle_us_max": max(run["settle_us"] for run in runs),
+            "close_vtune_min_v": min(run["vtune_min_v"] for run in runs),
+            "close_vtune_max_v": max(run["vtune_max_v"] for run in runs),
+            "close_err_ns_max": max(run["largest_err_ns"] for run in runs),
+            "cpu_close_s": spice.cpu_seconds(lambda path: path.parent.name.startswith("close_"))}

@@ -828,7 +828,7 @@ def detector_window(period):
 def pump_noise(setup, vtune, cvtune):
     """Pump output current noise scaled by its on-time, the reset width, and the detector's edge noise."""
     cells = subcircuits(Path(setup["netlist"]).read_text())
-    detector = flatten(cells, "pfd", ["vdd", "0", "ref", "fdiv", "up", "upb", "dn", "dnb"], "xpfd.")
+    detector = flatten(cells, "pfd", ["vdd", "0", "ref", "fdiv", "up", "upb", "dn", "dnb", "0"], "xpfd.")
     period = 1 / F_REF
     window, stop = detector_window(period)
     nets = sorted(set(all_nets(detector)) | {"ref", "fdiv", "up", "dn"})

@@ -15,6 +15,7 @@ module snapspread_ctrl (
     output logic [3:0] band,
     output logic       cp_en,
     output logic       preset,
+    output logic       pfd_clr,
     output logic [1:0] p,
     output logic [6:0] trim,
     output logic       chop,
@@ -29,6 +30,8 @@ module snapspread_ctrl (
     localparam logic [8:0] START_CYCLES   = 9'd267;
     localparam logic [3:0] ACQUIRE_GATES  = 4'd15;
     localparam logic [8:0] QUIET_TIMEOUT  = 9'd511;
+    localparam logic [2:0] ALIGN_WAIT     = 3'd5;
+    localparam logic [2:0] ALIGN_STEPS    = 3'd7;
 
     typedef enum logic [2:0] {START, QUIET, SEARCH, ACQUIRE, TRIM, READY, HELD, FAILED} state_t;
 
@@ -60,6 +63,17 @@ module snapspread_ctrl (
     logic             restart;
     logic             lol_clear;
     logic             locked_state;
+    logic             closing;
+    logic [1:0]       p_mash;
+    logic             align_req;
+    logic             align_req_fdiv;
+    logic             ref_late;
+    logic             align_looked;
+    logic             align_late;
+    logic [2:0]       align_wait;
+    logic [2:0]       align_steps;
+    logic             align_done;
+    logic             aligned;
 
     // resets, released in each clock's own domain
     reset_sync ref_reset (.clk(clk_ref), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
@@ -69,12 +83,52 @@ module snapspread_ctrl (
     gray_counter #(.WIDTH(WIDTH)) fdiv_count (.clk(fdiv), .rst_n(fdiv_rst_n), .gray(gray));
     sync_bit spread_to_fdiv (.clk(fdiv), .rst_n(fdiv_rst_n), .d(spread_req), .q(spread_req_fdiv));
     profile triangle (.clk(fdiv), .rst_n(fdiv_rst_n), .spread_req(spread_req_fdiv), .spread(spread), .frac(frac));
-    mash modulator (.clk(fdiv), .rst_n(fdiv_rst_n), .spread(spread), .frac(frac), .p(p));
+    mash modulator (.clk(fdiv), .rst_n(fdiv_rst_n), .spread(spread), .frac(frac), .p(p_mash));
+
+    // FDIV aligned to REF before the loop closes. clk_ref taken at each FDIV edge is high while
+    // FDIV lags REF by up to half a period and low while it leads. One divider period of P = 5 or
+    // P = 7 moves FDIV a Q period earlier or later, until it crosses the rising REF edge. Each
+    // step waits ALIGN_WAIT periods for the retimed modulus and the synchroniser.
+    sync_bit request_to_fdiv (.clk(fdiv), .rst_n(fdiv_rst_n), .d(align_req), .q(align_req_fdiv));
+    sync_bit ref_phase (.clk(fdiv), .rst_n(fdiv_rst_n), .d(clk_ref), .q(ref_late));
+
+    always_ff @(posedge fdiv or negedge fdiv_rst_n) begin
+        if (!fdiv_rst_n) begin
+            align_looked <= 1'b0;
+            align_late   <= 1'b0;
+            align_wait   <= ALIGN_WAIT;
+            align_steps  <= '0;
+            align_done   <= 1'b0;
+            p            <= 2'b10;
+        end else begin
+            p <= p_mash;
+            if (!align_req_fdiv) begin
+                align_looked <= 1'b0;
+                align_wait   <= ALIGN_WAIT;
+                align_steps  <= '0;
+                align_done   <= 1'b0;
+            end else if (!align_done) begin
+                if (align_wait != 0) begin
+                    align_wait <= align_wait - 1'b1;
+                end else if (align_looked && (ref_late != align_late || align_steps == ALIGN_STEPS)) begin
+                    align_done <= 1'b1;
+                end else begin
+                    if (!align_looked)
+                        align_late <= ref_late;
+                    align_looked <= 1'b1;
+                    align_steps  <= align_steps + 1'b1;
+                    align_wait   <= ALIGN_WAIT;
+                    p            <= (align_looked ? align_late : ref_late) ? 2'b01 : 2'b11;
+                end
+            end
+        end
+    end
 
     // crossings into the reference domain
     gray_sync #(.WIDTH(WIDTH)) count_to_ref (.clk(clk_ref), .rst_n(ref_rst_n), .gray(gray), .count(count));
     sync_bit spread_to_ref (.clk(clk_ref), .rst_n(ref_rst_n), .d(spread), .q(spread_on));
     sync_bit wide_to_ref (.clk(clk_ref), .rst_n(ref_rst_n), .d(updn_wide), .q(wide));
+    sync_bit done_to_ref (.clk(clk_ref), .rst_n(ref_rst_n), .d(align_done), .q(aligned));
 
     // reference domain
     ctrl_regs registers (
@@ -102,6 +156,8 @@ module snapspread_ctrl (
     );
 
     assign locked_state = state == TRIM || state == READY || state == HELD;
+    assign align_req    = state == ACQUIRE || locked_state;
+    assign closing      = align_req && aligned;
 
     // sequencer
     always_ff @(posedge clk_ref or negedge ref_rst_n) begin
@@ -219,12 +275,23 @@ module snapspread_ctrl (
         end else begin
             en_bias  <= 1'b1;
             en_vco   <= 1'b1;
-            cp_en    <= state == ACQUIRE || locked_state;
-            preset   <= !(state == ACQUIRE || locked_state);
+            cp_en    <= closing;
+            preset   <= !closing;
             lock     <= locked_state;
             ready    <= state == READY;
             cal_fail <= search_fail || trim_fail;
         end
+    end
+
+    // The detector's clear is released on the falling clk_ref edge after the pump is enabled, half
+    // a period before the first reference edge it compares, so it starts from the nearer pairing of
+    // REF and the aligned FDIV. It rises again on the falling edge after the loop reopens, ahead of
+    // the pump.
+    always_ff @(negedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            pfd_clr <= 1'b1;
+        else
+            pfd_clr <= !closing || !cp_en || preset;
     end
 
 endmodule
