@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIG := signoff/snapspread.toml
 PYTHON ?= python3
 
-.PHONY: all build test signoff loop fit bench logic bands ssc budget tables layout clean
+.PHONY: all build test signoff loop fit bench logic bands thresholds ssc budget tables layout clean
 
 all: build
 
@@ -41,6 +41,9 @@ logic:
 
 bands:
 	$(PYTHON) model/bands.py --simulate
+
+thresholds:
+	$(PYTHON) model/thresholds.py --simulate
 
 ssc:
 	$(PYTHON) doc/ssc.py --out doc/ssc_tt.png

@@ -10,8 +10,9 @@ vdd vdd 0 {vdd}
 * reference and feedback clocks through the drivers' output resistance
 vref refs 0 pulse(0 {vdd} 1n {tedge} {tedge} {thigh-tedge} {tref})
 rref refs ref 200
-* DIV offsets by cycle: two at 0, then MASH-like steps of 1.25 ns that must not flag, then
-* +2.5, -2.5, +3 and -3 ns, each alone and followed by four cycles at 0 for the hold to clear
+* DIV offsets by cycle: two at 0, then MASH-like steps of 1.25 ns and the spread's largest
+* swing of 1.35 ns that must not flag, then +2.5, -2.5, +3 and -3 ns, each alone and followed
+* by four cycles at 0 for the hold to clear
 vdiv divs 0 pwl(0 0
 + {at(0,0)} 0 {at(0,0)+tedge} {vdd} {at(0,0)+thigh} {vdd} {at(0,0)+thigh+tedge} 0
 + {at(1,0)} 0 {at(1,0)+tedge} {vdd} {at(1,0)+thigh} {vdd} {at(1,0)+thigh+tedge} 0
@@ -21,26 +22,28 @@ vdiv divs 0 pwl(0 0
 + {at(5,0)} 0 {at(5,0)+tedge} {vdd} {at(5,0)+thigh} {vdd} {at(5,0)+thigh+tedge} 0
 + {at(6,-1.25n)} 0 {at(6,-1.25n)+tedge} {vdd} {at(6,-1.25n)+thigh} {vdd} {at(6,-1.25n)+thigh+tedge} 0
 + {at(7,0)} 0 {at(7,0)+tedge} {vdd} {at(7,0)+thigh} {vdd} {at(7,0)+thigh+tedge} 0
-+ {at(8,2.5n)} 0 {at(8,2.5n)+tedge} {vdd} {at(8,2.5n)+thigh} {vdd} {at(8,2.5n)+thigh+tedge} 0
-+ {at(9,0)} 0 {at(9,0)+tedge} {vdd} {at(9,0)+thigh} {vdd} {at(9,0)+thigh+tedge} 0
-+ {at(10,0)} 0 {at(10,0)+tedge} {vdd} {at(10,0)+thigh} {vdd} {at(10,0)+thigh+tedge} 0
++ {at(8,1.35n)} 0 {at(8,1.35n)+tedge} {vdd} {at(8,1.35n)+thigh} {vdd} {at(8,1.35n)+thigh+tedge} 0
++ {at(9,-1.35n)} 0 {at(9,-1.35n)+tedge} {vdd} {at(9,-1.35n)+thigh} {vdd} {at(9,-1.35n)+thigh+tedge} 0
++ {at(10,2.5n)} 0 {at(10,2.5n)+tedge} {vdd} {at(10,2.5n)+thigh} {vdd} {at(10,2.5n)+thigh+tedge} 0
 + {at(11,0)} 0 {at(11,0)+tedge} {vdd} {at(11,0)+thigh} {vdd} {at(11,0)+thigh+tedge} 0
 + {at(12,0)} 0 {at(12,0)+tedge} {vdd} {at(12,0)+thigh} {vdd} {at(12,0)+thigh+tedge} 0
-+ {at(13,-2.5n)} 0 {at(13,-2.5n)+tedge} {vdd} {at(13,-2.5n)+thigh} {vdd} {at(13,-2.5n)+thigh+tedge} 0
++ {at(13,0)} 0 {at(13,0)+tedge} {vdd} {at(13,0)+thigh} {vdd} {at(13,0)+thigh+tedge} 0
 + {at(14,0)} 0 {at(14,0)+tedge} {vdd} {at(14,0)+thigh} {vdd} {at(14,0)+thigh+tedge} 0
-+ {at(15,0)} 0 {at(15,0)+tedge} {vdd} {at(15,0)+thigh} {vdd} {at(15,0)+thigh+tedge} 0
++ {at(15,-2.5n)} 0 {at(15,-2.5n)+tedge} {vdd} {at(15,-2.5n)+thigh} {vdd} {at(15,-2.5n)+thigh+tedge} 0
 + {at(16,0)} 0 {at(16,0)+tedge} {vdd} {at(16,0)+thigh} {vdd} {at(16,0)+thigh+tedge} 0
 + {at(17,0)} 0 {at(17,0)+tedge} {vdd} {at(17,0)+thigh} {vdd} {at(17,0)+thigh+tedge} 0
-+ {at(18,3n)} 0 {at(18,3n)+tedge} {vdd} {at(18,3n)+thigh} {vdd} {at(18,3n)+thigh+tedge} 0
++ {at(18,0)} 0 {at(18,0)+tedge} {vdd} {at(18,0)+thigh} {vdd} {at(18,0)+thigh+tedge} 0
 + {at(19,0)} 0 {at(19,0)+tedge} {vdd} {at(19,0)+thigh} {vdd} {at(19,0)+thigh+tedge} 0
-+ {at(20,0)} 0 {at(20,0)+tedge} {vdd} {at(20,0)+thigh} {vdd} {at(20,0)+thigh+tedge} 0
++ {at(20,3n)} 0 {at(20,3n)+tedge} {vdd} {at(20,3n)+thigh} {vdd} {at(20,3n)+thigh+tedge} 0
 + {at(21,0)} 0 {at(21,0)+tedge} {vdd} {at(21,0)+thigh} {vdd} {at(21,0)+thigh+tedge} 0
 + {at(22,0)} 0 {at(22,0)+tedge} {vdd} {at(22,0)+thigh} {vdd} {at(22,0)+thigh+tedge} 0
-+ {at(23,-3n)} 0 {at(23,-3n)+tedge} {vdd} {at(23,-3n)+thigh} {vdd} {at(23,-3n)+thigh+tedge} 0
++ {at(23,0)} 0 {at(23,0)+tedge} {vdd} {at(23,0)+thigh} {vdd} {at(23,0)+thigh+tedge} 0
 + {at(24,0)} 0 {at(24,0)+tedge} {vdd} {at(24,0)+thigh} {vdd} {at(24,0)+thigh+tedge} 0
-+ {at(25,0)} 0 {at(25,0)+tedge} {vdd} {at(25,0)+thigh} {vdd} {at(25,0)+thigh+tedge} 0
++ {at(25,-3n)} 0 {at(25,-3n)+tedge} {vdd} {at(25,-3n)+thigh} {vdd} {at(25,-3n)+thigh+tedge} 0
 + {at(26,0)} 0 {at(26,0)+tedge} {vdd} {at(26,0)+thigh} {vdd} {at(26,0)+thigh+tedge} 0
-+ {at(27,0)} 0 {at(27,0)+tedge} {vdd} {at(27,0)+thigh} {vdd} {at(27,0)+thigh+tedge} 0)
++ {at(27,0)} 0 {at(27,0)+tedge} {vdd} {at(27,0)+thigh} {vdd} {at(27,0)+thigh+tedge} 0
++ {at(28,0)} 0 {at(28,0)+tedge} {vdd} {at(28,0)+thigh} {vdd} {at(28,0)+thigh+tedge} 0
++ {at(29,0)} 0 {at(29,0)+tedge} {vdd} {at(29,0)+thigh} {vdd} {at(29,0)+thigh+tedge} 0)
 rdiv divs div 200
 
 xpfd vdd 0 ref div up upb dn dnb 0 pfd
@@ -55,10 +58,10 @@ cwide wide 0 5f
 
 .control
 set num_threads=1
-tran 2p 211n 0 10p
+tran 2p 226n 0 10p
 
 let vmid = vsupply/2
-compose offset values 0 0 1.25 (-1.25) 1.25 0 (-1.25) 0 2.5 0 0 0 0 (-2.5) 0 0 0 0 3 0 0 0 0 (-3) 0 0 0 0
+compose offset values 0 0 1.25 (-1.25) 1.25 0 (-1.25) 0 1.35 (-1.35) 2.5 0 0 0 0 (-2.5) 0 0 0 0 3 0 0 0 0 (-3) 0 0 0 0
 let cycles = length(offset)
 let high = v(wide) gt vmid
 let tripped = v(xdut.setb) lt vmid

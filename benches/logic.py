@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.bands import FIXTURE, read_fixture
 from model.lock import run_cases
+from model.thresholds import read_fixture as read_thresholds
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ["reset_from_unknown", "lock_tt_duty45", "lock_ss_duty55", "lock_ff_duty50", "no_band_brackets",
@@ -18,8 +19,6 @@ CASES = ["reset_from_unknown", "lock_tt_duty45", "lock_ss_duty55", "lock_ff_duty
          "duty_out_of_range", "duty_tracking", "slip_at_the_rail"]
 # bias and VCO start from EN, from the vco_start bench
 START_NS = {"tt": 29.9, "ss": 63.9, "ff": 21.8}
-# UP to DN width difference that raises updn_wide, from the lockdet bench
-WIDE_NS = {"tt": 1.83, "ss": 2.31, "ff": 1.46}
 # pump current and filter of the cp and lf cells
 LOOP = {"icp": 100e-6, "r1": 9.5e3, "c1": 67e-12, "c2": 6.1e-12}
 
@@ -29,9 +28,10 @@ def main():
     began = time.time()
     try:
         corners = read_fixture(FIXTURE)
+        thresholds = read_thresholds()
         for corner, entry in corners.items():
             entry["start_ns"] = START_NS[corner]
-            entry["wide_ns"] = WIDE_NS[corner]
+            entry["wide_ns"] = thresholds[corner]
         records = run_cases(folder, corners, LOOP, cases=CASES)
     except Exception as error:
         print(f"logic bench could not run: {error}")

@@ -241,7 +241,7 @@ def make_plant(corner, bands_scale=1.0):
     points = [(b, t, v, f * bands_scale) for b, t, v, f in settings["points"]]
     bands = Bands(points, settings["temp"])
     return Plant(bands, loop_for(SETTINGS["loop"]), settings["vdd"], start_ns=settings["start_ns"],
-                 wide_ns=settings.get("wide_ns", 2.0))
+                 wide_ns=settings["wide_ns"])
 
 
 DRIVERS = []

@@ -32,6 +32,14 @@ WARM_NS = 450.0
 SETTLE_CELLS = ("bias", "vco", "cp", "dcc_trim", "dcc_det")
 PHASE_STEP = 200e-12
 FREQ_STEP = 1e-3
+# probe: VTUNE held, the pump's charge at two offsets about the estimate, then REF moved for WIDE
+PROBE_SPAN = 40e-12
+PROBE_CYCLES = (0, 1)
+WIDE_CYCLE = 2
+WIDE_STEP = 2.5e-9
+# the synchroniser's first flop, with margin over a kit flip-flop's setup and hold
+SETUP = 0.2e-9
+HOLD = 0.1e-9
 BLOCK_BENCHES = {"vco": "benches/vco.py", "div4": "benches/div4.sp", "div47": "benches/div47.sp"}
 # the divide-by-four's delay only places the behavioural settle's phase
 MODE_BENCHES = {"model": ("vco", "div47"), "loop": ("vco", "div4", "div47")}
@@ -40,6 +48,8 @@ MODES = ("model", "loop")
 # holds the bias and VCO start under 2 us at every corner, so the plant starts the VCO at that
 # bound instead of running the start deck again.
 START_BOUND_NS = 2000.0
+# The closes from the clear's release cost about 5 CPU-s each and run where the VTUNE window is narrowest.
+CLOSE_CORNERS = ("ss",)
 
 
 def corner():
@@ -128,11 +138,23 @@ def clock_points(edges, vdd, stop):
     return points
 
 
+# The divider runs from the tank's start, and an FDIV edge ahead of the first REF edge would hold
+# DN for most of a cycle and raise WIDE for the next 15 to 23 ns. The clear is held until a
+# quarter period before the first REF edge, as the logic holds it until the loop closes.
+def clear_points(edges, vdd, stop):
+    if not len(edges):
+        return [(0.0, 0.0), (stop, 0.0)]
+    release = edges[0] - T_REF / 4
+    return [(0.0, vdd), (release, vdd), (release + EDGE, 0.0), (max(stop, release + 2 * EDGE), 0.0)]
+
+
 def band_pins(band):
     return " ".join("VDD" if band >> bit & 1 else "0" for bit in (3, 2, 1, 0))
 
 
-TRACES = ["v(ref)", "v(fdiv)", "v(xtop.vcoclk)", "v(vt)", "v(xtop.xlf.vz)", "v(xtop.up)", "v(xtop.dn)", "i(vdd)"]
+TRACES = ["v(ref)", "v(fdiv)", "v(xtop.vcoclk)", "v(vt)", "v(xtop.xlf.vz)", "v(xtop.up)", "v(xtop.dn)", "v(wide)", "i(vdd)"]
+# the probe holds VTUNE with a source, whose current is the pump's
+HELD_TRACES = ["i(vhold)"]
 
 
 def slow_nodes(cells, cell="snapspread", path="xtop"):
@@ -184,9 +206,17 @@ def warm_start(setup, band, vtune, nodes):
     return {node if node in TANK + ["amplitude"] else f"xtop.{node}": value for node, value in state.items()}
 
 
-def transistor_deck(setup, name, vtune, jump, band, reference_edges, close_at, stop, start, nodes=()):
+def transistor_deck(setup, name, vtune, jump, band, reference_edges, close_at, stop, start, nodes=(), held=False):
     vdd = setup["vdd"]
     cpen = [(0.0, 0.0), (stop, 0.0)] if close_at is None else [(0.0, 0.0), (close_at, 0.0), (close_at + EDGE, vdd), (stop, vdd)]
+    clear = clear_points(reference_edges, vdd, stop)
+    if held:
+        hold = f"* VTUNE held at C1\nVhold vt 0 {vtune:.6f}"
+        start_vt = ""
+    else:
+        hold = ""
+        start_vt = f"v(vt)={vtune - jump:.6f} "
+    traces = TRACES + (HELD_TRACES if held else []) + [f"v({node})" for node in nodes]
     return f"""* transistor loop {name}
 .include {setup['header']}
 .include {setup['netlist']}
@@ -199,15 +229,18 @@ Vdd VDD 0 {vdd}
 Vref refsrc 0 {pwl(clock_points(reference_edges, vdd, stop))}
 Rref refsrc ref 50
 
-* logic outputs: pump enable, spread off (P = 6), middle trim code
+* logic outputs: pump enable, detector clear, spread off (P = 6), middle trim code
 Vcpen cpensrc 0 {pwl(cpen)}
 Rcpen cpensrc cpen 200
-xtop VDD 0 VDD ref {band_pins(band)} VDD 0 cpen 0 0 0
+Vclr clrsrc 0 {pwl(clear)}
+Rclr clrsrc clr 200
+xtop VDD 0 VDD ref {band_pins(band)} VDD 0 cpen clr 0 0
 + VDD 0 0 0 0 0 0 0 0 outp outn ck ckb d wide fdiv vt snapspread
 xcoil outp outn 0 coil
+{hold}
 
 * VTUNE starts below C1 by the step that the tank's start-up puts on it
-.ic v(vt)={vtune - jump:.6f} v(xtop.xlf.vz)={vtune:.6f} {tank_start(start, vdd)}
+.ic {start_vt}v(xtop.xlf.vz)={vtune:.6f} {tank_start(start, vdd)}
 
 * slow nodes at their running values
 {ic_lines(start)}
@@ -219,15 +252,16 @@ xcoil outp outn 0 coil
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.txt {' '.join(TRACES + [f"v({node})" for node in nodes])}
+wrdata {name}.txt {' '.join(traces)}
 .endc
 .end
 """
 
 
-def transistor_run(setup, name, nodes=(), **deck):
-    spice.run(transistor_deck(setup, name, nodes=nodes, **deck), setup["folder"], name)
-    wave = measure.read_wrdata(setup["folder"] / f"{name}.txt", TRACES + [f"v({node})" for node in nodes])
+def transistor_run(setup, name, nodes=(), held=False, **deck):
+    spice.run(transistor_deck(setup, name, nodes=nodes, held=held, **deck), setup["folder"], name)
+    traces = TRACES + (HELD_TRACES if held else []) + [f"v({node})" for node in nodes]
+    wave = measure.read_wrdata(setup["folder"] / f"{name}.txt", traces)
     half = setup["vdd"] / 2
     return {
         "running": running_state(wave, nodes) if nodes else {},
@@ -239,7 +273,9 @@ def transistor_run(setup, name, nodes=(), **deck):
         "vz": wave["v(xtop.xlf.vz)"],
         "up": measure.pulse_widths(wave["time"], wave["v(xtop.up)"], half),
         "dn": measure.pulse_widths(wave["time"], wave["v(xtop.dn)"], half),
+        "wide": wave["v(wide)"],
         "idd": wave["i(vdd)"],
+        "hold": wave["i(vhold)"] if held else None,
     }
 
 
@@ -352,6 +388,7 @@ def judge(runs, close_at, vdd, loop):
                          vt_shift, vt_model, drift, N_TOTAL)
 
     power = -vdd * measure.window_mean(quiet["time"], quiet["idd"], close_at, quiet["time"][-1])
+    wide = max(float(np.max(run["wide"][run["time"] >= close_at])) for run in runs.values())
 
     figures = {
         "preroll_drift_ps": drift * 1e12,
@@ -365,6 +402,7 @@ def judge(runs, close_at, vdd, loop):
         "model_vt_step_mv": vt_model * 1e3,
         "tx_locked": int(checks["locked"]),
         "tx_power_mw": power * 1e3,
+        "tx_wide_max_v": wide,
     }
     figures.update({f"tx_check_{name}": int(value) for name, value in checks.items() if name != "locked"})
     return figures, step
@@ -398,6 +436,71 @@ def static_offset(pump, vtune, vdd, skew):
     return float(null + bench_skew - skew)
 
 
+def probe_plan(first_edge, estimate):
+    """REF edges of the probe: one each at the estimate less and plus PROBE_SPAN, one moved 2.5 ns
+    early, and the edge that must sample WIDE."""
+    offsets = np.array([-PROBE_SPAN, PROBE_SPAN, WIDE_STEP, 0.0]) + estimate
+    return first_edge + np.arange(len(offsets)) * T_REF - offsets
+
+
+def probe_run(setup, band, vtune, first_edge, estimate, start):
+    plan = probe_plan(first_edge, estimate)
+    run = transistor_run(setup, "probe", held=True, vtune=vtune, jump=0.0, band=band, reference_edges=list(plan),
+                         close_at=START_NS * 0.5e-9, stop=plan[-1] + 1e-9, start=start)
+    return run, plan
+
+
+def probe_cycle(run, planned):
+    """REF edge, FDIV edge and the VCO edges that span exactly 24 VCO periods around one probe cycle."""
+    reference = run["ref"][np.abs(run["ref"] - planned) < T_REF / 4]
+    divider = run["fdiv"][np.abs(run["fdiv"] - planned) < T_REF / 2]
+    if len(reference) != 1 or len(divider) != 1:
+        raise measure.MeasureError(f"the probe cycle at {planned * 1e9:.2f} ns has {len(reference)} REF "
+                                   f"and {len(divider)} FDIV edges, not one each")
+    vco = run["vco"][run["vco"] >= reference[0] - T_REF / 2]
+    if len(vco) <= N_TOTAL:
+        raise measure.MeasureError(f"the probe ends within the cycle at {planned * 1e9:.2f} ns")
+    return reference[0], divider[0], vco[0], vco[N_TOTAL]
+
+
+# The window spans whole VCO periods, so the tank's ripple through the varactors into VTUNE
+# cancels and only the pump's net charge is left.
+def static_phase(run, plan):
+    """FDIV less REF at which the pump's net charge per cycle into the held VTUNE is nil, and its slope."""
+    offsets, charges = [], []
+    for cycle in PROBE_CYCLES:
+        reference, divider, first, last = probe_cycle(run, plan[cycle])
+        inside = [(starts >= first) & (starts < last) for starts, _ in (run["up"], run["dn"])]
+        pulses = [np.count_nonzero(part) for part in inside]
+        if pulses != [1, 1]:
+            raise measure.MeasureError(f"probe cycle {cycle} has {pulses[0]} UP and {pulses[1]} DN pulses")
+        widest = max(float(widths[part][0]) for (_, widths), part in zip((run["up"], run["dn"]), inside))
+        if widest > T_REF / 4:
+            raise measure.MeasureError(f"probe cycle {cycle} has a pulse of {widest * 1e9:.2f} ns")
+        offsets.append(divider - reference)
+        charges.append(measure.window_charge(run["time"], run["hold"], first, last))
+    null, slope = measure.charge_null(offsets, charges)
+    if not slope > 0:
+        raise measure.MeasureError(f"the pump's charge falls as FDIV lags REF ({slope * 1e6:.1f} uA)")
+    return null, slope, offsets
+
+
+def wide_figures(run, plan, vdd):
+    """WIDE after the probe's REF moved 2.5 ns, and whether the synchroniser's first flop samples it."""
+    spans = measure.high_spans(run["time"], run["wide"], vdd / 2)
+    leading = plan[WIDE_CYCLE]
+    early = spans[0] < leading
+    after = ~early
+    sampled = measure.sampled_edges(spans, run["ref"][run["ref"] > leading], SETUP, HOLD)
+    rise = spans[0][after][0] if np.any(after) else None
+    return {
+        "tx_wide_before": int(np.any(early)),
+        "tx_wide_rise_ns": (rise - leading) * 1e9 if rise is not None else -1.0,
+        "tx_wide_ns": float(np.sum(spans[1][after] - spans[0][after])) * 1e9,
+        "tx_wide_seen": int(len(sampled) > 0 and not np.any(early)),
+    }
+
+
 def transistor_loop(setup, fitted, pump):
     tuning = fitted["fits"]["off"]
     files = [setup["netlist"]] + [ROOT / "cells" / f"{name}.sp" for name in ("div47", "dcc", "snapspread")]
@@ -405,12 +508,18 @@ def transistor_loop(setup, fitted, pump):
     warm = warm_start(setup, tuning["band"], tuning["vlock"], nodes)
     vtune, jump, edges, skew, attempts, start, moved = calibrate(setup, tuning["band"], tuning["vlock"],
                                                                  tuning["kvco"], warm, nodes)
-    offset = static_offset(pump.result(), vtune, setup["vdd"], skew)
+    estimate = static_offset(pump.result(), vtune, setup["vdd"], skew)
+    probe, plan = probe_run(setup, tuning["band"], vtune, edges[0], estimate, start)
+    offset, slope, offsets = static_phase(probe, plan)
     runs, close_at = closed_runs(setup, tuning["band"], vtune, jump, edges[0], offset, start)
     return runs, close_at, {"tx_vtune_v": vtune, "tx_vtune_lift_mv": jump * 1e3, "tx_open_runs": attempts,
-                            "tx_detector_skew_ps": skew * 1e12, "tx_static_offset_ps": offset * 1e12,
+                            "tx_detector_skew_ps": skew * 1e12, "tx_static_offset_ps": estimate * 1e12,
+                            "tx_static_phase_ps": offset * 1e12, "tx_probe_gain_ua": slope * 1e6,
+                            "tx_probe_low_ps": offsets[0] * 1e12, "tx_probe_high_ps": offsets[1] * 1e12,
+                            **wide_figures(probe, plan, setup["vdd"]),
                             "tx_started_nodes": len(start), "tx_start_moved_mv": moved * 1e3,
-                            "cpu_warm_s": spice.cpu_seconds(lambda path: path.name == "warm")}
+                            "cpu_warm_s": spice.cpu_seconds(lambda path: path.name == "warm"),
+                            "cpu_probe_s": spice.cpu_seconds(lambda path: path.name == "probe")}
 
 
 # modes
@@ -465,6 +574,8 @@ def run_loop(setup, fitted):
     delay = fit.divider_delay(fitted["benches"])
     report({"fit_divider_delay_ps": delay * 1e12})
     report(behav.settle_both(setup, fitted, pump.result(), delay))
+    if setup["name"] in CLOSE_CORNERS:
+        report(behav.close_sweep(setup, fitted, pump.result(), delay))
 
 
 def main():

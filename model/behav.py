@@ -40,6 +40,10 @@ CLOSE_TAIL = 16
 # A close has settled once its error stays within 50 ps, under 1 % of the period and far inside the
 # lock detector's width threshold. The last 20 ps take about another microsecond at ss.
 CLOSE_BAND = 50e-12
+# The loop's slowest pole, about 0.5 us at every corner, bounds how slowly a close may still decay.
+# Three tail means that shrink more slowly than that are ringing, not one mode, and Aitken's step
+# would throw the end value far off, so the ratio is capped at this pole's.
+SLOWEST_POLE = 0.5e-6
 
 # The logic aligns FDIV before it closes: clk_ref taken at each FDIV edge gives the side, and each
 # step is one divider period of P = 5 or 7, a Q period, followed by ALIGN_WAIT periods. The release
@@ -372,14 +376,16 @@ def window_excursion(times, vtune, start, low, high):
 
 def final_value(errors, tail):
     """The value that the last errors approach, by Aitken's extrapolation over the means of the last
-    three runs of tail errors, or the last mean where those do not decay steadily."""
+    three runs of tail errors, with their ratio no slower than the loop's slowest pole, or the last
+    mean where those do not decay steadily."""
     errors = np.asarray(errors, dtype=float)
     first, second, last = (float(np.mean(errors[len(errors) - k * tail:len(errors) - (k - 1) * tail or None]))
                            for k in (3, 2, 1))
     earlier, later = second - first, last - second
     if earlier == 0 or not 0 < later / earlier < 1:
         return last
-    return last - later**2 / (later - earlier)
+    ratio = min(later / earlier, np.exp(-tail * T_REF / SLOWEST_POLE))
+    return last + later * ratio / (1 - ratio)
 
 
 def close_settle(ref_edges, errors, band=CLOSE_BAND, tail=CLOSE_TAIL):

@@ -5,6 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
+from . import thresholds
 from .fit import corner_temperature
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,7 +76,8 @@ def lock_time(setup, fitted, loop, start_ns):
     locked is 0, so the row fails.
     """
     corner = {"vdd": setup["vdd"], "temp": fitted.get("temp", corner_temperature()),
-              "points": [list(point) for point in fitted["points"]], "start_ns": start_ns}
+              "points": [list(point) for point in fitted["points"]], "start_ns": start_ns,
+              "wide_ns": thresholds.read_fixture()[setup["name"]]}
     records = run_cases(Path(setup["folder"]) / "lock", {"model": corner}, loop_settings(loop),
                         cases=["lock_time"], extra={"lock_window_us": LOCK_WINDOW_US})
     figures = records[0].get("figures", {})

@@ -151,3 +151,63 @@ def window_mean(time, value, start, stop):
     if not np.all(np.isfinite(value[inside])):
         raise MeasureError("a value in the window is not finite")
     return float(np.trapezoid(value[inside], time[inside]) / np.ptp(time[inside]))
+
+
+def window_charge(time, current, start, stop):
+    """Integral of current over start to stop, with the ends interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time and current must be equal one-dimensional arrays of two or more points")
+    if not stop > start:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a current in the window is not finite")
+    return float(np.trapezoid(values, points))
+
+
+def charge_null(offsets, charges):
+    """Offset at which the net charge per cycle is nil, and the charge's slope, by a straight line.
+
+    The line is fitted by least squares to two or more cycles at distinct offsets.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.ndim != 1 or len(offsets) < 2:
+        raise MeasureError("the null needs equal lists of two or more offsets and charges")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("an offset or charge is not finite")
+    if np.ptp(offsets) <= 0:
+        raise MeasureError("the offsets must differ")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if abs(slope) * np.ptp(offsets) <= 1e-9 * np.max(np.abs(charges)):
+        raise MeasureError("the charge does not change with the offset")
+    return float(-intercept / slope), float(slope)
+
+
+def high_spans(time, value, level):
+    """Starts and ends of the spans where value is at or above level; an open span ends the record."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if value[0] >= level:
+        rises = np.concatenate(([time[0]], rises))
+    if value[-1] >= level:
+        falls = np.concatenate((falls, [time[-1]]))
+    if len(rises) != len(falls):
+        raise MeasureError("rises and falls do not pair")
+    return rises, falls
+
+
+def sampled_edges(spans, edges, setup, hold):
+    """The clock edges at which a span is high from setup before the edge to hold after it."""
+    starts, ends = (np.asarray(part, dtype=float) for part in spans)
+    edges = np.asarray(edges, dtype=float)
+    covered = [np.any((starts <= edge - setup) & (ends >= edge + hold)) for edge in edges]
+    return edges[np.array(covered, dtype=bool)] if len(edges) else edges

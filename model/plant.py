@@ -80,7 +80,8 @@ class Plant:
 
     SUBSTEP = 0.5e-9
 
-    def __init__(self, bands, loop: Loop, vdd, start_ns=100.0, vpreset=None, wide_ns=2.0):
+    # wide_ns is the corner's lockdet threshold, from the generated tests/cases/lockdet_thresholds.csv
+    def __init__(self, bands, loop: Loop, vdd, start_ns=100.0, vpreset=None, *, wide_ns):
         self.bands = bands
         self.loop = loop
         self.vdd = vdd
@@ -102,6 +103,7 @@ class Plant:
         self.band = 0
         self.up = self.down = False
         self.up_at = self.down_at = 0.0
+        self.clear = False
         self.wide = False
         self.errors = []                # (time, FDIV edge less reference edge) of each detector cycle
 
@@ -113,6 +115,13 @@ class Plant:
         self.cp_en = cp_en
         self.preset = preset
         self.band = band
+
+    # the detector's clear holds both flip-flops reset and makes it ignore every edge
+    def set_clear(self, clear):
+        self.clear = clear
+        if clear:
+            self.up = self.down = False
+            self.wide = False
 
     def set_modulus(self, p):
         self.target = 4.0 * (4 + p)
@@ -196,6 +205,8 @@ class Plant:
 
     # detector: a tri-state PFD whose reset ends both pulses
     def reference_edge(self, when):
+        if self.clear:
+            return
         if self.down:
             self.close_cycle(when, self.down_at - when)
         elif not self.up:
@@ -203,6 +214,8 @@ class Plant:
         self.watch(when)
 
     def divider_edge(self, when):
+        if self.clear:
+            return
         if self.up:
             self.close_cycle(when, when - self.up_at)
         elif not self.down:

@@ -347,6 +347,16 @@ def test_final_value_extrapolates_an_exponential_tail():
     assert behav.final_value(np.full(60, 7e-12), 16) == pytest.approx(7e-12)
 
 
+def test_final_value_caps_a_ratio_slower_than_the_loop():
+    # means of -32, -22 and -13 ps shrink by 0.9 a tail, slower than the 0.5 us pole allows (0.787)
+    errors = np.repeat([-32e-12, -22e-12, -13e-12], 16)
+    ratio = np.exp(-16 * T_REF / behav.SLOWEST_POLE)
+    assert behav.final_value(errors, 16) == pytest.approx(-13e-12 + 9e-12 * ratio / (1 - ratio), abs=1e-16)
+    assert behav.final_value(-errors, 16) == pytest.approx(13e-12 - 9e-12 * ratio / (1 - ratio), abs=1e-16)
+    # uncapped, Aitken's step would put the end value at +68 ps
+    assert abs(behav.final_value(errors, 16) + 13e-12) < behav.CLOSE_BAND
+
+
 def test_close_settle_reports_a_run_that_has_not_settled():
     ref_edges = np.arange(100) * T_REF
     ringing = 0.2e-9 * np.cos(np.pi * np.arange(100))

@@ -82,8 +82,17 @@ def test_flag_on_a_mash_step_is_one_error(tmp_path):
     assert figures(tmp_path, extra_flag=2)["lockdet_errors"] == 1
 
 
+def cycle_of(offset):
+    return [round(value * 1e9, 2) for value in bench_offsets()].index(offset)
+
+
+@pytest.mark.parametrize("offset", [1.35, -1.35])
+def test_flag_at_the_spread_swing_is_one_error(tmp_path, offset):
+    assert figures(tmp_path, extra_flag=cycle_of(offset))["lockdet_errors"] == 1
+
+
 def test_missed_flag_is_one_error(tmp_path):
-    assert figures(tmp_path, missed=13)["lockdet_errors"] == 1
+    assert figures(tmp_path, missed=cycle_of(-2.5))["lockdet_errors"] == 1
 
 
 @pytest.mark.parametrize("up, dn", [(1.6e-9, 2.0e-9), (2.0e-9, 1.6e-9)])
@@ -100,5 +109,5 @@ def test_missing_detector_node_fails(tmp_path):
 
 def test_offsets_hold_both_kinds_of_case():
     offsets = [round(offset * 1e9, 2) for offset in bench_offsets()]
-    for value in (0, 1.25, -1.25, 2.5, -2.5, 3, -3):
+    for value in (0, 1.25, -1.25, 1.35, -1.35, 2.5, -2.5, 3, -3):
         assert value in offsets

@@ -9,10 +9,12 @@ from model.bands import FIXTURE, read_fixture, write_fixture
 from model.loop import Loop, step_response
 from model.plant import (F_REF, Bands, Duty, Plant, duty_reference, expected_bands,
                          spread_depth)
+from model.thresholds import read_fixture as read_thresholds
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 LOOP = Loop(icp=100e-6, r1=9.5e3, c1=67e-12, c2=6.1e-12, kvco=2e8, n=24, tref=1 / F_REF)
+WIDE_NS = read_thresholds()
 
 
 # 16 bands 36 MHz apart, 120 MHz over 0.3 to 0.9 V, band 8 at 3.200 GHz in mid-window
@@ -25,7 +27,7 @@ def even_points(shift=0.0):
 
 
 def open_plant(band=8, shift=0.0):
-    plant = Plant(Bands(even_points(shift), 27.0), LOOP, 1.2, start_ns=0.0)
+    plant = Plant(Bands(even_points(shift), 27.0), LOOP, 1.2, start_ns=0.0, wide_ns=WIDE_NS["tt"])
     plant.set_controls(True, False, True, band)
     return plant
 
@@ -81,7 +83,7 @@ def test_stopped_and_forced_divider():
 
 
 def test_vco_waits_for_its_start():
-    plant = Plant(Bands(even_points(), 27.0), LOOP, 1.2, start_ns=100.0)
+    plant = Plant(Bands(even_points(), 27.0), LOOP, 1.2, start_ns=100.0, wide_ns=WIDE_NS["tt"])
     plant.set_controls(True, False, True, 8)
     assert plant.advance(100e-9) is None
     assert plant.advance(1.0) == pytest.approx(100e-9 + 24 / 3.2e9)

@@ -4,6 +4,7 @@ import pytest
 
 from model.bands import FIXTURE, read_fixture
 from model.lock import ROOT, run_cases
+from model.thresholds import read_fixture as read_thresholds
 
 SETTINGS = {"icp": 100e-6, "r1": 9.5e3, "c1": 67e-12, "c2": 6.1e-12}
 
@@ -14,7 +15,7 @@ def corners():
 
 
 def close_case(folder, corners, rtl=ROOT / "rtl"):
-    records = run_cases(folder, {"tt": {**corners["tt"], "start_ns": 30.0}}, SETTINGS, cases=["close_order"], rtl=rtl)
+    records = run_cases(folder, {"tt": {**corners["tt"], "start_ns": 30.0, "wide_ns": read_thresholds()["tt"]}}, SETTINGS, cases=["close_order"], rtl=rtl)
     return {check["check"] for check in records[0]["checks"] if not check["passed"]}
 
 

@@ -9,6 +9,7 @@ from model.bands import FIXTURE, read_fixture
 from model.lock import ROOT, lock_time, run_cases
 from model.loop import Loop
 from model.plant import F_REF, Bands, Plant, expected_bands
+from model.thresholds import read_fixture as read_thresholds
 
 LOOP = Loop(icp=100e-6, r1=9.5e3, c1=67e-12, c2=6.1e-12, kvco=2.2e8, n=24, tref=1 / F_REF)
 SETTINGS = {"icp": LOOP.icp, "r1": LOOP.r1, "c1": LOOP.c1, "c2": LOOP.c2}
@@ -25,8 +26,8 @@ def fitted(entry, scale=1.0):
 
 def test_lock_time_on_the_fixture(tmp_path, corners):
     entry = corners["tt"]
-    figures = lock_time({"vdd": entry["vdd"], "folder": tmp_path}, fitted(entry), LOOP, start_ns=30.0)
-    plant = Plant(Bands(entry["points"], entry["temp"]), LOOP, entry["vdd"])
+    figures = lock_time({"vdd": entry["vdd"], "folder": tmp_path, "name": "tt"}, fitted(entry), LOOP, start_ns=30.0)
+    plant = Plant(Bands(entry["points"], entry["temp"]), LOOP, entry["vdd"], wide_ns=read_thresholds()["tt"])
     assert figures["lock_locked"] == 1
     # 2 us start, about 9 us of search, then acquisition and a 1.9 us lock gate
     assert 11.0 < figures["lock_us"] < 40.0
@@ -36,7 +37,7 @@ def test_lock_time_on_the_fixture(tmp_path, corners):
 
 def test_lock_time_without_a_band(tmp_path, corners):
     entry = corners["tt"]
-    figures = lock_time({"vdd": entry["vdd"], "folder": tmp_path}, fitted(entry, 1.10), LOOP, start_ns=30.0)
+    figures = lock_time({"vdd": entry["vdd"], "folder": tmp_path, "name": "tt"}, fitted(entry, 1.10), LOOP, start_ns=30.0)
     assert figures["lock_locked"] == 0 and figures["lock_us"] > 40.0
 
 
@@ -44,11 +45,11 @@ def test_lock_time_needs_every_band(tmp_path, corners):
     entry = corners["tt"]
     partial = {"points": [point for point in entry["points"] if point[0] < 12], "temp": entry["temp"]}
     with pytest.raises(RuntimeError):
-        lock_time({"vdd": entry["vdd"], "folder": tmp_path}, partial, LOOP, start_ns=30.0)
+        lock_time({"vdd": entry["vdd"], "folder": tmp_path, "name": "tt"}, partial, LOOP, start_ns=30.0)
 
 
 def reset_case(folder, corners, rtl):
-    records = run_cases(folder, {"tt": {**corners["tt"], "start_ns": 30.0}}, SETTINGS,
+    records = run_cases(folder, {"tt": {**corners["tt"], "start_ns": 30.0, "wide_ns": read_thresholds()["tt"]}}, SETTINGS,
                         cases=["reset_from_unknown"], rtl=rtl)
     return [check for check in records[0]["checks"] if not check["passed"]]
 
@@ -76,7 +77,7 @@ def test_reset_test_catches_an_unreset_flop(tmp_path, corners):
 
 
 def restart_case(folder, corners, rtl):
-    records = run_cases(folder, {"tt": {**corners["tt"], "start_ns": 30.0}}, SETTINGS,
+    records = run_cases(folder, {"tt": {**corners["tt"], "start_ns": 30.0, "wide_ns": read_thresholds()["tt"]}}, SETTINGS,
                         cases=["restart_in_start"], rtl=rtl)
     return {check["check"] for check in records[0]["checks"] if not check["passed"]}
 
@@ -94,7 +95,7 @@ def test_restart_case_catches_an_early_search(tmp_path, corners):
 
 def test_missing_rtl_fails(tmp_path, corners):
     with pytest.raises(RuntimeError):
-        run_cases(tmp_path, {"tt": {**corners["tt"], "start_ns": 30.0}}, SETTINGS,
+        run_cases(tmp_path, {"tt": {**corners["tt"], "start_ns": 30.0, "wide_ns": read_thresholds()["tt"]}}, SETTINGS,
                   cases=["reset_from_unknown"], rtl=tmp_path / "empty")
 
 

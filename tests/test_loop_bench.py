@@ -223,3 +223,76 @@ def test_block_cpu_counts_a_bench_and_its_own_runs_only():
     select = bench.is_block_run("div4")
     assert select(Path("/run/div4")) and select(Path("/run/div4_extra"))
     assert not select(Path("/run/div47"))
+
+
+# probe: the pump's charge into the held VTUNE at two offsets, and WIDE
+
+def test_probe_plan_brackets_the_estimate_then_moves_ref_for_wide():
+    plan = bench.probe_plan(12e-9, 10e-12)
+    fdiv = 12e-9 + np.arange(len(plan)) * T_REF
+    offsets = fdiv - plan
+    assert offsets[list(bench.PROBE_CYCLES)] == pytest.approx([-30e-12, 50e-12])
+    assert offsets[bench.WIDE_CYCLE] == pytest.approx(2.51e-9)
+    assert offsets[-1] == pytest.approx(10e-12)
+
+
+def test_the_clear_is_released_a_quarter_period_before_the_first_reference_edge():
+    points = bench.clear_points([12e-9, 19.5e-9], 1.2, 40e-9)
+    time = np.linspace(0, 40e-9, 40001)
+    wave = np.interp(time, [t for t, _ in points], [v for _, v in points])
+    assert wave[0] == 1.2
+    assert measure.crossings(time, wave, 0.6, "fall") == pytest.approx([12e-9 - T_REF / 4 + bench.EDGE / 2], abs=2e-12)
+    assert bench.clear_points([], 1.2, 40e-9) == [(0.0, 0.0), (40e-9, 0.0)]
+
+
+def probe_run(null=17e-12, gain=122e-6, stuck=False, drop_fdiv=False, wide_at=1.9e-9, wide_for=17e-9):
+    """A probe as a right pump and detector would give it, with a 1 mA tank ripple on VTUNE."""
+    plan = bench.probe_plan(12e-9, 10e-12)
+    fdiv = 12e-9 + np.arange(len(plan)) * T_REF
+    vco = 12e-9 - T_REF + np.arange(5 * bench.N_TOTAL) * T_REF / bench.N_TOTAL
+    time = np.arange(0, plan[-1] + 1e-9, 0.5e-12)
+    hold = 1e-3 * np.sin(2 * np.pi * (time - vco[0]) * bench.N_TOTAL / T_REF)
+    up_width = np.full(len(plan), 0.3e-9)
+    dn_width = np.full(len(plan), 0.3e-9)
+    for cycle in bench.PROBE_CYCLES:
+        width = fdiv[cycle] - plan[cycle] - null
+        begin = plan[cycle] + 0.4e-9
+        hold += np.where((time >= begin) & (time < begin + abs(width)), np.sign(width) * gain, 0.0)
+    if stuck:
+        dn_width[bench.PROBE_CYCLES[1]] = T_REF - 0.5e-9
+    if drop_fdiv:
+        fdiv = np.delete(fdiv, bench.PROBE_CYCLES[0])
+    rise = plan[bench.WIDE_CYCLE] + wide_at
+    wide = np.where((time >= rise) & (time < rise + wide_for), 1.2, 0.0)
+    return {"time": time, "ref": plan, "fdiv": fdiv, "vco": vco, "hold": hold, "wide": wide,
+            "up": (plan, up_width), "dn": (12e-9 + np.arange(len(plan)) * T_REF, dn_width)}, plan
+
+
+@pytest.mark.parametrize("null", [17e-12, -25e-12])
+def test_static_phase_is_the_null_of_the_pump_charge(null):
+    run, plan = probe_run(null=null)
+    phase, slope, offsets = bench.static_phase(run, plan)
+    assert phase == pytest.approx(null, abs=0.3e-12)
+    assert slope == pytest.approx(122e-6, rel=0.02)
+    assert offsets == pytest.approx([-30e-12, 50e-12])
+
+
+@pytest.mark.parametrize("fault", [{"stuck": True}, {"drop_fdiv": True}, {"gain": -122e-6}])
+def test_static_phase_refuses_a_stuck_detector_a_missing_edge_or_a_falling_charge(fault):
+    run, plan = probe_run(**fault)
+    with pytest.raises(measure.MeasureError):
+        bench.static_phase(run, plan)
+
+
+def test_wide_is_seen_when_it_spans_the_next_reference_edge():
+    run, plan = probe_run()
+    figures = bench.wide_figures(run, plan, 1.2)
+    assert figures["tx_wide_seen"] == 1 and figures["tx_wide_before"] == 0
+    assert figures["tx_wide_rise_ns"] == pytest.approx(1.9, abs=0.01)
+    assert figures["tx_wide_ns"] == pytest.approx((plan[-1] + 1e-9 - plan[bench.WIDE_CYCLE] - 1.9e-9) * 1e9, abs=0.01)
+
+
+@pytest.mark.parametrize("fault", [{"wide_for": 4e-9}, {"wide_at": -3e-9}, {"wide_at": 9.9e-9}])
+def test_wide_that_falls_early_rises_early_or_misses_setup_is_not_seen(fault):
+    run, plan = probe_run(**fault)
+    assert bench.wide_figures(run, plan, 1.2)["tx_wide_seen"] == 0

@@ -143,3 +143,82 @@ def test_window_mean_refuses_an_empty_or_garbled_window():
         measure.window_mean(time, time[:-1], 2e-9, 6e-9)
     with pytest.raises(measure.MeasureError):
         measure.window_mean(time, np.where(time > 3e-9, np.nan, 0.0), 2e-9, 6e-9)
+
+
+# pump charge and its null
+
+def test_window_charge_of_a_pulse_inside_a_ripple_of_whole_periods():
+    time = np.linspace(0, 10e-9, 100001)
+    ripple = 1e-3 * np.sin(2 * math.pi * 3.2e9 * time)
+    pulse = np.where((time >= 2e-9) & (time < 2.05e-9), 100e-6, 0.0)
+    period = 1 / 3.2e9
+    charge = measure.window_charge(time, ripple + pulse, 1e-9, 1e-9 + 24 * period)
+    assert charge == pytest.approx(5e-15, rel=0.01)
+    assert measure.window_charge(time, -pulse, 1e-9, 1e-9 + 24 * period) == pytest.approx(-5e-15, rel=0.01)
+
+
+def test_window_charge_interpolates_the_window_ends():
+    time = np.array([0.0, 1e-9, 2e-9])
+    assert measure.window_charge(time, np.array([1.0, 1.0, 1.0]), 0.25e-9, 1.5e-9) == pytest.approx(1.25e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(2e-9, 1e-9), (-1e-9, 1e-9), (1e-9, 3e-9)])
+def test_window_charge_refuses_a_window_outside_the_record(start, stop):
+    time = np.linspace(0, 2e-9, 21)
+    with pytest.raises(measure.MeasureError):
+        measure.window_charge(time, np.zeros(21), start, stop)
+
+
+def test_window_charge_refuses_a_garbled_current():
+    time = np.linspace(0, 2e-9, 21)
+    current = np.zeros(21)
+    current[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.window_charge(time, current, 0.1e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_charge(time, np.zeros(20), 0.1e-9, 1e-9)
+
+
+# a pump of 122 uA a ps with its null 17 ps late
+@pytest.mark.parametrize("offsets", [[-23e-12, 57e-12], [57e-12, -23e-12], [-23e-12, 10e-12, 57e-12]])
+def test_charge_null_of_a_known_line_in_either_order(offsets):
+    charges = [122e-6 * (offset - 17e-12) for offset in offsets]
+    null, slope = measure.charge_null(offsets, charges)
+    assert null == pytest.approx(17e-12, abs=0.01e-12)
+    assert slope == pytest.approx(122e-6)
+
+
+def test_charge_null_keeps_the_sign_of_the_slope():
+    null, slope = measure.charge_null([-20e-12, 20e-12], [4e-15, -4e-15])
+    assert null == pytest.approx(0.0, abs=1e-15) and slope == pytest.approx(-200e-6)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([10e-12], [1e-15]),
+    ([10e-12, 10e-12], [1e-15, 2e-15]),
+    ([0.0, 10e-12], [1e-15, 1e-15]),
+    ([0.0, 10e-12], [1e-15, math.nan]),
+    ([0.0, 10e-12, 20e-12], [1e-15, 2e-15]),
+])
+def test_charge_null_refuses_garbled_input(offsets, charges):
+    with pytest.raises(measure.MeasureError):
+        measure.charge_null(offsets, charges)
+
+
+# spans and sampling
+
+def test_high_spans_close_an_open_span_at_either_end():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where((time < 2e-9) | ((time > 4e-9) & (time < 6e-9)) | (time > 8e-9), 1.2, 0.0)
+    starts, ends = measure.high_spans(time, value, 0.6)
+    assert starts[0] == 0.0 and ends[-1] == 10e-9
+    assert np.allclose(starts[1:], [4.005e-9, 8.005e-9], atol=0.01e-9)
+    assert np.allclose(ends[:-1], [2.005e-9, 6.005e-9], atol=0.01e-9)
+
+
+def test_sampled_edges_need_setup_and_hold_inside_one_span():
+    spans = (np.array([3e-9]), np.array([9e-9]))
+    edges = np.array([3.1e-9, 5e-9, 8.95e-9, 12e-9])
+    assert list(measure.sampled_edges(spans, edges, 0.2e-9, 0.1e-9)) == [5e-9]
+    assert len(measure.sampled_edges(spans, edges[[0, 3]], 0.2e-9, 0.1e-9)) == 0
+    assert list(measure.sampled_edges(spans, edges[::-1], 0.2e-9, 0.1e-9)) == [5e-9]
