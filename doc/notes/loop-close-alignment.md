@@ -168,3 +168,16 @@ because the alignment steps it before. The lock time of the cases is unchanged a
 A close costs about 4 CPU-s, so the loop bench runs the 20 closes at ss alone (`close_failures`,
 a row at ss). The whole loop bench was not run at any corner with these changes; the closes and
 settles above ran the bench's own functions on the fit and pump figures of one ss run.
+
+## A close reported unsettled
+
+The first whole loop bench at ss with these cells printed `close_failures = 1`. No close slipped
+or left the window, but the close from a lag of −2.34 ns with the preset 88 mV high was called
+unsettled at the run's end, while its neighbours settled at 1.83 µs from nearly the same first
+error. Its last three 16-cycle means were −30.9, −21.7 and −13.4 ps, which shrink by 0.91 a tail
+because the error was crossing its end value with the loop's ringing. Aitken's step took that ratio
+as one slow mode and put the end value at +76 ps, so the last errors lay more than 50 ps from it.
+The other closes of that run end near −14 ps.
+
+The extrapolation now caps the ratio at that of the loop's slowest pole, about 0.5 µs, or 0.79 a
+tail. On the same run's waveforms every close then settles, the worst at 2.11 µs.
