@@ -1,4 +1,4 @@
-duty trim range and step at the corner, and a trimmed code held at the other end of the temperature range
+duty trim range and step at both ends of the temperature range, and a trimmed code held at the other end
 
 .param period=1.25n
 .param duty_in=50
@@ -45,63 +45,87 @@ set half = "$&middle"
 let corner_temp = v(temp)
 set trim_temp = "$&corner_temp"
 
-* high time at the codes on each side of every major carry
-set codes = ( 0 1 2 31 32 33 63 64 65 95 96 126 127 )
-foreach c $codes
-  let level6 = $supply*(floor($c/64) - 2*floor($c/128))
-  let level5 = $supply*(floor($c/32) - 2*floor($c/64))
-  let level4 = $supply*(floor($c/16) - 2*floor($c/32))
-  let level3 = $supply*(floor($c/8) - 2*floor($c/16))
-  let level2 = $supply*(floor($c/4) - 2*floor($c/8))
-  let level1 = $supply*(floor($c/2) - 2*floor($c/4))
-  let level0 = $supply*($c - 2*floor($c/2))
-  alter vt6 dc = $&level6
-  alter vt5 dc = $&level5
-  alter vt4 dc = $&level4
-  alter vt3 dc = $&level3
-  alter vt2 dc = $&level2
-  alter vt1 dc = $&level1
-  alter vt0 dc = $&level0
-  tran 10p 5n 0 10p
-  meas tran t_up when v(ck)=$half rise=1 td=2.5n
-  meas tran t_down when v(ck)=$half fall=1 td=$&t_up
-  let t_high = t_down - t_up
-  set high_$c = "$&t_high"
-  if $c = 64
-    meas tran supply avg i(vdd) from=2.5n to=5n
-    let power_mw = -supply*$supply*1e3
-    set trim_power = "$&power_mw"
-  end
+* the other end of the temperature range, at the same process and supply
+if corner_temp gt 50
+  set other_temp = -40
+else
+  set other_temp = 125
 end
 
-let steps = vector(8)
-let steps[0] = $high_1 - $high_0
-let steps[1] = $high_2 - $high_1
-let steps[2] = $high_32 - $high_31
-let steps[3] = $high_33 - $high_32
-let steps[4] = $high_64 - $high_63
-let steps[5] = $high_65 - $high_64
-let steps[6] = $high_96 - $high_95
-let steps[7] = $high_127 - $high_126
-let trim_step_ps = vecmax(abs(steps))*1e12
-let trim_step_min_ps = vecmin(steps)*1e12
-let trim_range_ps = ($high_127 - $high_0)/2*1e12
-let trim_inl_ps = ($high_64 - $high_0 - 64*($high_127 - $high_0)/127)*1e12
-let duty_mid_pct = $high_64/period*100
-set range = "$&trim_range_ps"
-set step_max = "$&trim_step_ps"
-set step_min = "$&trim_step_min_ps"
-set inl = "$&trim_inl_ps"
-set mid = "$&duty_mid_pct"
+* high time at the codes on each side of every major carry, at the corner's own temperature and
+* then at the other end
+set codes = ( 0 1 2 31 32 33 63 64 65 95 96 126 127 )
+foreach end 0 1
+  if $end = 0
+    option temp=$trim_temp
+    set side = corner
+  else
+    option temp=$other_temp
+    set side = other
+  end
+  foreach c $codes
+    let level6 = $supply*(floor($c/64) - 2*floor($c/128))
+    let level5 = $supply*(floor($c/32) - 2*floor($c/64))
+    let level4 = $supply*(floor($c/16) - 2*floor($c/32))
+    let level3 = $supply*(floor($c/8) - 2*floor($c/16))
+    let level2 = $supply*(floor($c/4) - 2*floor($c/8))
+    let level1 = $supply*(floor($c/2) - 2*floor($c/4))
+    let level0 = $supply*($c - 2*floor($c/2))
+    alter vt6 dc = $&level6
+    alter vt5 dc = $&level5
+    alter vt4 dc = $&level4
+    alter vt3 dc = $&level3
+    alter vt2 dc = $&level2
+    alter vt1 dc = $&level1
+    alter vt0 dc = $&level0
+    tran 10p 5n 0 10p
+    meas tran t_up when v(ck)=$half rise=1 td=2.5n
+    meas tran t_down when v(ck)=$half fall=1 td=$&t_up
+    let t_high = t_down - t_up
+    set high_$c = "$&t_high"
+    if $end = 0 and $c = 64
+      meas tran supply avg i(vdd) from=2.5n to=5n
+      let power_mw = -supply*$supply*1e3
+      set trim_power = "$&power_mw"
+    end
+  end
+
+  let steps = vector(8)
+  let steps[0] = $high_1 - $high_0
+  let steps[1] = $high_2 - $high_1
+  let steps[2] = $high_32 - $high_31
+  let steps[3] = $high_33 - $high_32
+  let steps[4] = $high_64 - $high_63
+  let steps[5] = $high_65 - $high_64
+  let steps[6] = $high_96 - $high_95
+  let steps[7] = $high_127 - $high_126
+  let step_max_ps = vecmax(abs(steps))*1e12
+  let step_min_ps = vecmin(steps)*1e12
+  let range_ps = ($high_127 - $high_0)/2*1e12
+  let inl_ps = ($high_64 - $high_0 - 64*($high_127 - $high_0)/127)*1e12
+  let mid_pct = $high_64/period*100
+  set range_$side = "$&range_ps"
+  set step_max_$side = "$&step_max_ps"
+  set step_min_$side = "$&step_min_ps"
+  set inl_$side = "$&inl_ps"
+  set mid_$side = "$&mid_pct"
+end
+
+* the worse end of each
+let range_worst = $range_corner
+if $range_other lt range_worst
+  let range_worst = $range_other
+end
+let step_worst = $step_max_corner
+if $step_max_other gt step_worst
+  let step_worst = $step_max_other
+end
+set range = "$&range_worst"
+set step_max = "$&step_worst"
 
 * trim 45 and 55 % inputs at the corner by a binary search on the CK duty itself, then read the
-* same code at the other end of the temperature range
-let hot = $trim_temp gt 50
-if hot
-  set held_temp = -40
-else
-  set held_temp = 125
-end
+* same code at the other end of the temperature range. Every reset brings back the corner's own
+* temperature.
 set held_worst = 0
 foreach input 45 55
   alterparam duty_in = $input
@@ -138,16 +162,23 @@ foreach input 45 55
   end
   set code_$input = $code
 
-  option temp=$held_temp
+  option temp=$other_temp
   tran 10p 5n 0 10p
 
-* a clock that stops or loses its edges at the held temperature counts as 50 % off
-  let t_held_up = 0
-  let t_held_down = 0
-  meas tran t_held_up when v(ck)=$half rise=1 td=2.5n
-  meas tran t_held_down when v(ck)=$half fall=1 td=$&t_held_up
-  let held_ok = (t_held_up gt 0)*(t_held_down gt t_held_up)
-  let duty_held = held_ok*(t_held_down - t_held_up)/period*100
+  * CK edges are counted before any measure, so that a clock that stops at the held temperature
+  * fails no measure. It counts as 50 % off.
+  let ck_high = v(ck) gt $half
+  let last1 = length(ck_high) - 1
+  let last2 = length(ck_high) - 2
+  let rising = (ck_high[1,$&last1] gt ck_high[0,$&last2])*(time[1,$&last1] gt 2.5e-9)
+  let rises = mean(rising)*length(rising)
+  let held_ok = rises ge 2
+  let duty_held = 0
+  if held_ok
+    meas tran t_held_up when v(ck)=$half rise=1 td=2.5n
+    meas tran t_held_down when v(ck)=$half fall=1 td=$&t_held_up
+    let duty_held = (t_held_down - t_held_up)/period*100
+  end
   let error_held = held_ok*abs(duty_held - 50) + (1 - held_ok)*50
   let held_temp_c = v(temp)[0]
   set held_$input = "$&duty_held"
@@ -158,9 +189,16 @@ end
 
 echo "trim_range_ps = $range"
 echo "trim_step_ps = $step_max"
-echo "trim_step_min_ps = $step_min"
-echo "trim_inl_ps = $inl"
-echo "duty_mid_pct = $mid"
+echo "trim_range_corner_ps = $range_corner"
+echo "trim_range_other_ps = $range_other"
+echo "trim_step_corner_ps = $step_max_corner"
+echo "trim_step_other_ps = $step_max_other"
+echo "trim_step_min_ps = $step_min_corner"
+echo "trim_step_min_other_ps = $step_min_other"
+echo "trim_inl_ps = $inl_corner"
+echo "trim_inl_other_ps = $inl_other"
+echo "duty_mid_pct = $mid_corner"
+echo "duty_mid_other_pct = $mid_other"
 echo "trim_power_mw = $trim_power"
 echo "trim_code_45 = $code_45"
 echo "trim_code_55 = $code_55"

@@ -1,4 +1,4 @@
-* constant-gm bias reference with start-up, pump and vco sinks from an rppd reference (VDD VSS EN ICP IVCO IDCC VBP4)
+* constant-gm bias reference with start-up, pump, vco, corrector and divider currents from an rppd reference (VDD VSS EN ICP IVCO IDCC VBP4)
 .subckt bias VDD VSS EN ICP IVCO IDCC VBP4
 
 * enable
@@ -24,12 +24,13 @@ XMF2 NB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMF3 PY EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vco and corrector sinks
-* the vco sink mirrors the pump reference, whose current is nearly flat over temperature and supply
+* Both mirror the pump reference, whose current is nearly flat over temperature and supply. The
+* constant-gm current falls to 0.56 of its hot value at ss and -40 C, where it starved the trim.
 XMV IVCO PZ VSS VSS sg13_lv_nmos w=40u l=2u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u  ; five pump reference units, 100 uA
-XMD IDCC NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one unit, 10 uA
+XMD IDCC PZ VSS VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; long, 10.2 uA at ss 125 C and 11.5 uA at ss -40 C, rising cold as the trim's ramps lengthen, so a held code keeps its correction
 
 * divider load reference
-XMB VBP4 NB VSS VSS sg13_lv_nmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u  ; three units, 30 uA, so the drawn divider's loads carry 90 uA
+XMB VBP4 PZ VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u  ; two pump reference units, 34 uA at ss at both ends, where the drawn ring needs at least 31 uA cold
 XMBP VBP4 VBP4 VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; the size that div4 scales from
 XCB VBP4 VDD cap_cmim w=20u l=20u  ; 0.6 pF, keeps the divider's kicks off the line
 
