@@ -301,27 +301,50 @@ cases are entered under RV, after the first eight.
        finds no code for a 45 % input, because the constant-gm current falls to about 0.6 of
        typical.
      - major
-     - Open: divider loads and trim current referred to what each needs over temperature.
-     - Pending rows ``div4_cold_slow`` and ``dcc_cold_trim``.
+     - The divider's load reference and the trim's starving current mirror the pump
+       reference, which is nearly flat over temperature (two units, 34 µA at ss at both ends,
+       where the drawn ring needs 31 µA cold; IDCC 10.2 µA hot and 11.5 µA cold at ss).
+     - The div4 and trim benches measure both ends of the temperature range and print the
+       worse, in rows ``div4_low``, ``div4_high``, ``div4_drawn_low``, ``div4_drawn_high``,
+       ``trim_range`` and ``trim_step`` at every corner (clean-clone CI run of 0750bf1: 3.4 GHz at ss at
+       both ends, trim range at least 87.6 ps), and each block's
+       shortest bench at the two crossings by hand (doc/notes/crossings-by-hand.md).
    * - RV-13
      - The loop closes at whatever phase FDIV has when the pump is enabled. With FDIV 0.5 ns
        behind REF, VTUNE falls from 0.549 to 0.17 V and a cycle slips, about one close in
        ten.
      - major
-     - Open: close with FDIV aligned to REF.
-     - Pending row ``pump_close_state``.
+     - The detector has a clear input, held through the search. Before the pump is enabled
+       FDIV is aligned to REF by single divider periods of P = 5 or 7, and the clear is
+       released on the falling reference edge, half a period before the first compared edge.
+     - Row ``close_failures``: 20 behavioural closes at ss over the reference period and
+       both signs of band error, none slipped, left the window or failed to settle (clean-clone
+       CI run of 0750bf1, the slowest settled in 2.08 µs),
+       and the logic case ``close_order``.
    * - RV-14
      - The transistor loop starts 30 to 40 ps from its own static phase, so the run without
        a step moves 30.4, 19.6 and 23.5 ps at tt, ss and ff against 10 ps.
      - major
-     - Open: the static phase from the transistor loop's own edges and pump.
-     - Pending rows ``lock_typical`` and ``lock``.
+     - The closed runs start at the static phase that a probe run finds from the pump's own
+       charge in the transistor loop, at two offsets interpolated to the null
+       (``loop.tx_static_phase_ps``).
+     - Rows ``lock_typical`` and ``lock`` at every corner: spans of 3.7, 3.7 and 1.9 ps without a
+       step at tt, ss and ff, static phase −16.6, −27.4 and −5.9 ps (clean-clone CI run of
+       0750bf1).
    * - RV-15
      - The lock detector is not placed in the top cell, so WIDE never reaches the logic, and
        spread at f = 0.97 at ff comes within about 0.14 ns of its threshold.
      - major
-     - Open: place the leaf, with its threshold clear of the spread's swing at every corner.
-     - Pending row ``lockdet_top``.
+     - The leaf is placed on UP and DN in the top cell, WIDE to ``updn_wide``. Its threshold
+       was kept: 1.47 ns at ff and 1.57 ns at the ff 125 °C 1.14 V crossing, against the
+       spread's largest UP to DN difference (``behav_ssc_updn_max_ns``).
+     - Row ``lockdet_loop`` (a transistor probe with REF 2.5 ns early raises WIDE across the
+       next REF edge), the lockdet bench's cases of no flag at ±1.35 ns at every corner and
+       at the crossing by hand, and the plant's threshold from each corner's bench (clean-clone CI
+       run of 0750bf1). With spread the largest difference is 1.23 ns in lock at every corner
+       and 1.55 ns at ff during the acquisition from the settle's 1 ns start, above the 1.47 ns
+       threshold there, so WIDE may rise then and fail a first lock gate. In lock the margin at
+       ff is 0.24 ns.
    * - RV-16
      - A restart written during START overrode it. A write at the third reference cycle
        after reset started the search about 40 ns after reset, the first coarse gate counted

@@ -37,57 +37,65 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| VCO lowest band at the window bottom (GHz) | ≤ 3.14 | 2.986 | 2.943 | 3.021 | vco bench |
-| VCO highest band at the window top (GHz) | ≥ 3.26 | 3.724 | 3.728 | 3.678 | vco bench |
-| least overlap of adjacent bands (MHz) | ≥ 1 | 93.9 | 87.0 | 85.9 | vco bench |
-| tuning margin for 3.192 GHz with spread, temperature and supply drift (MHz) | ≥ 0 | 39.7 | 22.1 | 20.2 | vco bench |
-| VCO tail above saturation (mV) | ≥ 50 | 277.2 | 195.8 | 363.9 | vco bench |
-| VCO pushing (MHz/V) | −30 to 30 | −6.0 | −12.3 | 8.7 | vco bench |
-| VCO bench reading less its own settled reference (MHz) | ±2 | 1.20 | 0.54 | −1.02 | vco bench, references settled on their own |
+| VCO lowest band at the window bottom (GHz) | ≤ 3.14 | 2.986 | 2.943 | 3.021 | vco bench, clean-clone CI run of 59198f3 (timed out in the run of 0750bf1) |
+| VCO highest band at the window top (GHz) | ≥ 3.26 | 3.724 | 3.728 | 3.678 | vco bench, clean-clone CI run of 59198f3 (timed out in the run of 0750bf1) |
+| least overlap of adjacent bands (MHz) | ≥ 1 | 93.9 | 87.0 | 85.9 | vco bench, clean-clone CI run of 59198f3 (timed out in the run of 0750bf1) |
+| tuning margin for 3.192 GHz with spread, temperature and supply drift (MHz) | ≥ 0 | 39.7 | 22.1 | 20.2 | vco bench, clean-clone CI run of 59198f3 (timed out in the run of 0750bf1) |
+| VCO tail above saturation (mV) | ≥ 50 | 277.2 | 195.8 | 363.9 | vco bench, clean-clone CI run of 59198f3 (timed out in the run of 0750bf1) |
+| VCO pushing (MHz/V) | −30 to 30 | −6.0 | −12.3 | 8.7 | vco bench, clean-clone CI run of 59198f3 (timed out in the run of 0750bf1) |
+| VCO bench reading less its own settled reference (MHz) | ±2 | 1.20 | 0.54 | −1.02 | vco bench, clean-clone CI run of 59198f3 (timed out in the run of 0750bf1), references settled on their own |
 | VCO bands out of order in the bank code | 0 | 0 | 0 | 0 | vco_bank bench, from the operating point |
-| bias start from EN (ns) | ≤ 2000 | 33.7 | 43.6 | 27.0 | bias_start bench |
-| bias and VCO start from EN, slower of −40 and 125 °C (ns) | ≤ 2000 | 584 | 1026 | 512 | vco_start bench |
-| bypass release, frequency step (MHz) | reported | 0.33 | 0.17 | 0.56 | vco_start bench |
-| divide-by-four lower edge (GHz) | ≤ 3.0 | ≤ 2.8 (≤ 2.8) | ≤ 2.8 (≤ 2.8) | ≤ 2.8 (≤ 2.8) | div4 bench, extracted, grid end |
-| divide-by-four upper edge (GHz) | ≥ 3.4 | ≥ 3.8 (≥ 3.8) | 3.4 (3.6) | ≥ 3.8 (≥ 3.8) | div4 bench, extracted, grid end at 3.8 |
-| Q duty at 3.2 GHz (%) | 45 to 55 | 51.44 (51.64) | 52.26 (52.34) | 51.36 (51.66) | div4 bench, extracted |
-| CLK to CLKB skew (ps) | target 10 | 1.8 (2.5) | 1.7 (3.8) | 2.9 (3.4) | div4 bench, extracted |
-| drawn divide-by-four, lower / upper edge (GHz) | ≤ 3.0 / ≥ 3.4 | | ≤ 2.8 / 3.4 | | div4 configuration, extracted |
+| bias start from EN (ns) | ≤ 2000 | 47.4 | 60.0 | 38.8 | bias_start bench |
+| bias and VCO start from EN, slower of −40 and 125 °C (ns) | ≤ 2000 | 588 | 1028 | 516 | vco_start bench |
+| bypass release, frequency step (MHz) | reported | 0.33 | 0.19 | 0.55 | vco_start bench |
+| divide-by-four lower edge, worse of both temperature ends (GHz) | ≤ 3.0 | ≤ 2.8 (≤ 2.8) | ≤ 2.8 (≤ 2.8) | ≤ 2.8 (≤ 2.8) | div4 bench, extracted, grid end |
+| divide-by-four upper edge, worse of both temperature ends (GHz) | ≥ 3.4 | ≥ 3.8 (≥ 3.8) | 3.4 (3.4) | ≥ 3.8 (≥ 3.8) | div4 bench, extracted, grid end at 3.8 |
+| Q duty at 3.2 GHz (%) | 45 to 55 | 50.56 (50.83) | 51.84 (51.99) | 50.53 (50.82) | div4 bench, extracted |
+| CLK to CLKB skew (ps) | target 10 | 2.0 (2.7) | 1.4 (3.4) | 3.0 (3.4) | div4 bench, extracted |
+| drawn divide-by-four, lower / upper edge at 125 and −40 °C (GHz) | ≤ 3.0 / ≥ 3.4 | | ≤ 2.8 / 3.4 | | div4 configuration, extracted |
 | feedback divider count errors, P = 4 to 7 and all 16 changes | 0 | 0 | 0 | 0 | div47 bench |
-| lock detector wrong decisions | 0 | 0 | 0 | 0 | lockdet bench |
+| lock detector wrong decisions, ±1.35 ns included | 0 | 0 | 0 | 0 | lockdet bench |
 | lock detector width threshold (ns) | 1.25 to 2.5 | 1.85 | 2.34 | 1.47 | lockdet bench |
-| detector reset, UP pulse in lock (ps) | ≤ 400 | 199 | 280 | 144 | pump bench |
-| pump charge per ps of offset at ±10 ps (%) | ≥ 90 | 106 | 104 | 107 | pump bench |
+| detector reset, UP pulse in lock (ps) | ≤ 400 | 202 | 284 | 146 | pump bench |
+| pump charge per ps of offset at ±10 ps (%) | ≥ 90 | 105 | 104 | 107 | pump bench |
 | reference spur at the VCO (dBc) | ≤ −40 | −79.4 | −86.0 | −79.1 | model bench |
 | loop bandwidth (MHz) | 0.75 to 1.25, stretch | 1.03 | 1.12 | 0.79 | model bench |
 | phase margin (deg) | ≥ 45 | 59.8 | 58.5 | 56.9 | model bench |
-| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 0.60 | 0.84 | 0.50 | model bench, noise budget |
+| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 0.60 | 0.84 | 0.49 | model bench, noise budget |
 | free-running VCO phase noise at 1 MHz, estimate (dBc/Hz) | ≤ −110 | −112.9 | −113.7 | −111.5 | model bench, noise budget |
 | spread depth (%) | 0.45 to 0.55 | 0.500 | 0.501 | 0.500 | model bench |
 | spread rate (kHz) | 31.7 to 32.3 | 32.05 | 32.06 | 32.05 | model bench |
-| lock from reset, band search included (µs) | ≤ 40 | 15.2 | 15.2 | 15.2 | model bench, the RTL against the corner's bands |
-| logic bench failures, 16 cases and the reset test | 0 | 0 | | | logic bench, one run over all three corners' bands |
-| CK duty error after trim, 45/50/55 % in (%) | ≤ 1 | 0.35 | 0.10 | 0.18 | dcc bench |
-| CK duty error after trim, 30 mismatch samples, 45/55 % in (%) | ≤ 1 | | 0.66 | | dcc bench |
-| CK duty before trim, 45/50/55 % in (%) | reported | 44.6 to 56.0 | 43.7 to 56.0 | 44.7 to 55.3 | dcc bench |
-| trim range either side of code 64 (ps) | ≥ 80 | 125.6 | 118.5 | 112.3 | dcc_trim bench |
-| largest trim step (ps) | ≤ 3 | 2.14 | 2.16 | 1.83 | dcc_trim bench |
-| duty error with the code held at the other temperature end (%) | reported | 2.21 | CK stops | 2.61 | dcc_trim bench |
+| lock from reset, band search included (µs) | ≤ 40 | 13.3 | 13.3 | 13.3 | model bench, the RTL against the corner's bands |
+| logic bench failures, 17 cases and the reset test | 0 | 0 | | | logic bench, one run over all three corners' bands |
+| CK duty error after trim, 45/50/55 % in (%) | ≤ 1 | 0.78 | 0.10 | 0.24 | dcc bench |
+| CK duty error after trim, 30 mismatch samples, 45/55 % in (%) | ≤ 1 | | 0.73 | | dcc bench |
+| CK duty before trim, 45/50/55 % in (%) | reported | 45.2 to 56.2 | 43.5 to 55.9 | 45.1 to 55.5 | dcc bench |
+| trim range either side of code 64, worse of both temperature ends (ps) | ≥ 80 | 104.4 | 123.9 | 87.6 | dcc_trim bench |
+| largest trim step, both temperature ends (ps) | ≤ 3 | 1.76 | 2.26 | 1.51 | dcc_trim bench |
+| duty error with the code held at the other temperature end (%) | reported | 0.79 | 1.28 | 0.57 | dcc_trim bench |
 | transistor loop holds lock (tx_locked) | 1 | 1 | 1 | 1 | loop bench, transistors |
-| run without a step, largest less smallest error over 20 cycles (ps) | < 10 | 4.0 | 4.6 | 2.0 | loop bench, transistors |
-| open pre-roll drift (ps a cycle) | < 1 | −0.04 | −0.10 | −0.09 | loop bench, transistors |
-| phase-step loop-gain error, model against transistors (%) | ≤ 20 | 7.7 | 7.7 | 2.1 | loop bench, transistors and model |
-| frequency-step loop-gain error, model against transistors (%) | ≤ 20 | 4.7 | 7.9 | 11.3 | loop bench, transistors and model |
-| fit lock VTUNE less the transistor loop's (mV) | ±20 | 3.2 | 1.4 | 6.8 | loop bench, fit against transistors |
-| supply power, corrector included (mW) | ≤ 90 at tt | 5.81 | 4.98 | 6.72 | loop bench, transistors |
+| run without a step, largest less smallest error over 20 cycles (ps) | < 10 | 3.7 | 3.7 | 1.9 | loop bench, transistors |
+| static phase, FDIV less REF, from the pump's charge (ps) | reported | −16.6 | −27.4 | −5.9 | loop bench, transistors, probe run |
+| open pre-roll drift (ps a cycle) | < 1 | −0.06 | −0.09 | −0.19 | loop bench, transistors |
+| WIDE seen after REF 2.5 ns early (tx_wide_seen) | 1 | 1 | 1 | 1 | loop bench, transistors, probe run |
+| phase-step loop-gain error, model against transistors (%) | ≤ 20 | 5.6 | 5.5 | 0.2 | loop bench, transistors and model |
+| frequency-step loop-gain error, model against transistors (%) | ≤ 20 | 3.2 | 6.6 | 10.0 | loop bench, transistors and model |
+| fit lock VTUNE less the transistor loop's (mV) | ±20 | 3.1 | 1.4 | 6.5 | loop bench, fit against transistors |
+| supply power, corrector included (mW) | ≤ 90 at tt | 5.92 | 5.02 | 6.88 | loop bench, transistors |
 | behavioural loop settles, spread off and f = 0.97 | 1 | 1 | 1 | 1 | loop bench, behavioural |
-| behavioural settle, thirds of the last 2 µs, spread off / f = 0.97 (ps) | < 10 | 0.01 / 2.60 | 1.77 / 3.95 | 0.15 / 3.07 | loop bench, behavioural, detector and pump fitted to the pump bench |
+| behavioural settle, thirds of the last 2 µs, spread off / f = 0.97 (ps) | < 10 | 0.32 / 2.00 | 2.51 / 2.86 | 2.30 / 1.19 | loop bench, behavioural, detector and pump fitted to the pump bench |
+| largest UP to DN difference with spread, whole run / last 2 µs (ns) | reported | 1.50 / 1.23 | 1.50 / 1.23 | 1.55 / 1.23 | loop bench, behavioural |
+| behavioural closes that slipped, left the window or did not settle, of 20 | 0 at ss | | 0 | | loop bench, behavioural, FDIV phase over the period |
 
 The reference in the jitter budget is an assumed crystal oscillator of −140 dBc/Hz at 10 kHz
 with a −155 dBc/Hz floor. With the tail gate and VB filtered near 5 and 9 kHz, the VCO gives
 0.24 ps of the 0.60 ps at tt, and the divide-by-four and corrector outside the loop (0.38 ps)
-lead, ahead of the detector (0.24 ps) and the dividers in the loop (0.23 ps). The figures in
-this section are from the clean-clone CI run of commit 59198f3. Every VCO
+lead, ahead of the detector (0.24 ps) and the dividers in the loop (0.23 ps), in the run of
+59198f3. The figures in this section are from the clean-clone CI run of commit 0750bf1, except
+the vco bench's rows. In that run the vco bench did not finish within its 30 minutes of wall
+time at any corner, beside the loop and model benches, so its rows are from the run of 59198f3
+and its time-out is now 75 minutes. The VCO cell is unchanged since then, and so is the bias
+cell's IVCO. Every VCO
 figure is read from the running state of its own supply and temperature, the noise model's
 included. The tail reference holds the tail current within about 3 % from −40 to 125 °C at tt
 and ff, which halved the bands' drift with temperature.
@@ -118,8 +126,10 @@ make test       # builds the Verilog-A and the behavioural counter, then runs th
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list, `signoff/pending`, which CI prints. CI
-prints its own CPU time at its end. Its last run on a clean clone took 23 minutes on 8 cores
-and 99.8 CPU-minutes, within the 200 it is allowed.
+prints its own CPU time at its end, against a budget of 200 CPU-minutes. The clean-clone run of
+commit 0750bf1 took 80 minutes on 8 cores and 423.1 CPU-minutes, and ended in SIGNOFF FAIL
+because the vco bench met its 30-minute time-out at every corner. The time-out is now 75
+minutes, and the overrun stands in `signoff/pending` as `ci_budget`.
 
 | target | runs |
 |---|---|
@@ -141,7 +151,7 @@ Leaf cells are in `cells/`, one subcircuit a file. The parents `div47`, `dcc` an
 
 | cell | ports | function |
 |---|---|---|
-| bias | VDD VSS EN ICP IVCO IDCC VBP4 | constant-gm reference on rppd with start-up. ICP sinks 20 µA set by a voltage over rppd, so ICP·R1 holds over corners. IVCO sinks 100 µA mirrored from that reference, IDCC 10 µA. VBP4 biases the divide-by-four loads. |
+| bias | VDD VSS EN ICP IVCO IDCC VBP4 | constant-gm reference on rppd with start-up. ICP sinks 20 µA set by a voltage over rppd, so ICP·R1 holds over corners. IVCO (100 µA), IDCC (10 µA) and the reference of VBP4, which biases the divide-by-four loads, are mirrored from that reference, so each holds over temperature. |
 | vco | VDD VSS EN VTUNE B3 B2 B1 B0 IBIAS OUTP OUTN | NMOS-PMOS cross-coupled core on an 11:1 tail referenced to a regulated VB, 4-bit cap_cmim bank (B = 1 adds capacitance), MOS varactor. The tail gate (150 kΩ against its own 210 pF) and VB (150 kΩ, 120 pF) are filtered near 5 and 9 kHz, and a timer from EN holds both filters shorted for about 1.3 µs after EN. Frequency rises with VTUNE. |
 | coil | P N VSS | pi model of the 2 nH tank coil, Q of 10 at 3.2 GHz, outside any drawn block |
 | s2c | VDD VSS INP INN OUT | self-biased sine-to-CMOS buffer |
@@ -233,12 +243,12 @@ windows.
 | vco_start | bias, vco, coil, s2c | `vco_start_ns`, the slower of −40 and 125 °C, from EN low to a frequency within 0.1 % of its final value after the bypass releases, `release_ns` and `release_step_mhz` |
 | vco_bank | vco, coil, s2c, bias | `bank_order_errors`, neighbouring bands that do not fall in frequency as the code rises, read 4 ns after a kick from the operating point |
 | bias_start | bias | `bias_start_ns` from EN low |
-| div4 | s2c, skew, div4, bias, the first div23 and dcc_trim on Q | `fmin_ghz` and `fmax_ghz` from every start state and after three dropped cycles, `skew_ps`, `duty_pct`, `q_delay_ps` |
+| div4 | s2c, skew, div4, bias, the first div23 and dcc_trim on Q | `fmin_ghz` and `fmax_ghz` from every start state and after three dropped cycles, the worse of the corner's temperature and the other end of the range (each printed too), `skew_ps`, `duty_pct`, `q_delay_ps` |
 | div47 | retime, div47 clocked through a copy of div4's output stage, pfd on FDIV | `count_errors` over P = 4 to 7 and all 16 modulus changes, `fdiv_delay_ps` |
-| lockdet | pfd, lockdet | `lockdet_errors` at UP to DN offsets of 0, ±1.25, ±2.5 and ±3 ns, `threshold_ns`, `hold_ns` |
-| pump | bias, pfd, cp, lf | pump current and match over VTUNE, R1, C1, C2, reset width, dead zone, net charge at three VTUNE points, `cp_enable_ns` |
+| lockdet | pfd, lockdet | `lockdet_errors` at UP to DN offsets of 0, ±1.25, ±1.35, ±2.5 and ±3 ns, `threshold_ns`, `hold_ns` |
+| pump | bias, pfd, cp, lf | pump current and match over VTUNE, R1, C1, C2, reset width, dead zone, net charge at three VTUNE points, `cp_enable_ns`, and the charge while CLR is held |
 | dcc | bias and the corrector's leaves, input at `duty_in` | `duty_err_pct` after the logic's seven-decision search, `duty_raw_pct` at code 64 |
-| dcc_trim | bias, dcc_trim, ckbuf, dcc_det | `trim_range_ps`, `trim_step_ps`, `duty_err_held_pct` with the code held at the other temperature end |
+| dcc_trim | bias, dcc_trim, ckbuf, dcc_det | `trim_range_ps` and `trim_step_ps`, the worse of both ends of the temperature range, `duty_err_held_pct` with the code held at the other temperature end |
 | logic | the RTL in Icarus under cocotb, against `model/plant.py` on each corner's VCO bands | `failures`, `cases` |
 | model | every leaf | the block figures, then `bw_mhz`, `pm_deg`, `spur_dbc`, `jitter_ps`, `ssc_depth_pct`, `ssc_rate_khz`, `lock_us` |
 | loop | every leaf | the fit, the behavioural settle and the transistor runs below |
@@ -284,6 +294,24 @@ no-step error that moves by less than 10 ps, the phase-step error at the last cy
 20 % of the step from the model's, and the VTUNE shift after the frequency step within 30 % of
 the model's. `phase_step_err_pct` and `freq_step_err_pct` are the deviations of the loop gain
 fitted to the transistors' sequences from the model's own.
+
+The transistor decks hold the detector's CLR high until a quarter period before the first
+reference edge, as the logic does, so the detector starts from a pair of edges. The closed runs
+start at the loop's static phase (`tx_static_phase_ps`), which a short probe run finds from the
+pump's own charge: from the settled state with VTUNE held at lock, REF is placed 40 ps either side
+of the old estimate, and the charge into VTUNE over 24 whole VCO periods is interpolated to its
+null. The same probe then moves REF 2.5 ns early for one cycle, and `tx_wide_seen` is 1 when the
+lock detector's WIDE is high across the next REF edge with the synchroniser's setup and hold
+(row `lockdet_loop`). WIDE must stay low in the closed runs (`tx_wide_max_v`). The plant of the
+logic bench takes each corner's threshold from `tests/cases/lockdet_thresholds.csv`, generated by
+`model/thresholds.py` from the lockdet bench (`make thresholds`).
+
+At ss the loop bench also closes the behavioural loop 20 times from the clear's release, with the
+FDIV phase before the alignment at ten points over the reference period and the preset on either
+side of the lock VTUNE. `close_failures` counts the closes that slipped a cycle, left the VTUNE
+window or did not settle within 50 ps in 2.5 µs (row `close_failures`, 0 at ss).
+`behav_ssc_updn_max_ns` is the largest UP to DN width difference of the settle with spread, which
+the lock detector's threshold must stay above.
 
 ## Layout
 

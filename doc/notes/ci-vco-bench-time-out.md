@@ -1,0 +1,16 @@
+# CI: the vco bench met its time-out
+
+The clean-clone CI run of commit 0750bf1 ended in SIGNOFF FAIL. Every row that ran was met
+except the seven of the vco bench, which gave no value: at tt, ss and ff the bench had not
+finished after its 30 minutes of wall time. The run took 80 minutes on 8 cores and 423.1
+CPU-minutes, where the run of 13e867e took 175.7.
+
+The vco bench ran beside the loop and model benches of the three corners and the other block
+benches, with a load of 10 to 12 on the 8 cores for most of the run. Every stage of the loop
+bench took about 1.3 to 1.5 times the CPU of the same stage in a loop bench run with less beside
+it, for example the warm-up 260 s at tt against 181 s, so the slowdown came from the shared cores
+and not from one deck. The vco bench, about 15 CPU-minutes a corner on its own, did not keep up.
+
+The bench's time-out is now 75 minutes. It was not rerun in CI, so the bench's rows in the
+README are those of the run of 59198f3, and the overrun of the budget stands in the pending list
+(`ci_budget`).
