@@ -11,6 +11,6 @@ bench took about 1.3 to 1.5 times the CPU of the same stage in a loop bench run 
 it, for example the warm-up 260 s at tt against 181 s, so the slowdown came from the shared cores
 and not from one deck. The vco bench, about 15 CPU-minutes a corner on its own, did not keep up.
 
-The bench's time-out is now 75 minutes. It was not rerun in CI, so the bench's rows in the
+The bench's time-out is now 75 minutes, and the model bench's, which took about 30 of its 40 minutes in the same run, is 60. The vco bench was not rerun in CI, so the bench's rows in the
 README are those of the run of 59198f3, and the overrun of the budget stands in the pending list
 (`ci_budget`).
