@@ -338,5 +338,6 @@ The drawn cell's speed was set by its clock wiring and its storage nodes, and th
 ## Pending work
 
 `signoff/pending` lists every unmet row and every part not built, with its reason. The open
-parts are the logic's OpenROAD flow, the datasheet and the crossing-corner run. Design failures
+parts are the logic's OpenROAD flow, the datasheet and the crossing-corner run, and CI runs over
+its CPU budget. Design failures
 met so far are in `doc/notes/`, and the review findings are in `doc/design_review.rst`.
