@@ -14,3 +14,10 @@ and not from one deck. The vco bench, about 15 CPU-minutes a corner on its own, 
 The bench's time-out is now 75 minutes, and the model bench's, which took about 30 of its 40 minutes in the same run, is 60. The vco bench was not rerun in CI, so the bench's rows in the
 README are those of the run of 59198f3, and the overrun of the budget stands in the pending list
 (`ci_budget`).
+
+After the CI run the vco bench was run once at tt on the same cells with little else on the
+machine (`signoff sim signoff/snapspread.toml vco --corner tt`). Every row was met with the
+figures of the run of 59198f3 to the last digit shown (2.986 and 3.7246 GHz, 93.9 MHz of overlap,
+39.7 MHz of tuning margin, −5.84 MHz/V, settle_err 1.20 MHz), but the bench took 1693 CPU-s and
+19 minutes, where its earlier runs took 867 to 1030 CPU-s. Whether the machine or the bias cell's
+added load on the pump reference node made it slower was not found.
