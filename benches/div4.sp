@@ -3,6 +3,9 @@ div4 bench: division range, start states, dropped cycles and clock skew
 .param fin=3.2g amp=0.5 start315=0 start45=0
 .param tdrop={13/fin}
 .csparam vsupply={vdd}
+* the loop bench reads only Q's delay, from the first run, and sets delay_only to skip the rest
+.param delay_only=0
+.csparam delays={delay_only}
 
 * neighbours of the divide-by-four
 * The drawn divider's own configuration lists it alone, so its neighbours come from their
@@ -93,7 +96,8 @@ let pskew = 0
 let ends = vector(4)
 let dutyother = 0
 let run = 0
-while run lt 2
+let runs = 2 - delays
+while run lt runs
   let fmin = fcentre
   let fmax = fcentre
 
@@ -239,7 +243,7 @@ while run lt 2
         let seen[$&slot] = 1
       end
 
-      if pass eq 0
+      if pass eq 0 or delays eq 1
         let state = 4
       end
       let state = state + 1
@@ -295,6 +299,9 @@ while run lt 2
         end
       end
     end
+    if delays eq 1
+      let side = 5
+    end
   end
 
   if run eq 0
@@ -341,6 +348,7 @@ echo "duty_other_pct = $&dutyotherpct"
 echo "skew_ps = $&skewps"
 echo "start_phases = $&phases"
 echo "q_delay_ps = $&qdelayps"
+echo "delay_only = $&delays"
 echo "div4_power_mw = $&pdivmw"
 echo "skew_power_mw = $&pskewmw"
 .endc

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import importlib
 import importlib.util
+import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,9 +12,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import behav, fit, measure, running, spice  # noqa: E402
+from model import behav, fit, measure, running, shared, spice  # noqa: E402
 from model.loop import Loop, fit_gain, gain_error_pct, lock_checks, simulate  # noqa: E402
-from model.running import TANK, TIMER, hold_line, ic_lines, netlist_cells, running_state, tank_start  # noqa: E402
+from model.running import TANK, TIMER, ic_lines, netlist_cells, running_state, tank_start  # noqa: E402
 
 T_REF = 7.5e-9
 N_TOTAL = 24
@@ -28,7 +29,6 @@ JUMP_WINDOW = (6e-9, 10e-9)
 JUMP_TOLERANCE = 0.3e-3
 PREROLL_CYCLES = 2
 CLOSED_CYCLES = 20
-WARM_NS = 450.0
 SETTLE_CELLS = ("bias", "vco", "cp", "dcc_trim", "dcc_det")
 PHASE_STEP = 200e-12
 FREQ_STEP = 1e-3
@@ -44,6 +44,7 @@ BLOCK_BENCHES = {"vco": "benches/vco.py", "div4": "benches/div4.sp", "div47": "b
 # the divide-by-four's delay only places the behavioural settle's phase
 MODE_BENCHES = {"model": ("vco", "div47"), "loop": ("vco", "div4", "div47")}
 MODES = ("model", "loop")
+DELAY_ONLY = (".param delay_only=0", ".param delay_only=1")
 # The sequencer waits 267 reference cycles after EN whatever the start, and the vco_start row
 # holds the bias and VCO start under 2 us at every corner, so the plant starts the VCO at that
 # bound instead of running the start deck again.
@@ -71,12 +72,35 @@ def script(path):
     return module
 
 
+# The loop and model benches see the same netlist, so a deck that both run is run once a corner.
+def shared_deck(setup, deck, name, text=None):
+    text = (ROOT / deck).read_text() if text is None else text
+
+    def inputs():
+        return [shared.circuit_text(Path(setup["netlist"]).read_text()), text]
+
+    def make():
+        return spice.read_figures(spice.run(spice.bench_text(setup, text), setup["folder"], name))
+
+    return shared.once(setup, name, inputs, ("model/spice.py",), make)
+
+
+# The loop takes only the divide-by-four's delay, which the deck's first run gives.
+def delay_deck():
+    text = (ROOT / BLOCK_BENCHES["div4"]).read_text()
+    if DELAY_ONLY[0] not in text.splitlines():
+        raise RuntimeError(f"{BLOCK_BENCHES['div4']} has no line {DELAY_ONLY[0]!r}")
+    return text.replace(DELAY_ONLY[0], DELAY_ONLY[1], 1)
+
+
 # The vco bench is a script: here it settles only the corner's own state, which is all the fit reads.
 def block_bench(setup, block):
     path = ROOT / BLOCK_BENCHES[block]
     if path.suffix == ".py":
         return script(path).measure_corner(setup, complete=False)
-    return spice.run_bench(setup, BLOCK_BENCHES[block], block)
+    if block == "div4":
+        return shared_deck(setup, BLOCK_BENCHES[block], "div4_delay", delay_deck())
+    return shared_deck(setup, BLOCK_BENCHES[block], block)
 
 
 def is_block_run(block):
@@ -114,6 +138,20 @@ def detector_gain(spur, pump, vtune, vdd):
 
 def model_figures(loop):
     return {"bw_mhz": loop.bandwidth() / 1e6, "pm_deg": loop.phase_margin()}
+
+
+def fit_text(tuning):
+    return json.dumps(tuning, sort_keys=True, default=lambda value: np.asarray(value).tolist())
+
+
+def pump_measure(setup, spur, tuning):
+    """The pump measurement, made once a corner between the loop and model benches."""
+    def inputs():
+        circuit = shared.circuit_text(Path(setup["netlist"]).read_text())
+        return [circuit, (ROOT / spur.DECK).read_text(), fit_text(tuning)]
+
+    sources = ("model/spur.py", "model/fit.py", "model/measure.py", "model/spice.py")
+    return shared.once(setup, "pump", inputs, sources, lambda: spur.measure(setup, tuning))
 
 
 def project_module(name):
@@ -163,47 +201,19 @@ def slow_nodes(cells, cell="snapspread", path="xtop"):
 
 
 # The slow nodes of the tank's bias (VB behind 10 pF, the regulator's X, the tail gate filter)
-# take 350 to 450 ns to settle after start-up. The oscillator and its bias alone run there
-# at a fraction of the whole loop's cost, with s2c and skew as the tank's load.
-def warm_deck(setup, name, vtune, band, nodes):
-    vdd = setup["vdd"]
-    stop = WARM_NS * 1e-9
-    hold = f"* start-up bypass held closed\n{hold_line()}" if f"xvco.{TIMER}" in nodes else ""
-    return f"""* vco warm-up {name}
-.include {setup['header']}
-.include {setup['netlist']}
-Vdd VDD 0 {vdd}
-Vt vt 0 {vtune:.6f}
-xbias VDD 0 VDD icp ivco idcc vbp4 bias
-xvco VDD 0 VDD vt {band_pins(band)} ivco outp outn vco
-xs2c VDD 0 outp outn vcoclk s2c
-xskew VDD 0 vcoclk clk clkb skew
-xcoil outp outn 0 coil
-{hold}
-.ic {tank_start({}, vdd)}
-.options method=trap
-.tran 1p {stop:.6e} {stop - T_REF:.6e} {T_MAX:.4e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}.txt {' '.join(f"v({node})" for node in nodes)}
-.endc
-.end
-"""
-
-
-def warm_start(setup, band, vtune, nodes):
-    """Running values of the oscillator's and bias cell's slow nodes, named as in the loop deck."""
-    local = sorted(node.removeprefix("xtop.") for node in nodes if node.startswith(("xtop.xvco.", "xtop.xbias.")))
-    if not local:
-        raise RuntimeError("no internal vco or bias node found in the netlist")
-    spice.run(warm_deck(setup, "warm", vtune, band, local + TANK), setup["folder"], "warm")
-    wave = measure.read_wrdata(setup["folder"] / "warm.txt", [f"v({node})" for node in local + TANK])
-    state = running_state(wave, local + TANK)
+# take 350 to 450 ns to settle after start-up. The vco bench has settled them at the corner, on
+# the chosen band at mid-window, and at tt they lay within 0.1 mV of a 450 ns run of the
+# oscillator and its bias at the loop's VTUNE, so the calibration starts from that state.
+def warm_start(setup, nodes):
+    """The vco and bias cell's running state that the vco bench left in the folder, named as in the loop deck."""
+    state = running.read_state(Path(setup["folder"]) / running.STATE_FILE)
     # the timer starts at its operating point, where the bypass has released
     state.pop(f"xvco.{TIMER}", None)
-    return {node if node in TANK + ["amplitude"] else f"xtop.{node}": value for node, value in state.items()}
+    named = {node if node in TANK + ["amplitude"] else f"xtop.{node}": value for node, value in state.items()}
+    started = {node: value for node, value in named.items() if node in nodes or node == "amplitude"}
+    if not any(node.startswith("xtop.xvco.") for node in started):
+        raise RuntimeError("the vco bench's running state holds no node of the loop's vco")
+    return started
 
 
 def transistor_deck(setup, name, vtune, jump, band, reference_edges, close_at, stop, start, nodes=(), held=False):
@@ -505,7 +515,7 @@ def transistor_loop(setup, fitted, pump):
     tuning = fitted["fits"]["off"]
     files = [setup["netlist"]] + [ROOT / "cells" / f"{name}.sp" for name in ("div47", "dcc", "snapspread")]
     nodes = sorted(slow_nodes(netlist_cells(files))) + TANK
-    warm = warm_start(setup, tuning["band"], tuning["vlock"], nodes)
+    warm = warm_start(setup, nodes)
     vtune, jump, edges, skew, attempts, start, moved = calibrate(setup, tuning["band"], tuning["vlock"],
                                                                  tuning["kvco"], warm, nodes)
     estimate = static_offset(pump.result(), vtune, setup["vdd"], skew)
@@ -518,7 +528,6 @@ def transistor_loop(setup, fitted, pump):
                             "tx_probe_low_ps": offsets[0] * 1e12, "tx_probe_high_ps": offsets[1] * 1e12,
                             **wide_figures(probe, plan, setup["vdd"]),
                             "tx_started_nodes": len(start), "tx_start_moved_mv": moved * 1e3,
-                            "cpu_warm_s": spice.cpu_seconds(lambda path: path.name == "warm"),
                             "cpu_probe_s": spice.cpu_seconds(lambda path: path.name == "probe")}
 
 
@@ -546,7 +555,7 @@ def is_closed_run(path):
 
 def run_model(setup, fitted):
     spur, noise, ssc, lock = (project_module(name) for name in ("spur", "noise", "ssc", "lock"))
-    pump = spur.measure(setup, fitted["fits"]["off"])
+    pump = pump_measure(setup, spur, fitted["fits"]["off"])
     loop = loop_model(pump, fitted, detector_gain(spur, pump, fitted["vtune"], setup["vdd"]))
     report(model_figures(loop))
     report(pump)
@@ -559,7 +568,7 @@ def run_model(setup, fitted):
 def run_loop(setup, fitted):
     spur = project_module("spur")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pump = pool.submit(spur.measure, setup, fitted["fits"]["off"])
+        pump = pool.submit(pump_measure, setup, spur, fitted["fits"]["off"])
         transistors = pool.submit(transistor_loop, setup, fitted, pump)
         runs, close_at, calibration = transistors.result()
         slope = detector_gain(spur, pump.result(), calibration["tx_vtune_v"], setup["vdd"])

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import fit, running, spice  # noqa: E402
+from model import fit, running, shared, spice  # noqa: E402
 
 T_STEP = fit.T_STEP
 WINDOW_EDGE = fit.WINDOW_EDGE
@@ -565,10 +565,32 @@ def write_points(path, temp, readings, extra=()):
             output.write(f"{band} {point_temp:g} {vtune:.4f} {frequency / 1e9:.7f}\n")
 
 
+# The loop and model benches fit the loop to the corner's own state, which this bench settles
+# too, so the first of the three to reach it at a corner makes it for the others.
+OWN_CELLS = ("bias", "vco", "coil", "s2c")
+OWN_SOURCES = ("benches/vco.py", "model/fit.py", "model/measure.py", "model/running.py", "model/spice.py")
+
+
+def encode_own(own):
+    return {**own, "readings": [[band, vtune, frequency] for (band, vtune), frequency in own["readings"].items()]}
+
+
+def decode_own(saved):
+    readings = {(int(band), float(vtune)): frequency for band, vtune, frequency in saved["readings"]}
+    return {**saved, "centre": int(saved["centre"]), "readings": readings}
+
+
+def shared_own_state(bench):
+    def cells():
+        return [shared.cell_text(Path(bench.setup["netlist"]).read_text(), OWN_CELLS)]
+
+    return shared.once(bench.setup, "vco_own", cells, OWN_SOURCES, lambda: own_state(bench), encode_own, decode_own)
+
+
 def measure_corner(setup, complete=True):
     """Runs the bench at one corner; without complete, only the corner's own state, for the fit."""
     bench = Bench(setup)
-    own = own_state(bench)
+    own = shared_own_state(bench)
     running.write_state(bench.folder / running.STATE_FILE, started_state(own["start"], bench.started))
     figures = own_figures(bench, own)
     extra = []

@@ -105,11 +105,16 @@ def read_figures(text):
     return figures
 
 
+def bench_text(setup, text):
+    """A plain bench deck's text with the corner's header and netlist, as signoff would run it."""
+    lines = text.replace("$ROOT", str(ROOT)).splitlines()
+    includes = [f".include {Path(setup['header']).resolve()}", f".include {Path(setup['netlist']).resolve()}"]
+    return "\n".join([lines[0]] + includes + lines[1:]) + "\n"
+
+
 def bench_deck(setup, deck):
     """A plain bench deck with the corner's header and netlist, as signoff would run it."""
-    text = (ROOT / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    includes = [f".include {Path(setup['header']).resolve()}", f".include {Path(setup['netlist']).resolve()}"]
-    return "\n".join([text[0]] + includes + text[1:]) + "\n"
+    return bench_text(setup, (ROOT / deck).read_text())
 
 
 def run_bench(setup, deck, name):

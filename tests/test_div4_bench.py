@@ -26,7 +26,7 @@ def q_shape(duty, shift="0"):
 
 
 def deck(flow=2.5e9, fhigh=4.0e9, duty=0.52, divider=True, hole=1e9, flow_other=None, fhigh_other=None,
-         temp=27, other_q=True):
+         temp=27, other_q=True, delay_only=0):
     control = BENCH.read_text().split(".control", 1)[1]
     flow_other = flow if flow_other is None else flow_other
     fhigh_other = fhigh if fhigh_other is None else fhigh_other
@@ -37,6 +37,8 @@ def deck(flow=2.5e9, fhigh=4.0e9, duty=0.52, divider=True, hole=1e9, flow_other=
         f".param vdd={VDD} fin=3.2g start315=0 start45=0 flow={flow} fhigh={fhigh} hole={hole}",
         f".param flow_other={flow_other} fhigh_other={fhigh_other} tcorner={temp}",
         ".csparam vsupply={vdd}",
+        f".param delay_only={delay_only}",
+        ".csparam delays={delay_only}",
         "btemp temp 0 v={temper}",
         "vdiv vdd_div 0 {vdd}",
         "rdiv vdd_div 0 4.8k",
@@ -137,3 +139,13 @@ def test_q_missing_at_the_other_end_gives_no_range(tmp_path):
     assert result["fmin_ghz"] == pytest.approx(3.2)
     assert result["fmax_ghz"] == pytest.approx(3.2)
     assert result["duty_other_pct"] == 0
+
+
+def test_delay_only_runs_the_first_state_alone(tmp_path):
+    whole = figures(tmp_path / "whole")
+    first = figures(tmp_path / "first", delay_only=1)
+    assert whole["delay_only"] == 0 and first["delay_only"] == 1
+    assert first["q_delay_ps"] == pytest.approx(whole["q_delay_ps"], abs=0.01)
+    assert first["duty_pct"] == pytest.approx(whole["duty_pct"], abs=0.01)
+    assert first["fmax_corner_ghz"] == pytest.approx(3.2)
+    assert first["fmin_corner_ghz"] == pytest.approx(3.2)

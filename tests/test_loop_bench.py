@@ -296,3 +296,40 @@ def test_wide_is_seen_when_it_spans_the_next_reference_edge():
 def test_wide_that_falls_early_rises_early_or_misses_setup_is_not_seen(fault):
     run, plan = probe_run(**fault)
     assert bench.wide_figures(run, plan, 1.2)["tx_wide_seen"] == 0
+
+
+def test_the_loop_runs_the_divide_by_four_deck_for_its_delay_alone(monkeypatch):
+    text = bench.delay_deck()
+    assert ".param delay_only=1" in text.splitlines()
+    assert ".param delay_only=0" not in text.splitlines()
+    runs = []
+    monkeypatch.setattr(bench.spice, "run", lambda deck, folder, name: runs.append((deck, name)) or "q_delay_ps = 21.5\n")
+    assert bench.block_bench({"header": "h.spice", "netlist": "n.spice", "folder": Path("/alone")}, "div4") == {"q_delay_ps": 21.5}
+    assert runs[0][1] == "div4_delay" and ".param delay_only=1" in runs[0][0]
+
+
+def test_a_divide_by_four_deck_without_the_switch_fails(monkeypatch, tmp_path):
+    deck = tmp_path / "div4.sp"
+    deck.write_text("div4 bench\n.param fin=3.2g\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.setitem(bench.BLOCK_BENCHES, "div4", "div4.sp")
+    with pytest.raises(RuntimeError):
+        bench.delay_deck()
+
+
+def test_the_warm_start_is_the_vco_benchs_state_under_the_top_instance(tmp_path):
+    bench.running.write_state(tmp_path / bench.running.STATE_FILE, {
+        "outp": 0.41, "outn": 0.41, "amplitude": 0.77, "xvco.vb": 0.859, "xvco.tmr": 1.2,
+        "xbias.pz": 0.364, "xvco.gone": 0.5})
+    nodes = ["xtop.xvco.vb", "xtop.xvco.tmr", "xtop.xbias.pz", "xtop.xcp.dump", "outp", "outn"]
+    start = bench.warm_start({"folder": tmp_path}, nodes)
+    assert start == {"outp": 0.41, "outn": 0.41, "amplitude": 0.77, "xtop.xvco.vb": 0.859, "xtop.xbias.pz": 0.364}
+
+
+def test_the_warm_start_fails_without_the_vco_benchs_state(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench.warm_start({"folder": tmp_path}, ["xtop.xvco.vb"])
+    bench.running.write_state(tmp_path / bench.running.STATE_FILE, {"outp": 0.41, "outn": 0.41, "amplitude": 0.77,
+                                                                   "xbias.pz": 0.364})
+    with pytest.raises(RuntimeError):
+        bench.warm_start({"folder": tmp_path}, ["xtop.xvco.vb", "xtop.xbias.pz"])

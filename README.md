@@ -243,7 +243,7 @@ windows.
 | vco_start | bias, vco, coil, s2c | `vco_start_ns`, the slower of −40 and 125 °C, from EN low to a frequency within 0.1 % of its final value after the bypass releases, `release_ns` and `release_step_mhz` |
 | vco_bank | vco, coil, s2c, bias | `bank_order_errors`, neighbouring bands that do not fall in frequency as the code rises, read 4 ns after a kick from the operating point |
 | bias_start | bias | `bias_start_ns` from EN low |
-| div4 | s2c, skew, div4, bias, the first div23 and dcc_trim on Q | `fmin_ghz` and `fmax_ghz` from every start state and after three dropped cycles, the worse of the corner's temperature and the other end of the range (each printed too), `skew_ps`, `duty_pct`, `q_delay_ps` |
+| div4 | s2c, skew, div4, bias, the first div23 and dcc_trim on Q | `fmin_ghz` and `fmax_ghz` from every start state and after three dropped cycles, the worse of the corner's temperature and the other end of the range (each printed too), `skew_ps`, `duty_pct`, `q_delay_ps`, which the loop bench takes from the first run alone (`delay_only`) |
 | div47 | retime, div47 clocked through a copy of div4's output stage, pfd on FDIV | `count_errors` over P = 4 to 7 and all 16 modulus changes, `fdiv_delay_ps` |
 | lockdet | pfd, lockdet | `lockdet_errors` at UP to DN offsets of 0, ±1.25, ±1.35, ±2.5 and ±3 ns, `threshold_ns`, `hold_ns` |
 | pump | bias, pfd, cp, lf | pump current and match over VTUNE, R1, C1, C2, reset width, dead zone, net charge at three VTUNE points, `cp_enable_ns`, and the charge while CLR is held |
@@ -269,6 +269,13 @@ at the window end with less tuning. `tail_fm_khz_per_ua` is the frequency change
 taken out of the tail node. While a vco with a node `tmr` settles, 5 Ω holds `tmr` low, so its
 bias filters' bypass stays closed.
 
+The vco, loop and model benches of a corner settle the same own state of the vco, so the first
+of them to reach it makes it and the others wait and read it back (`model/shared.py`). The loop
+and model benches likewise share the div47 bench and the pump measurement. Each measurement is
+stored under `build/shared`, keyed by the corner, the model files, the cells it simulates and
+its code, so a fault's copy of the project reads back what its patch leaves unchanged. `.ci/run`
+empties the store before sign-off.
+
 The model bench (`python3 benches/loop.py model`) runs the vco bench on the corner's own
 state only and the div47 bench, fits the tuning curve of the band chosen for 3.192 GHz from
 five settled points, and runs the pump bench with the nulled
@@ -286,7 +293,8 @@ running the MASH in Icarus, a detector and pump fitted to the corner's pump benc
 filter's cells, from a preset band, VTUNE and a 1 ns phase error, once with spread off and
 once with f = 0.97 (`behav_settled`). It then runs the whole PLL on transistors. Open runs set VTUNE until FDIV
 matches the reference period, and carry the slow nodes of the bias, VCO, pump and corrector
-from run to run, so that the closed runs start settled. Three runs start from that state at
+from run to run, so that the closed runs start settled. The first open run starts the VCO and
+bias nodes from the corner's own state that the vco bench settled (`vco_state.txt`). Three runs start from that state at
 the loop's static offset, run open for two reference cycles (`preroll_drift_ps`), close the
 loop and go on for 20 reference cycles: one with no step, one with a 200 ps phase step and one
 with a 0.1 % reference frequency step. `tx_locked` asks for counts of 24 in every closed run, a
