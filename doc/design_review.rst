@@ -328,9 +328,9 @@ cases are entered under RV, after the first eight.
      - The closed runs start at the static phase that a probe run finds from the pump's own
        charge in the transistor loop, at two offsets interpolated to the null
        (``loop.tx_static_phase_ps``).
-     - Rows ``lock_typical`` and ``lock`` at every corner: spans of 3.7, 3.7 and 1.9 ps without a
-       step at tt, ss and ff, static phase −16.6, −27.4 and −5.9 ps (clean-clone CI run of
-       0750bf1).
+     - Rows ``lock_typical`` and ``lock`` at every corner: spans of 3.8, 5.8 and 2.4 ps without a
+       step at tt, ss and ff, static phase −16.4, −27.4 and −5.7 ps (clean-clone CI run of
+       2c68384).
    * - RV-15
      - The lock detector is not placed in the top cell, so WIDE never reaches the logic, and
        spread at f = 0.97 at ff comes within about 0.14 ns of its threshold.

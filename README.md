@@ -37,13 +37,13 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| VCO lowest band at the window bottom (GHz) | ≤ 3.14 | 2.986 | 2.943 | 3.021 | vco bench, clean-clone CI run of 59198f3 (timed out in the run of 0750bf1) |
-| VCO highest band at the window top (GHz) | ≥ 3.26 | 3.724 | 3.728 | 3.678 | vco bench, clean-clone CI run of 59198f3 (timed out in the run of 0750bf1) |
-| least overlap of adjacent bands (MHz) | ≥ 1 | 93.9 | 87.0 | 85.9 | vco bench, clean-clone CI run of 59198f3 (timed out in the run of 0750bf1) |
-| tuning margin for 3.192 GHz with spread, temperature and supply drift (MHz) | ≥ 0 | 39.7 | 22.1 | 20.2 | vco bench, clean-clone CI run of 59198f3 (timed out in the run of 0750bf1) |
-| VCO tail above saturation (mV) | ≥ 50 | 277.2 | 195.8 | 363.9 | vco bench, clean-clone CI run of 59198f3 (timed out in the run of 0750bf1) |
-| VCO pushing (MHz/V) | −30 to 30 | −6.0 | −12.3 | 8.7 | vco bench, clean-clone CI run of 59198f3 (timed out in the run of 0750bf1) |
-| VCO bench reading less its own settled reference (MHz) | ±2 | 1.20 | 0.54 | −1.02 | vco bench, clean-clone CI run of 59198f3 (timed out in the run of 0750bf1), references settled on their own |
+| VCO lowest band at the window bottom (GHz) | ≤ 3.14 | 2.986 | 2.943 | 3.021 | vco bench |
+| VCO highest band at the window top (GHz) | ≥ 3.26 | 3.725 | 3.728 | 3.677 | vco bench |
+| least overlap of adjacent bands (MHz) | ≥ 1 | 93.9 | 87.0 | 86.0 | vco bench |
+| tuning margin for 3.192 GHz with spread, temperature and supply drift (MHz) | ≥ 0 | 39.7 | 22.0 | 20.2 | vco bench |
+| VCO tail above saturation (mV) | ≥ 50 | 277.3 | 195.8 | 363.9 | vco bench |
+| VCO pushing (MHz/V) | −30 to 30 | −5.8 | −12.3 | 7.3 | vco bench |
+| VCO bench reading less its own settled reference (MHz) | ±2 | 1.20 | 0.73 | −1.00 | vco bench, references settled on their own |
 | VCO bands out of order in the bank code | 0 | 0 | 0 | 0 | vco_bank bench, from the operating point |
 | bias start from EN (ns) | ≤ 2000 | 47.4 | 60.0 | 38.8 | bias_start bench |
 | bias and VCO start from EN, slower of −40 and 125 °C (ns) | ≤ 2000 | 588 | 1028 | 516 | vco_start bench |
@@ -74,14 +74,14 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 | largest trim step, both temperature ends (ps) | ≤ 3 | 1.76 | 2.26 | 1.51 | dcc_trim bench |
 | duty error with the code held at the other temperature end (%) | reported | 0.79 | 1.28 | 0.57 | dcc_trim bench |
 | transistor loop holds lock (tx_locked) | 1 | 1 | 1 | 1 | loop bench, transistors |
-| run without a step, largest less smallest error over 20 cycles (ps) | < 10 | 3.7 | 3.7 | 1.9 | loop bench, transistors |
-| static phase, FDIV less REF, from the pump's charge (ps) | reported | −16.6 | −27.4 | −5.9 | loop bench, transistors, probe run |
-| open pre-roll drift (ps a cycle) | < 1 | −0.06 | −0.09 | −0.19 | loop bench, transistors |
+| run without a step, largest less smallest error over 20 cycles (ps) | < 10 | 3.8 | 5.8 | 2.4 | loop bench, transistors |
+| static phase, FDIV less REF, from the pump's charge (ps) | reported | −16.4 | −27.4 | −5.7 | loop bench, transistors, probe run |
+| open pre-roll drift (ps a cycle) | < 1 | −0.10 | 0.04 | −0.08 | loop bench, transistors |
 | WIDE seen after REF 2.5 ns early (tx_wide_seen) | 1 | 1 | 1 | 1 | loop bench, transistors, probe run |
-| phase-step loop-gain error, model against transistors (%) | ≤ 20 | 5.6 | 5.5 | 0.2 | loop bench, transistors and model |
-| frequency-step loop-gain error, model against transistors (%) | ≤ 20 | 3.2 | 6.6 | 10.0 | loop bench, transistors and model |
-| fit lock VTUNE less the transistor loop's (mV) | ±20 | 3.1 | 1.4 | 6.5 | loop bench, fit against transistors |
-| supply power, corrector included (mW) | ≤ 90 at tt | 5.92 | 5.02 | 6.88 | loop bench, transistors |
+| phase-step loop-gain error, model against transistors (%) | ≤ 20 | 5.3 | 5.3 | 0.1 | loop bench, transistors and model |
+| frequency-step loop-gain error, model against transistors (%) | ≤ 20 | 2.8 | 6.6 | 8.5 | loop bench, transistors and model |
+| fit lock VTUNE less the transistor loop's (mV) | ±20 | 3.8 | 2.0 | 7.1 | loop bench, fit against transistors |
+| supply power, corrector included (mW) | ≤ 90 at tt | 5.92 | 5.01 | 6.88 | loop bench, transistors |
 | behavioural loop settles, spread off and f = 0.97 | 1 | 1 | 1 | 1 | loop bench, behavioural |
 | behavioural settle, thirds of the last 2 µs, spread off / f = 0.97 (ps) | < 10 | 0.32 / 2.00 | 2.51 / 2.86 | 2.30 / 1.19 | loop bench, behavioural, detector and pump fitted to the pump bench |
 | largest UP to DN difference with spread, whole run / last 2 µs (ns) | reported | 1.50 / 1.23 | 1.50 / 1.23 | 1.55 / 1.23 | loop bench, behavioural |
@@ -89,13 +89,9 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 
 The reference in the jitter budget is an assumed crystal oscillator of −140 dBc/Hz at 10 kHz
 with a −155 dBc/Hz floor. With the tail gate and VB filtered near 5 and 9 kHz, the VCO gives
-0.24 ps of the 0.60 ps at tt, and the divide-by-four and corrector outside the loop (0.38 ps)
-lead, ahead of the detector (0.24 ps) and the dividers in the loop (0.23 ps), in the run of
-59198f3. The figures in this section are from the clean-clone CI run of commit 0750bf1, except
-the vco bench's rows. In that run the vco bench did not finish within its 30 minutes of wall
-time at any corner, beside the loop and model benches, so its rows are from the run of 59198f3
-and its time-out is now 75 minutes. The VCO cell is unchanged since then, and so is the bias
-cell's IVCO. Every VCO
+0.24 ps of the 0.60 ps at tt, and the divide-by-four and corrector outside the loop (0.36 ps)
+lead, ahead of the detector (0.24 ps) and the dividers in the loop (0.23 ps). The figures in
+this section are from the clean-clone CI run of commit 2c68384. Every VCO
 figure is read from the running state of its own supply and temperature, the noise model's
 included. The tail reference holds the tail current within about 3 % from −40 to 125 °C at tt
 and ff, which halved the bands' drift with temperature.
@@ -127,9 +123,8 @@ make test       # builds the Verilog-A and the behavioural counter, then runs th
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list, `signoff/pending`, which CI prints. CI
 prints its own CPU time at its end, against a budget of 200 CPU-minutes. The clean-clone run of
-commit 0750bf1 took 80 minutes on 8 cores and 423.1 CPU-minutes, and ended in SIGNOFF FAIL
-because the vco bench met its 30-minute time-out at every corner. The time-out is now 75
-minutes, and the overrun stands in `signoff/pending` as `ci_budget`.
+commit 2c68384 ended in SIGNOFF OPEN with only the flow's five rows open, and took 34 minutes on
+8 cores and 180.0 CPU-minutes.
 
 | target | runs |
 |---|---|
@@ -346,6 +341,7 @@ The drawn cell's speed was set by its clock wiring and its storage nodes, and th
 ## Pending work
 
 `signoff/pending` lists every unmet row and every part not built, with its reason. The open
-parts are the logic's OpenROAD flow, the datasheet and the crossing-corner run, and CI runs over
-its CPU budget. Design failures
+parts are the logic's OpenROAD flow, the datasheet and the crossing-corner run. The vco bench
+costs more than its share of CI, and the tail gate's leakage moves the locked VCO after the
+bypass opens. Design failures
 met so far are in `doc/notes/`, and the review findings are in `doc/design_review.rst`.

@@ -21,3 +21,8 @@ figures of the run of 59198f3 to the last digit shown (2.986 and 3.7246 GHz, 93.
 39.7 MHz of tuning margin, −5.84 MHz/V, settle_err 1.20 MHz), but the bench took 1693 CPU-s and
 19 minutes, where its earlier runs took 867 to 1030 CPU-s. Whether the machine or the bias cell's
 added load on the pump reference node made it slower was not found.
+
+Later the vco_start deck, which holds the same bias and VCO cells, was run at ss on the cells of
+0750bf1 and on those of the commit before it, side by side on an idle machine. It took 745 and
+734 CPU-s with the same start times (1028 and 1026 ns), so the bias cell's added load does not
+slow these benches. On that machine the vco bench at tt took 1303 CPU-s.
