@@ -414,3 +414,116 @@ entered under VP.
      - Timer runs with EN low for one reference cycle at every process, both temperature ends
        and both supply ends (doc/notes/vco-quiet-tail.md), and logic case
        ``restart_at_start_end``.
+
+A review of the quiet VCO worked it at its limits with short runs from its running state and
+from off, at tt, at ss −40 °C 1.14 V and at ff 125 °C 1.26 V. Its cases continue the RV series.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-17
+     - Above the bias filters' corner the VCO follows its supply: a 60 mV step from the
+       running state moves it by −94, −47 and −149 MHz/V at tt, ss and ff, while the pushing
+       row reads only settled states. About 5 pF of the tail gate's Cgd returns to TAIL, so VG
+       follows VDD by 97 % and VSG moves 2 mV.
+     - major
+     - VG must follow VDD within about 1 % at MHz with the filters kept. A tail plan (a tail
+       eight times narrower, 250 pF from VG to VDD, a folded reference) was reviewed before its
+       design (cases TR below); it is not designed yet.
+     - Not covered yet: a fast pushing row on 20 mV steps from the running state with the
+       bypass open comes with the new tail.
+   * - RV-18
+     - The tail gate's thin oxide leaks 13 nA at tt and 39 nA at ff 125 °C through R_T, so VG
+       settles up to 5.9 mV above TD after the bypass opens, about +14 MHz at ff 125 °C, and
+       about +8.7 MHz of it arrives after lock.
+     - major
+     - R_T and C changed together for an offset of at most 1 mV at ff 125 °C, in the tail
+       plan (R_T 36 kΩ, C to VDD), not designed yet.
+     - Pending row ``vco_gate_leak``.
+   * - RV-19
+     - At ss −40 °C 1.14 V the bypass switch of R_T has 61 mV of overdrive, so VG stays
+       3.0 mV above TD during the bypass and relaxes over about 44 µs after the release.
+     - minor
+     - A switch that conducts at every crossing. The tail plan's replica-diode bypass does
+       not meet its release target yet (TR-3).
+     - Not covered yet.
+   * - RV-20
+     - The noise model took the tank node's ISF mean from the kicks (−0.70e−4 rad/fC at tt),
+       while ±20 µA steps into the tank give −1.66e−4 and −1.85e−4. The core's flicker
+       upconversion is a near-cancellation of the tank's mean against the tail's.
+     - minor
+     - The tank node's mean from ±20 µA pulses at the end of the ISF run, as the tail's; a
+       pulse from TAIL into OUTP, both signs, checks the pair's difference within 20 %.
+     - The model bench's ``isf_pair0_*`` figures at every corner and the known-answer tests
+       in ``tests/test_noise.py``.
+   * - RV-21
+     - The output path's edge noise added every VDD/2 crossing of every switching net in one
+       CK period (84 at tt) and called the sum one CK edge; the feedback divider's term summed
+       a whole FDIV period (48). The output term led the budget, 0.36 of 0.60 ps at tt.
+     - minor
+     - Only the crossings on the path to the last rising CK edge (17 at tt) and to the FDIV
+       edge (2), traced back through the stages.
+     - Rows ``jitter`` and ``vco_noise`` at every corner, the paths in ``noise_paths.txt`` and
+       a chain with a known answer in ``tests/test_noise.py``.
+
+The tail plan that answers RV-17 to RV-19 (the tail and its diode eight times narrower at
+L 2 µm, 250 pF of cap_cmim from VG to VDD, R_T of 36 kΩ, the hold-off device on TD, a folded
+reference, and a replica-diode bypass) was reviewed before its design by a reviewer who had
+only the requirements and the plan, with own reduced decks of the kit's devices that
+reproduced the plan's figures. Its cases are entered under TR. The plan's short decks give
+0.35 to 0.39 % of VG error against VDD at 1 MHz, an estimated −12 to −22 MHz/V for the supply
+step and 0.87 mV of leakage offset at ff 125 °C, before the bypass devices are added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 9 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TR-1
+     - The released bypass's off switches leak into VG and return through R_T: at ff 125 °C
+       the offset rises from 0.84 to 8.1 mV against 1 mV, about 9 MHz.
+     - major
+     - Clamp the switches' middle nodes to TD after the release (1.6 mV in the reviewer's
+       deck), and shrink the large bypass devices or take R_T near 20 kΩ (+0.3 dB of tail
+       noise).
+     - The offset printed at ff 125 °C at both supply ends with the whole bypass in place,
+       and the fs and sf processes at 125 °C.
+   * - TR-2
+     - The bypass's 800 µm sink drain on VG loads it toward VSS, so the VG error at 1 MHz
+       rises from 0.31 to 0.46 % and the ff supply step reads −30.6 to −35.6 MHz/V.
+     - major
+     - Keep every large bypass device off VG. Find the 7 to 13 MHz/V that the plan's decks
+       leave unexplained first; if it is near 13, C grows to 350 to 550 pF.
+     - The supply step from the running state with the bypass released and its devices in
+       the netlist, at ff and ff 125 °C at both supply ends.
+   * - TR-3
+     - The bypass's release moves VG by 2.7 to 5.5 mV even with both legs opened on one
+       edge, 9 to 18 times the plan's 0.3 mV; at ff 125 °C about 2.1 MHz is left at lock.
+     - major
+     - Both legs from one edge through matched drivers, then a staged release through a
+       replica scaled to about a tenth. Not shown yet.
+     - A release transient at ss −40 °C and ff 125 °C at 1.14 V, VG 0.3 µs after the
+       release against its settled value, and the vco_start bench at both temperature ends.
+   * - TR-4
+     - The release near 1.1 µs comes before the folded reference settles at ss −40 °C
+       (about 1.5 µs), which freezes about 60 µA of tail shortfall, 4.4 MHz.
+     - minor
+     - Release on a settled reference, or a faster reference, within the 2 µs wait.
+     - vco_start from EN at ss −40 °C and ff 125 °C, printing the tail current at the
+       release and at 2 µs.
+   * - TR-5
+     - The plan gives two settled tail currents at ss −40 °C, 1.63 and 1.38 mA.
+     - minor
+     - One settled tail current a corner from one netlist, used for the tuning margin, the
+       headroom and the start.
+     - The tail current printed by the vco bench at every corner.

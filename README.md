@@ -276,10 +276,16 @@ state only and the div47 bench, fits the tuning curve of the band chosen for 3.1
 five settled points, and runs the pump bench with the nulled
 spur runs of `model/spur.py`. The loop model `model/loop.py` takes the pump's charge slope, R1,
 C1, C2 and the varactor's capacitance, and gives the bandwidth and phase margin. The noise
-budget `model/noise.py` weights `.noise` of each source with the VCO's impulse sensitivity
-function from charge kicks in one transient, and shapes each through the loop. The kick
-transient starts from the running state that the vco bench leaves in its folder
-(`vco_state.txt`), with the bypass held, at the fit's lock VTUNE. The spread
+budget (`model/noise.py`) weights `.noise` of each source (`model/sources.py`,
+`model/edges.py`) with the VCO's impulse sensitivity function (`model/isf.py`), and shapes each
+through the loop. The ISF's shape comes from charge kicks in one transient, and the mean
+sensitivity of the tail and of the tank node, which sets the upconversion of their slow noise,
+from ±20 µA current pulses at the end of the same run. A pulse from TAIL into OUTP checks the
+pair's difference (`isf_pair0_*`). The transient starts from the running state that the vco
+bench leaves in its folder (`vco_state.txt`), with the bypass held, at the fit's lock VTUNE. The
+edge noise of the output path and of the feedback divider counts only the crossings on the path
+to the last rising CK edge and to the FDIV edge, traced back through the stages
+(`noise_paths.txt`). The spread
 comes from the RTL profile and MASH in Icarus through the loop model (`model/ssc.py`), and the
 lock time from the RTL against the plant with the corner's fitted bands (`model/lock.py`).
 
