@@ -42,9 +42,45 @@ class StopRule:
 # settle lengths and stop rules
 SETTLE_START = StopRule(least=200e-9, chunk=25e-9, most=800e-9, tolerance=100e3, quiet=2)
 SETTLE_STATE = StopRule(least=50e-9, chunk=25e-9, most=600e-9, tolerance=100e3, quiet=2)
-REFERENCE = StopRule(least=200e-9, chunk=25e-9, most=1000e-9, tolerance=100e3, quiet=2)
 TRACE_CYCLES = 16
 TRACE_WINDOW = 6e-9
+
+
+@dataclass(frozen=True)
+class ApproachRule:
+    """A reference runs in chunks and reads the frequency over `cycles` at the end of each. The
+    means of the last three groups of `group` chunks give the final frequency of a geometric
+    approach, or the last group's mean once it moves less than `floor` (Hz) from the one before.
+    An estimate further than `reach` from the last group's mean does not count, because its error
+    grows with what is left of the approach. The run stops past `least` once the estimate has
+    stayed within `tolerance` of one value for `quiet` chunks in a row; past `most` it has not
+    settled."""
+    least: float
+    chunk: float
+    most: float
+    tolerance: float
+    quiet: int
+    group: int
+    floor: float
+    ratio: float
+    reach: float
+    cycles: int
+    window: float
+
+
+REFERENCE = ApproachRule(least=350e-9, chunk=25e-9, most=1000e-9, tolerance=50e3, quiet=2, group=3,
+                         floor=20e3, ratio=0.85, reach=2e6, cycles=64, window=22e-9)
+
+# The move of the operating point puts the bias nodes of a state at another temperature within
+# 0.1 mV of their running values, but not the tail node, which runs tens of mV away. The tail
+# jumps most of the way in the first 25 ns and kicks the tail gate through the mirror's
+# capacitance, which then takes about 300 ns to recover. A lead-in run records the tail at three
+# chunk ends, and the settle starts from the prediction with the tail carried on to its end.
+TAIL = "xvco.tail"
+LEAD_IN = 75e-9
+LEAD_IN_CHUNK = 25e-9
+LEAD_IN_MOVE = 1e-3
+LEAD_IN_RATIOS = (0.5, 0.9)
 
 # point reading: the bank and varactor gates settle in about 3 ns after the start
 POINT_FROM = 4e-9
@@ -95,6 +131,57 @@ def settled(trace, rule):
         return False
     anchor = trace[-rule.quiet - 1][1]
     return all(abs(frequency - anchor) < rule.tolerance for _, frequency in trace[-rule.quiet:])
+
+
+def approach_estimate(means, rule):
+    """Final frequency from the chunk means so far, or None while they do not approach it geometrically."""
+    size = rule.group
+    if len(means) < 3 * size:
+        return None
+    early, middle, late = [sum(means[len(means) - size * (3 - index):][:size]) / size for index in range(3)]
+    near, far = late - middle, middle - early
+    if abs(near) < rule.floor:
+        return late
+    if far == 0 or not 0 < near / far < rule.ratio:
+        return None
+    ratio = near / far
+    rest = near * ratio / (1 - ratio)
+    return late + rest if abs(rest) <= rule.reach else None
+
+
+def approach_settled(trace, rule):
+    """The estimate at the end of a (time, chunk mean) trace if the rule stops there, else None."""
+    anchor, quiet, estimate = None, 0, None
+    for index in range(len(trace)):
+        estimate = approach_estimate([frequency for _, frequency in trace[:index + 1]], rule)
+        if estimate is None:
+            anchor, quiet = None, 0
+        elif anchor is not None and abs(estimate - anchor) < rule.tolerance:
+            quiet += 1
+        else:
+            anchor, quiet = estimate, 0
+    if not trace or trace[-1][0] < rule.least - 1e-12 or quiet < rule.quiet:
+        return None
+    return estimate
+
+
+def carried_on(records, nodes, move=LEAD_IN_MOVE, ratios=LEAD_IN_RATIOS):
+    """The last of three records, with each of nodes that moved by at least `move` and then
+    approached its end geometrically carried on to that end."""
+    if len(records) != 3:
+        raise ValueError(f"{len(records)} records, three are needed")
+    first, middle, last = records
+    state = dict(last)
+    for node in nodes:
+        far, near = middle[node] - first[node], last[node] - middle[node]
+        if not (np.isfinite(far) and np.isfinite(near)):
+            raise ValueError(f"{node} is not a number in a record")
+        if abs(far) < move:
+            continue
+        ratio = near / far
+        if ratios[0] < ratio < ratios[1]:
+            state[node] = last[node] + near * ratio / (1 - ratio)
+    return state
 
 
 def choose_centre(low, high, target=F_CENTRE):
@@ -303,16 +390,144 @@ while done = 0
 end
 delete all"""]
     if dump:
-        lines.append(f"""let vd = v(outp) - v(outn)
+        lines.append(crossing_lines(dump))
+    return "\n".join(lines)
+
+
+def crossing_lines(dump, record=None):
+    """Amplitude and every dumped node at the tank's last falling zero crossing, printed as
+    amplitude and s_N, or under the record's name when one is given."""
+    amplitude = f"{record}_amplitude" if record else "amplitude"
+    lines = [f"""let vd = v(outp) - v(outn)
 meas tran crossing when vd=0 fall=last
 let window_start = crossing - {TRACE_WINDOW}
 meas tran top max vd from=$&window_start to=$&crossing
 meas tran bottom min vd from=$&window_start to=$&crossing
-let amplitude = (top - bottom)/2
-print amplitude""")
-        for index, node in enumerate(dump):
-            lines.append(f"meas tran s_{index} find v({node}) at=$&crossing\nprint s_{index}")
+let {amplitude} = (top - bottom)/2
+print {amplitude}"""]
+    for index, node in enumerate(dump):
+        lines.append(f"meas tran s_{index} find v({node}) at=$&crossing")
+        if record:
+            lines.append(f"let {record}_{index} = s_{index}")
+        lines.append(f"print {record or 's'}_{index}")
     return "\n".join(lines)
+
+
+def lead_in_control(state, length, dump):
+    first = length - 2 * LEAD_IN_CHUNK
+    return f"""option temp = {state.temp}
+let records = 0
+let stopat = {first:.4e}
+stop when time > $&stopat
+tran {T_STEP:.4e} {length:.4e} 0 {T_STEP:.4e}
+while records < 3
+{crossing_lines(dump, "lead")}
+  let records = records + 1
+  if records < 3
+    delete all
+    let stopat = stopat + {LEAD_IN_CHUNK}
+    stop when time > $&stopat
+    resume
+  end
+end
+delete all"""
+
+
+def read_records(text, nodes):
+    """The three records of a lead-in run, each with every node and the amplitude."""
+    values = printed(text)
+    names = [f"lead_{index}" for index in range(len(nodes))] + ["lead_amplitude"]
+    counts = {len(values.get(name, [])) for name in names}
+    if counts != {3}:
+        raise spice.SimulationError(f"a lead-in gave {sorted(counts)} records, not 3")
+    return [{node: values[f"lead_{index}"][record] for index, node in enumerate(nodes)}
+            | {"amplitude": values["lead_amplitude"][record]} for record in range(3)]
+
+
+def reference_control(state, rule):
+    size = rule.group
+
+    def group(first):
+        return "(" + " + ".join(f"mean_{index}" for index in range(first, first + size)) + f")/{size}"
+
+    history = [f"let mean_{index} = 0" for index in range(3 * size)]
+    shift = [f"  let mean_{index} = mean_{index - 1}" for index in range(3 * size - 1, 0, -1)]
+    return "\n".join([f"option temp = {state.temp}", *history] + [f"""let means = 0
+let quiet = 0
+let anchor = 0
+let anchored = 0
+let done = 0
+let stopat = {rule.chunk}
+stop when time > $&stopat
+tran {T_STEP:.4e} {rule.most:.4e} 0 {T_STEP:.4e}
+while done = 0
+  let vd = v(outp) - v(outn)
+  let trace_time = time[length(time) - 1]
+  let window_start = trace_time - {rule.window}
+  meas tran span trig vd val=0 rise=1 td=$&window_start targ vd val=0 rise={rule.cycles + 1} td=$&window_start
+  let trace_hz = {rule.cycles}/span
+  print trace_time
+  print trace_hz"""] + shift + [f"""  let mean_0 = trace_hz
+  let means = means + 1
+  let valid = 0
+  if means >= {3 * size}
+    let late = {group(0)}
+    let middle = {group(size)}
+    let early = {group(2 * size)}
+    let near = late - middle
+    let far = middle - early
+    if abs(near) < {rule.floor}
+      let estimate = late
+      let valid = 1
+    else
+      if abs(far) > 0
+        let ratio = near/far
+        if ratio > 0
+          if ratio < {rule.ratio}
+            let rest = near*ratio/(1 - ratio)
+            if abs(rest) <= {rule.reach}
+              let estimate = late + rest
+              let valid = 1
+            end
+          end
+        end
+      end
+    end
+  end
+  if valid = 1
+    if anchored = 1
+      if abs(estimate - anchor) < {rule.tolerance}
+        let quiet = quiet + 1
+      else
+        let quiet = 0
+        let anchor = estimate
+      end
+    else
+      let quiet = 0
+      let anchor = estimate
+      let anchored = 1
+    end
+  else
+    let quiet = 0
+    let anchored = 0
+  end
+  if quiet >= {rule.quiet}
+    if stopat >= {rule.least}
+      let done = 1
+    end
+  end
+  if done = 0
+    if stopat >= {rule.most}
+      let done = 2
+    else
+      delete all
+      let stopat = stopat + {rule.chunk}
+      stop when time > $&stopat
+      resume
+    end
+  end
+end
+delete all"""])
 
 
 class Bench:
@@ -340,23 +555,34 @@ class Bench:
     def run(self, name, text):
         return spice.run(text, self.folder, name)
 
-    def settle(self, name, state, band, vtune, start, rule):
-        """Settles the fixture at one point, from the operating point (start None) or a state."""
+    def lead_in(self, name, state, band, vtune, start):
+        """The start with its tail node carried on from a lead-in run."""
+        body = fixture(state.vdd, band, vtune, self.hold) + "\n\n" + start_lines(start, self.started)
+        text = self.run(name, deck(self.setup, f"lead-in {name}", body, lead_in_control(state, LEAD_IN, self.nodes)))
+        return start | {TAIL: carried_on(read_records(text, self.nodes), [TAIL])[TAIL]}
+
+    def settle(self, name, state, band, vtune, start, rule, lead_in=False):
+        """Settles the fixture at one point, from the operating point (start None) or a state,
+        after a lead-in if asked."""
+        if lead_in:
+            start = self.lead_in(f"{name}_lead", state, band, vtune, start)
         body = fixture(state.vdd, band, vtune, self.hold) + "\n\n" + start_lines(start, self.started)
         text = self.run(name, deck(self.setup, f"settle {name}", body, settle_control(state, rule, self.nodes)))
         trace = read_trace(text)
         if not settled(trace, rule):
             raise spice.SimulationError(f"{name}: the frequency still moved after {trace[-1][0] * 1e9:.0f} ns")
-        return read_state(text, self.nodes) | {"frequency": trace[-1][1], "length": trace[-1][0]}
+        length = trace[-1][0] + (LEAD_IN if lead_in else 0.0)
+        return read_state(text, self.nodes) | {"frequency": trace[-1][1], "length": length}
 
     def reference(self, name, state, band, vtune):
-        """A point settled to steady state on its own, from the operating point and the kick."""
+        """A point settled on its own from the operating point and the kick, read as the end of its approach."""
         body = fixture(state.vdd, band, vtune, self.hold) + "\n\n" + KICK
-        text = self.run(name, deck(self.setup, f"reference {name}", body, settle_control(state, REFERENCE, [])))
+        text = self.run(name, deck(self.setup, f"reference {name}", body, reference_control(state, REFERENCE)))
         trace = read_trace(text)
-        if not settled(trace, REFERENCE):
-            raise spice.SimulationError(f"{name}: the frequency still moved after {trace[-1][0] * 1e9:.0f} ns")
-        return trace[-1][1], trace[-1][0]
+        estimate = approach_settled(trace, REFERENCE)
+        if estimate is None:
+            raise spice.SimulationError(f"{name}: the approach was not steady after {trace[-1][0] * 1e9:.0f} ns")
+        return estimate, trace[-1][0]
 
     def operating_point(self, name, state, band, vtune):
         body = fixture(state.vdd, band, vtune, self.hold)
@@ -495,7 +721,8 @@ def other_state(bench, own, state, centre, bands, pushing):
     vlow, vmid, vhigh = bench.vlow, bench.vmid, bench.vhigh
     label = state.label
     start = bench.predicted(f"vco_{label}", own["start"], state, centre, vmid)
-    settle = bench.settle(f"vco_{label}_settle", state, centre, vmid, start, SETTLE_STATE)
+    lead_in = state.temp != bench.own.temp
+    settle = bench.settle(f"vco_{label}_settle", state, centre, vmid, start, SETTLE_STATE, lead_in)
     points = [(band, vtune) for band in bands for vtune in (vlow, vhigh)]
     if pushing:
         points.append((centre, vmid))

@@ -65,6 +65,104 @@ def test_stop_rule_does_not_stop_on_a_start_up_overshoot():
     assert not bench.settled([], RULE)
 
 
+APPROACH = bench.ApproachRule(least=350e-9, chunk=25e-9, most=1000e-9, tolerance=50e3, quiet=2, group=3,
+                              floor=20e3, ratio=0.85, reach=2e6, cycles=64, window=22e-9)
+
+
+def approach(final, step, tau=100e-9, chunks=40):
+    return [(25e-9 * k, final - step * math.exp(-25e-9 * k / tau)) for k in range(1, chunks + 1)]
+
+
+@pytest.mark.parametrize("step", [6e6, -6e6])
+def test_approach_estimate_finds_the_end_of_a_rise_or_a_fall(step):
+    means = [frequency for _, frequency in approach(3.24e9, step, chunks=10)]
+    assert bench.approach_estimate(means, APPROACH) == pytest.approx(3.24e9, abs=1e3)
+    assert abs(3.24e9 - means[-1]) > 0.4e6
+
+
+def test_approach_estimate_needs_nine_chunks_and_a_geometric_approach():
+    means = [frequency for _, frequency in approach(3.24e9, 6e6, chunks=10)]
+    assert bench.approach_estimate(means[:8], APPROACH) is None
+    assert bench.approach_estimate(means[:9], APPROACH) == pytest.approx(3.24e9, abs=1e3)
+    ramp = [3.2e9 + 1e6 * k for k in range(10)]
+    assert bench.approach_estimate(ramp, APPROACH) is None
+    assert bench.approach_estimate(list(reversed(means)), APPROACH) is None
+    assert bench.approach_estimate(means[:-1] + [math.nan], APPROACH) is None
+    far_off = [frequency for _, frequency in approach(3.24e9, 60e6, chunks=10)]
+    assert bench.approach_estimate(far_off, APPROACH) is None
+    assert bench.approach_estimate([frequency for _, frequency in approach(3.24e9, 60e6, chunks=30)], APPROACH) \
+        == pytest.approx(3.24e9, abs=1e3)
+    still = [3.24e9 + 5e3 * (-1) ** k for k in range(9)]
+    assert bench.approach_estimate(still, APPROACH) == pytest.approx(3.24e9 + 5e3 / 3)
+
+
+def test_approach_stops_once_the_estimate_holds_past_the_least_length():
+    trace = approach(3.24e9, 6e6)
+    stops = [length for length in range(1, 41) if bench.approach_settled(trace[:length], APPROACH) is not None]
+    # steady from the ninth chunk on, so the first stop is at the least length of 350 ns
+    assert stops[0] == 14
+    assert bench.approach_settled(trace[:14], APPROACH) == pytest.approx(3.24e9, abs=1e3)
+    ramp = [(25e-9 * k, 3.2e9 + 1e6 * k) for k in range(1, 41)]
+    assert bench.approach_settled(ramp, APPROACH) is None
+    assert bench.approach_settled([], APPROACH) is None
+    jump = trace[:13] + [(350e-9, trace[12][1] + 2e6)]
+    assert bench.approach_settled(jump, APPROACH) is None
+
+
+def test_reference_deck_follows_the_rule():
+    control = bench.reference_control(bench.State(1.2, 27.0), APPROACH)
+    assert "tran 6.2500e-12 1.0000e-06 0 6.2500e-12" in control
+    assert "rise=65 td=$&window_start" in control and "let trace_hz = 64/span" in control
+    assert "let late = (mean_0 + mean_1 + mean_2)/3" in control
+    assert "let early = (mean_6 + mean_7 + mean_8)/3" in control
+    assert "if ratio < 0.85" in control and "if abs(near) < 20000.0" in control
+    assert "if abs(rest) <= 2000000.0" in control and "let estimate = late + rest" in control
+    assert "if stopat >= 3.5e-07" in control and "if quiet >= 2" in control
+
+
+def lead_in_records(ratio=0.75):
+    return [{"xvco.tail": 0.742 - 0.060 * ratio ** k, "xvco.vg": 0.8705 + 0.006 * ratio ** k,
+             "xvco.gn": 0.927 + 0.004 * 0.1 ** k, "xvco.vb": 0.8871 + 0.0002 * ratio ** k,
+             "outp": 0.4 + 0.01 * k, "amplitude": 0.77 + k} for k in range(3)]
+
+
+def test_carried_on_takes_each_geometric_node_to_its_end_from_either_side():
+    records = lead_in_records()
+    state = bench.carried_on(records, ["xvco.tail", "xvco.vg", "xvco.gn", "xvco.vb"])
+    assert state["xvco.tail"] == pytest.approx(0.742, abs=1e-9)
+    assert state["xvco.vg"] == pytest.approx(0.8705, abs=1e-9)
+    # a node that settled faster than the chunks, or moved less than 1 mV, keeps its last record
+    assert state["xvco.gn"] == records[-1]["xvco.gn"]
+    assert state["xvco.vb"] == records[-1]["xvco.vb"]
+    assert state["outp"] == records[-1]["outp"] and state["amplitude"] == records[-1]["amplitude"]
+    assert bench.carried_on(records, ["xvco.vg"])["xvco.tail"] == records[-1]["xvco.tail"]
+
+
+def test_carried_on_keeps_a_ramp_and_refuses_bad_records():
+    ramp = [{"xvco.tail": 0.70 + 0.01 * k, "amplitude": 0.77} for k in range(3)]
+    assert bench.carried_on(ramp, ["xvco.tail"]) == ramp[-1]
+    with pytest.raises(ValueError):
+        bench.carried_on(lead_in_records()[:2], ["xvco.tail"])
+    records = lead_in_records()
+    records[-1]["xvco.tail"] = math.nan
+    with pytest.raises(ValueError):
+        bench.carried_on(records, ["xvco.tail"])
+
+
+def test_lead_in_records_are_read_in_order_and_must_be_three():
+    text = "".join(f"lead_amplitude = {0.7 + k / 100}\ns_0 = 9.4e-01\nlead_0 = {0.94 + k / 1000}\n" for k in range(3))
+    records = bench.read_records(text, ["xvco.vb"])
+    assert [record["xvco.vb"] for record in records] == pytest.approx([0.94, 0.941, 0.942])
+    assert records[2]["amplitude"] == pytest.approx(0.72)
+    with pytest.raises(spice.SimulationError):
+        bench.read_records(text.rsplit("lead_amplitude", 1)[0], ["xvco.vb"])
+    with pytest.raises(spice.SimulationError):
+        bench.read_records(text, ["xvco.vb", "xvco.tail"])
+    control = bench.lead_in_control(bench.State(1.2, 27.0), 75e-9, ["xvco.vb"])
+    assert "let stopat = 2.5000e-08" in control and "tran 6.2500e-12 7.5000e-08 0 6.2500e-12" in control
+    assert "let lead_0 = s_0" in control and "print lead_amplitude" in control
+
+
 def test_trace_and_state_are_read_from_the_log():
     text = ("ta                  =  2.003e-07\ntrace_time = 2.0e-07\ntrace_hz = 3.2296e+09\n"
             "trace_time = 2.25e-07\ntrace_hz = 3.22965e+09\namplitude = 7.79e-01\n"

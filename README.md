@@ -253,16 +253,22 @@ supply and temperature. A state is the corner's own, each of 1.14, 1.20 and 1.26
 corner's temperature, or −40 °C or 125 °C at the corner's supply. The corner's state settles
 from the operating point at band 10 and mid-window, and the bank is swept from it. The band
 chosen for 3.192 GHz is then settled from that state, and every other state from it moved by
-the change in the operating point. A settle runs in 25 ns chunks until the frequency stays
-within 100 kHz for two chunks, and records every vco and bias node at the tank's last falling
-zero crossing. Each point starts there by `.ic` (the bank's nodes and the bypass timer `tmr`
-from the operating point) and is read from 4 ns on. `pushing_mhz_per_v` is the steeper of the
-two slopes between neighbouring supplies at mid-window. `settle_err_mhz` is the largest
-difference between a reading and a reference run of the same point that settles from the
-operating point on its own, at both window ends of the chosen band and, for every other state,
-at the window end with less tuning. `tail_fm_khz_per_ua` is the frequency change for 20 µA
-taken out of the tail node. While a vco with a node `tmr` settles, 5 Ω holds `tmr` low, so its
-bias filters' bypass stays closed.
+the change in the operating point. That move misses only the tail node's running level, by tens
+of mV at the other temperatures, so each of those states first runs 75 ns and starts its settle
+with the tail carried on along the approach that the last three chunk ends show. A settle runs
+in 25 ns chunks until the frequency stays within 100 kHz for two chunks, and records every vco
+and bias node at the tank's last falling zero crossing. Each point starts there by `.ic` (the
+bank's nodes and the bypass timer `tmr` from the operating point) and is read from 4 ns on.
+`pushing_mhz_per_v` is the steeper of the two slopes between neighbouring supplies at
+mid-window. `settle_err_mhz` is the largest difference between a reading and a reference run of
+the same point that settles from the operating point on its own, at both window ends of the
+chosen band and, for every other state, at the window end with less tuning. A reference is read
+as the end of its approach. The frequency over 64 cycles at the end of each 25 ns chunk is
+averaged in groups of three chunks, and the last three groups give the final frequency of a
+geometric approach, which counts once it lies within 2 MHz of the last group. The run stops
+from 350 ns on, once that estimate has stayed within 50 kHz for two chunks.
+`tail_fm_khz_per_ua` is the frequency change for 20 µA taken out of the tail node. While a vco
+with a node `tmr` settles, 5 Ω holds `tmr` low, so its bias filters' bypass stays closed.
 
 The vco, loop and model benches of a corner settle the same own state of the vco, so the first
 of them to reach it makes it and the others wait and read it back (`model/shared.py`). The loop

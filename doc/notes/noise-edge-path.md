@@ -45,9 +45,9 @@ those of the clean-clone CI run of 2c68384. The jitter after also holds the VCO'
 |---|---|---|---|
 | jitter, before (ps) | 0.60 | 0.84 | 0.49 |
 | jitter, after (ps) | 0.435 | 0.596 | 0.379 |
-| s2c to CK edges, before (ps) | 0.36 | not split | not split |
+| s2c to CK edges, before (ps) | 0.36 | not recorded | not recorded |
 | s2c to CK edges, after (ps) | 0.164 | 0.242 | 0.114 |
-| feedback divider edges, before (ps) | 0.23 | not split | not split |
+| feedback divider edges, before (ps) | 0.23 | not recorded | not recorded |
 | feedback divider edges, after (ps) | 0.042 | 0.068 | 0.026 |
 | crossings counted for CK, before and after | 84, 17 | 76, 17 | 84, 17 |
 | crossings counted for FDIV, before and after | 48, 2 | 48, 2 | 48, 2 |

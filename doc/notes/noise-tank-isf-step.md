@@ -61,7 +61,7 @@ those of the clean-clone CI run of 2c68384.
 | pair error, average and worse sign (%) | +1.1, +6.2 | +1.6, +6.7 | +0.7, +4.9 |
 | free-running VCO at 1 MHz, before (dBc/Hz) | −112.9 | −113.7 | −111.5 |
 | free-running VCO at 1 MHz, after (dBc/Hz) | −113.9 | −114.1 | −112.8 |
-| VCO share of the jitter, before (ps) | 0.24 | not split | not split |
+| VCO share of the jitter, before (ps) | 0.24 | not recorded | not recorded |
 | VCO share of the jitter, after (ps) | 0.213 | 0.199 | 0.286 |
 
 The pulses read the tank's mean 2.1 to 2.5 times the kicks' at every corner, and the pair check
