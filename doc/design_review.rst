@@ -460,8 +460,8 @@ from off, at tt, at ss −40 °C 1.14 V and at ff 125 °C 1.26 V. Its cases cont
      - minor
      - The tank node's mean from ±20 µA pulses at the end of the ISF run, as the tail's; a
        pulse from TAIL into OUTP, both signs, checks the pair's difference within 20 %.
-     - The model bench's ``isf_pair0_*`` figures at every corner and the known-answer tests
-       in ``tests/test_noise.py``.
+     - The model bench's ``isf_pair0_*`` figures at every corner (each sign within 6.7 % in
+       the clean-clone CI run of 371b0ac) and the known-answer tests in ``tests/test_noise.py``.
    * - RV-21
      - The output path's edge noise added every VDD/2 crossing of every switching net in one
        CK period (84 at tt) and called the sum one CK edge; the feedback divider's term summed
@@ -469,8 +469,9 @@ from off, at tt, at ss −40 °C 1.14 V and at ff 125 °C 1.26 V. Its cases cont
      - minor
      - Only the crossings on the path to the last rising CK edge (17 at tt) and to the FDIV
        edge (2), traced back through the stages.
-     - Rows ``jitter`` and ``vco_noise`` at every corner, the paths in ``noise_paths.txt`` and
-       a chain with a known answer in ``tests/test_noise.py``.
+     - Rows ``jitter`` and ``vco_noise`` at every corner (0.44, 0.60 and 0.38 ps and −113.9,
+       −114.1 and −112.8 dBc/Hz at tt, ss and ff in the clean-clone CI run of 371b0ac), the paths
+       in ``noise_paths.txt`` and a chain with a known answer in ``tests/test_noise.py``.
 
 The tail plan that answers RV-17 to RV-19 (the tail and its diode eight times narrower at
 L 2 µm, 250 pF of cap_cmim from VG to VDD, R_T of 36 kΩ, the hold-off device on TD, a folded

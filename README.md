@@ -40,10 +40,10 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 | VCO lowest band at the window bottom (GHz) | ≤ 3.14 | 2.986 | 2.943 | 3.021 | vco bench |
 | VCO highest band at the window top (GHz) | ≥ 3.26 | 3.725 | 3.728 | 3.677 | vco bench |
 | least overlap of adjacent bands (MHz) | ≥ 1 | 93.9 | 87.0 | 86.0 | vco bench |
-| tuning margin for 3.192 GHz with spread, temperature and supply drift (MHz) | ≥ 0 | 39.7 | 22.0 | 20.2 | vco bench |
+| tuning margin for 3.192 GHz with spread, temperature and supply drift (MHz) | ≥ 0 | 39.5 | 22.0 | 20.2 | vco bench |
 | VCO tail above saturation (mV) | ≥ 50 | 277.3 | 195.8 | 363.9 | vco bench |
 | VCO pushing (MHz/V) | −30 to 30 | −5.8 | −12.3 | 7.3 | vco bench |
-| VCO bench reading less its own settled reference (MHz) | ±2 | 1.20 | 0.73 | −1.00 | vco bench, references settled on their own |
+| VCO bench reading less its own settled reference (MHz) | ±2 | 0.87 | 0.47 | −1.14 | vco bench, references settled on their own and read at the end of their approach |
 | VCO bands out of order in the bank code | 0 | 0 | 0 | 0 | vco_bank bench, from the operating point |
 | bias start from EN (ns) | ≤ 2000 | 47.4 | 60.0 | 38.8 | bias_start bench |
 | bias and VCO start from EN, slower of −40 and 125 °C (ns) | ≤ 2000 | 588 | 1028 | 516 | vco_start bench |
@@ -61,8 +61,8 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 | reference spur at the VCO (dBc) | ≤ −40 | −79.4 | −86.0 | −79.1 | model bench |
 | loop bandwidth (MHz) | 0.75 to 1.25, stretch | 1.03 | 1.12 | 0.79 | model bench |
 | phase margin (deg) | ≥ 45 | 59.8 | 58.5 | 56.9 | model bench |
-| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 0.60 | 0.84 | 0.49 | model bench, noise budget |
-| free-running VCO phase noise at 1 MHz, estimate (dBc/Hz) | ≤ −110 | −112.9 | −113.7 | −111.5 | model bench, noise budget |
+| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 0.44 | 0.60 | 0.38 | model bench, noise budget |
+| free-running VCO phase noise at 1 MHz, estimate (dBc/Hz) | ≤ −110 | −113.9 | −114.1 | −112.8 | model bench, noise budget |
 | spread depth (%) | 0.45 to 0.55 | 0.500 | 0.501 | 0.500 | model bench |
 | spread rate (kHz) | 31.7 to 32.3 | 32.05 | 32.06 | 32.05 | model bench |
 | lock from reset, band search included (µs) | ≤ 40 | 13.3 | 13.3 | 13.3 | model bench, the RTL against the corner's bands |
@@ -88,10 +88,11 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 | behavioural closes that slipped, left the window or did not settle, of 20 | 0 at ss | | 0 | | loop bench, behavioural, FDIV phase over the period |
 
 The reference in the jitter budget is an assumed crystal oscillator of −140 dBc/Hz at 10 kHz
-with a −155 dBc/Hz floor. With the tail gate and VB filtered near 5 and 9 kHz, the VCO gives
-0.24 ps of the 0.60 ps at tt, and the divide-by-four and corrector outside the loop (0.36 ps)
-lead, ahead of the detector (0.24 ps) and the dividers in the loop (0.23 ps). The figures in
-this section are from the clean-clone CI run of commit 2c68384. Every VCO
+with a −155 dBc/Hz floor. Of the 0.44 ps at tt the detector's edges give 0.24 ps and lead,
+ahead of the VCO (0.21 ps, with the tail gate and VB filtered near 5 and 9 kHz), the pump
+(0.18 ps) and the output path from s2c to CK (0.16 ps). The dividers in the loop give 0.04 ps.
+At ff the VCO leads (0.29 ps). The figures in this section are from the clean-clone CI run of
+commit 371b0ac. Every VCO
 figure is read from the running state of its own supply and temperature, the noise model's
 included. The tail reference holds the tail current within about 3 % from −40 to 125 °C at tt
 and ff, which halved the bands' drift with temperature.
@@ -123,8 +124,8 @@ make test       # builds the Verilog-A and the behavioural counter, then runs th
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list, `signoff/pending`, which CI prints. CI
 prints its own CPU time at its end, against a budget of 200 CPU-minutes. The clean-clone run of
-commit 2c68384 ended in SIGNOFF OPEN with only the flow's five rows open, and took 34 minutes on
-8 cores and 180.0 CPU-minutes.
+commit 371b0ac ended in SIGNOFF OPEN with only the flow's five rows open, and took 36 minutes on
+8 cores and 187.8 CPU-minutes.
 
 | target | runs |
 |---|---|
