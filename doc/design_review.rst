@@ -475,7 +475,8 @@ from off, at tt, at ss −40 °C 1.14 V and at ff 125 °C 1.26 V. Its cases cont
 
 The tail plan that answers RV-17 to RV-19 (the tail and its diode eight times narrower at
 L 2 µm, 250 pF of cap_cmim from VG to VDD, R_T of 36 kΩ, the hold-off device on TD, a folded
-reference, and a replica-diode bypass) was reviewed before its design by a reviewer who had
+reference, and a replica-diode bypass; "VCO tail gate node: supply rejection, leakage and
+start-up bypass") was reviewed before its design by a reviewer who had
 only the requirements and the plan, with own reduced decks of the kit's devices that
 reproduced the plan's figures. Its cases are entered under TR. The plan's short decks give
 0.35 to 0.39 % of VG error against VDD at 1 MHz, an estimated −12 to −22 MHz/V for the supply
