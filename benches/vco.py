@@ -353,6 +353,29 @@ let {name} = {cycles}/span
 print {name}"""
 
 
+def trace_lines(window, cycles):
+    """The frequency over the last cycles of the run so far, printed as trace_time and trace_hz."""
+    return f"""  let vd = v(outp) - v(outn)
+  let trace_time = time[length(time) - 1]
+  let window_start = trace_time - {window}
+  meas tran span trig vd val=0 rise=1 td=$&window_start targ vd val=0 rise={cycles + 1} td=$&window_start
+  let trace_hz = {cycles}/span
+  print trace_time
+  print trace_hz"""
+
+
+def next_chunk(rule):
+    """Ends the run at rule.most (done = 2) or resumes it for one more chunk."""
+    return f"""    if stopat >= {rule.most}
+      let done = 2
+    else
+      delete all
+      let stopat = stopat + {rule.chunk}
+      stop when time > $&stopat
+      resume
+    end"""
+
+
 def settle_control(state, rule, dump):
     lines = [f"""option temp = {state.temp}
 let quiet = 0
@@ -362,13 +385,7 @@ let stopat = {rule.least}
 stop when time > $&stopat
 tran {T_STEP:.4e} {rule.most:.4e} 0 {T_STEP:.4e}
 while done = 0
-  let vd = v(outp) - v(outn)
-  let trace_time = time[length(time) - 1]
-  let window_start = trace_time - {TRACE_WINDOW}
-  meas tran span trig vd val=0 rise=1 td=$&window_start targ vd val=0 rise={TRACE_CYCLES + 1} td=$&window_start
-  let trace_hz = {TRACE_CYCLES}/span
-  print trace_time
-  print trace_hz
+{trace_lines(TRACE_WINDOW, TRACE_CYCLES)}
   if abs(trace_hz - anchor) < {rule.tolerance}
     let quiet = quiet + 1
   else
@@ -378,14 +395,7 @@ while done = 0
   if quiet >= {rule.quiet}
     let done = 1
   else
-    if stopat >= {rule.most}
-      let done = 2
-    else
-      delete all
-      let stopat = stopat + {rule.chunk}
-      stop when time > $&stopat
-      resume
-    end
+{next_chunk(rule)}
   end
 end
 delete all"""]
@@ -461,13 +471,7 @@ let stopat = {rule.chunk}
 stop when time > $&stopat
 tran {T_STEP:.4e} {rule.most:.4e} 0 {T_STEP:.4e}
 while done = 0
-  let vd = v(outp) - v(outn)
-  let trace_time = time[length(time) - 1]
-  let window_start = trace_time - {rule.window}
-  meas tran span trig vd val=0 rise=1 td=$&window_start targ vd val=0 rise={rule.cycles + 1} td=$&window_start
-  let trace_hz = {rule.cycles}/span
-  print trace_time
-  print trace_hz"""] + shift + [f"""  let mean_0 = trace_hz
+{trace_lines(rule.window, rule.cycles)}"""] + shift + [f"""  let mean_0 = trace_hz
   let means = means + 1
   let valid = 0
   if means >= {3 * size}
@@ -517,14 +521,7 @@ while done = 0
     end
   end
   if done = 0
-    if stopat >= {rule.most}
-      let done = 2
-    else
-      delete all
-      let stopat = stopat + {rule.chunk}
-      stop when time > $&stopat
-      resume
-    end
+{next_chunk(rule)}
   end
 end
 delete all"""])

@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+from . import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
 # A fault's copy of the project carries its build, so a measurement that the fault leaves
 # alone is read back there. The key covers the corner, the model files that the header names,
@@ -23,29 +25,14 @@ def run_folder(folder):
     return folder.parents[2]
 
 
-def subcircuits(text):
-    """Each subcircuit's lines, by lower-case name."""
-    cells, current = {}, None
-    for line in text.splitlines():
-        words = line.lower().split()
-        if words and words[0] == ".subckt":
-            current = cells[words[1]] = [line]
-        elif current is not None:
-            current.append(line)
-            if words and words[0] == ".ends":
-                current = None
-    return cells
-
-
 def circuit_text(text):
-    """A netlist without its comment and blank lines, which differ between benches of one circuit."""
-    lines = [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
-    return "\n".join(lines)
+    """A netlist's logical lines, without the comments and blank lines that differ between benches."""
+    return "\n".join(netlist.logical_lines(text))
 
 
 def cell_text(text, names):
     """The named subcircuits and every subcircuit under them, in name order; a missing one fails."""
-    cells = subcircuits(text)
+    cells = netlist.subcircuits(text)
     wanted, seen = list(names), set()
     while wanted:
         name = wanted.pop()
@@ -54,13 +41,11 @@ def cell_text(text, names):
         if name not in cells:
             raise KeyError(f"the netlist has no subcircuit {name}")
         seen.add(name)
-        for line in cells[name][1:]:
-            words = line.lower().split()
-            if words and words[0].startswith("x"):
-                called = [word for word in words[1:] if "=" not in word]
-                if called and called[-1] in cells:
-                    wanted.append(called[-1])
-    return "\n".join("\n".join(cells[name]) for name in sorted(seen))
+        for line in cells[name][1]:
+            if line.lower().startswith("x") and netlist.instance(line)[2] in cells:
+                wanted.append(netlist.instance(line)[2])
+    blocks = [[f".subckt {name} {' '.join(cells[name][0])}", *cells[name][1]] for name in sorted(seen)]
+    return "\n".join("\n".join(block) for block in blocks)
 
 
 def digest(parts):
