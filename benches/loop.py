@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import behav, fit, measure, running, shared, spice  # noqa: E402
+from model import behav, closes, fit, measure, running, shared, spice  # noqa: E402
 from model.loop import Loop, fit_gain, gain_error_pct, lock_checks, simulate  # noqa: E402
 from model.running import TANK, TIMER, ic_lines, netlist_cells, running_state, tank_start  # noqa: E402
 
@@ -41,6 +41,7 @@ WIDE_STEP = 2.5e-9
 SETUP = 0.2e-9
 HOLD = 0.1e-9
 BLOCK_BENCHES = {"vco": "benches/vco.py", "div4": "benches/div4.sp", "div47": "benches/div47.sp"}
+PUSH_BENCH = "benches/vco_push.py"
 # the divide-by-four's delay only places the behavioural settle's phase
 MODE_BENCHES = {"model": ("vco", "div47"), "loop": ("vco", "div4", "div47")}
 MODES = ("model", "loop")
@@ -559,7 +560,8 @@ def run_model(setup, fitted):
     loop = loop_model(pump, fitted, detector_gain(spur, pump, fitted["vtune"], setup["vdd"]))
     report(model_figures(loop))
     report(pump)
-    report(noise.budget(setup, fitted, loop))
+    pushing = script(ROOT / PUSH_BENCH).fast_pushing(setup)
+    report(noise.budget(setup, fitted, loop, pushing))
     report(ssc.spread(setup, fitted, loop, fitted["benches"]["div47"]))
     report(lock.lock_time(setup, fitted, loop, START_BOUND_NS))
     report({"cpu_spur_s": spice.cpu_seconds(is_pump_run), "cpu_noise_s": spice.cpu_seconds(is_noise_run)})
@@ -584,7 +586,7 @@ def run_loop(setup, fitted):
     report({"fit_divider_delay_ps": delay * 1e12})
     report(behav.settle_both(setup, fitted, pump.result(), delay))
     if setup["name"] in CLOSE_CORNERS:
-        report(behav.close_sweep(setup, fitted, pump.result(), delay))
+        report(closes.close_sweep(setup, fitted, pump.result(), delay))
 
 
 def main():

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -71,12 +72,20 @@ class ApproachRule:
 REFERENCE = ApproachRule(least=350e-9, chunk=25e-9, most=1000e-9, tolerance=50e3, quiet=2, group=3,
                          floor=20e3, ratio=0.85, reach=2e6, cycles=64, window=22e-9)
 
+# A reference at another supply or temperature starts from the corner's own reference at the
+# same point, moved by the change of the operating point, and never from a state that a reading
+# starts from. It starts near its end, so it stops as soon as the estimate's nine chunks and two
+# more agree, from 275 ns on.
+REFERENCE_MOVED = ApproachRule(least=250e-9, chunk=25e-9, most=1000e-9, tolerance=50e3, quiet=2, group=3,
+                               floor=20e3, ratio=0.85, reach=2e6, cycles=64, window=22e-9)
+
 # The move of the operating point puts the bias nodes of a state at another temperature within
 # 0.1 mV of their running values, but not the tail node, which runs tens of mV away. The tail
 # jumps most of the way in the first 25 ns and kicks the tail gate through the mirror's
 # capacitance, which then takes about 300 ns to recover. A lead-in run records the tail at three
 # chunk ends, and the settle starts from the prediction with the tail carried on to its end.
 TAIL = "xvco.tail"
+GATE_NODES = ("xvco.vg", "xvco.td")
 LEAD_IN = 75e-9
 LEAD_IN_CHUNK = 25e-9
 LEAD_IN_MOVE = 1e-3
@@ -86,6 +95,10 @@ LEAD_IN_RATIOS = (0.5, 0.9)
 POINT_FROM = 4e-9
 POINT_CYCLES = 8
 POINT_STOP = 7.5e-9
+
+# The tail current rests on these devices of its reference and fold staying saturated, so the
+# tail margin is the least of theirs and the tail's own.
+TAIL_STACK = {"xm39": "nmos", "xm61": "pmos", "xm63": "nmos"}
 
 TAIL_STEP = 20e-6
 TAIL_STEP_AT = 7.5e-9
@@ -163,6 +176,17 @@ def approach_settled(trace, rule):
     if not trace or trace[-1][0] < rule.least - 1e-12 or quiet < rule.quiet:
         return None
     return estimate
+
+
+def gate_offset_mv(values):
+    """Tail gate less diode node (mV) from an operating point's printed gate and diode voltages."""
+    for name in ("gate", "diode"):
+        if name not in values:
+            raise spice.SimulationError(f"the operating point gave no {name} voltage")
+    gate, diode = values["gate"][-1], values["diode"][-1]
+    if not (np.isfinite(gate) and np.isfinite(diode)):
+        raise spice.SimulationError(f"the gate or diode voltage is not a number: {gate}, {diode}")
+    return (gate - diode) * 1e3
 
 
 def carried_on(records, nodes, move=LEAD_IN_MOVE, ratios=LEAD_IN_RATIOS):
@@ -259,9 +283,46 @@ def tail_fm(before, after, step=TAIL_STEP):
     return (after - before) / 1e3 / (-step * 1e6)
 
 
+def gate_shift(offset_mv, gm, fm_khz_per_ua):
+    """Frequency shift (Hz) of a reading taken with the tail gate on the diode node, once the gate
+    sits offset_mv above it: the PMOS tail loses gm times the offset, which tail_fm turns into Hz."""
+    values = [offset_mv, gm, fm_khz_per_ua]
+    if not all(np.isfinite(values)):
+        raise ValueError(f"a gate offset, tail gm or tail_fm is not a number: {values}")
+    if not gm > 0:
+        raise ValueError(f"the tail's transconductance must be positive, not {gm}")
+    current_ua = -gm * offset_mv * 1e3
+    return fm_khz_per_ua * current_ua * 1e3
+
+
+def gate_shifts(points, fm_khz_per_ua):
+    """Shift (Hz) of each state's readings from its (offset mV, gm S), and the largest with its sign."""
+    shifts = {state: gate_shift(offset, gm, fm_khz_per_ua) for state, (offset, gm) in points.items()}
+    return shifts, largest_magnitude(shifts.values())
+
+
+def shifted(readings, shift):
+    return {point: frequency + shift for point, frequency in readings.items()}
+
+
 # ngspice output
 
 PRINTED = re.compile(r"^([a-z_]\w*)\s*=\s*([-+0-9.e]+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def device_vector(name, kind, parameter):
+    return f"@n.xvco.{name}.nsg13_lv_{kind}[{parameter}]"
+
+
+def least_margin(margins):
+    """The name and value of the least of the margins (name to volts); none, or one not a number, fails."""
+    if not margins:
+        raise ValueError("no stack margins")
+    bad = [name for name, value in margins.items() if not np.isfinite(value)]
+    if bad:
+        raise ValueError(f"no margin for {' '.join(bad)}")
+    name = min(margins, key=margins.get)
+    return name, margins[name]
 
 
 def printed(text):
@@ -454,7 +515,7 @@ def read_records(text, nodes):
             | {"amplitude": values["lead_amplitude"][record]} for record in range(3)]
 
 
-def reference_control(state, rule):
+def reference_control(state, rule, dump=()):
     size = rule.group
 
     def group(first):
@@ -524,7 +585,7 @@ while done = 0
 {next_chunk(rule)}
   end
 end
-delete all"""])
+delete all"""] + ([crossing_lines(dump)] if dump else []))
 
 
 class Bench:
@@ -548,6 +609,8 @@ class Bench:
         # the timer's, which the operating point puts at its released value.
         self.nodes = sorted(nodes) + running.TANK
         self.started = sorted(nodes - bank - {timer})
+        self.own_points = {}
+        self.own_lock = threading.Lock()
 
     def run(self, name, text):
         return spice.run(text, self.folder, name)
@@ -573,13 +636,39 @@ class Bench:
 
     def reference(self, name, state, band, vtune):
         """A point settled on its own from the operating point and the kick, read as the end of its approach."""
-        body = fixture(state.vdd, band, vtune, self.hold) + "\n\n" + KICK
-        text = self.run(name, deck(self.setup, f"reference {name}", body, reference_control(state, REFERENCE)))
+        settled_point = self.approach(name, state, band, vtune)
+        return settled_point["frequency"], settled_point["length"]
+
+    def approach(self, name, state, band, vtune, start=None, rule=REFERENCE, lead_in=False):
+        """A reference from the operating point and the kick (start None) or from a state, after a
+        lead-in if asked: the end of its approach, its length, and its state at its last crossing."""
+        if lead_in:
+            start = self.lead_in(f"{name}_lead", state, band, vtune, start)
+        body = fixture(state.vdd, band, vtune, self.hold) + "\n\n" + start_lines(start, self.started)
+        control = reference_control(state, rule, self.nodes)
+        text = self.run(name, deck(self.setup, f"reference {name}", body, control))
         trace = read_trace(text)
-        estimate = approach_settled(trace, REFERENCE)
+        estimate = approach_settled(trace, rule)
         if estimate is None:
             raise spice.SimulationError(f"{name}: the approach was not steady after {trace[-1][0] * 1e9:.0f} ns")
-        return estimate, trace[-1][0]
+        length = trace[-1][0] + (LEAD_IN if lead_in else 0.0)
+        return read_state(text, self.nodes) | {"frequency": estimate, "length": length}
+
+    def check_gate_nodes(self):
+        missing = [node for node in GATE_NODES if node not in self.nodes]
+        if missing:
+            raise spice.SimulationError(f"the vco cell has no node {' or '.join(missing)}")
+
+    def gate_point(self, name, state, band, vtune):
+        """Tail gate less diode node (mV) and the tail's transconductance (S) at a state, from an
+        operating point with the start-up bypass open."""
+        self.check_gate_nodes()
+        body = fixture(state.vdd, band, vtune, hold=False)
+        control = [f"option temp = {state.temp}", "op", f"let gate = v({GATE_NODES[0]})",
+                   f"let diode = v({GATE_NODES[1]})", f"let tail_gm = {device_vector('xm2', 'pmos', 'gm')}",
+                   "print gate", "print diode", "print tail_gm"]
+        values = printed(self.run(name, deck(self.setup, f"gate offset {name}", body, "\n".join(control))))
+        return gate_offset_mv(values), last(values, "tail_gm")
 
     def operating_point(self, name, state, band, vtune):
         body = fixture(state.vdd, band, vtune, self.hold)
@@ -590,7 +679,10 @@ class Bench:
 
     def predicted(self, name, start, state, band, vtune):
         """The own running state moved by the change of the operating point to another state."""
-        base = self.operating_point(f"{name}_op_own", self.own, band, vtune)
+        with self.own_lock:
+            if key(band, vtune) not in self.own_points:
+                self.own_points[key(band, vtune)] = self.operating_point(f"{name}_op_own", self.own, band, vtune)
+        base = self.own_points[key(band, vtune)]
         moved = self.operating_point(f"{name}_op", state, band, vtune)
         return {node: value + moved[node] - base[node] if node in moved else value for node, value in start.items()}
 
@@ -600,7 +692,9 @@ class Bench:
         body = fixture(state.vdd, *points[0], self.hold) + "\n\n" + start_lines(start, self.started)
         control = [f"option temp = {state.temp}"]
         if centre is not None:
-            control.append("save all @n.xvco.xm2.nsg13_lv_pmos[vdss]")
+            saves = [device_vector("xm2", "pmos", parameter) for parameter in ("vdss", "ids")]
+            saves += [device_vector(device, kind, parameter) for device, kind in TAIL_STACK.items() for parameter in ("vds", "vdss")]
+            control.append("save all " + " ".join(saves))
         for index, (band, vtune) in enumerate(points):
             control += [f"alter v{bit} dc = {level}" for bit, level in zip(BANK, bit_levels(band, state.vdd))]
             control += [f"alter vtune dc = {vtune:.6f}",
@@ -612,16 +706,21 @@ class Bench:
                             f"meas tran tank_cm avg v(outp) {window}",
                             f"meas tran supply_current avg i(vdd) {window}",
                             f"meas tran tail_voltage avg v(xvco.tail) {window}",
-                            f"meas tran tail_vdsat avg @n.xvco.xm2.nsg13_lv_pmos[vdss] {window}",
+                            f"meas tran tail_vdsat avg {device_vector('xm2', 'pmos', 'vdss')} {window}",
+                            f"meas tran tail_current avg {device_vector('xm2', 'pmos', 'ids')} {window}",
                             "print tank_peak", "print tank_cm", "print supply_current",
-                            "print tail_voltage", "print tail_vdsat"]
+                            "print tail_voltage", "print tail_vdsat", "print tail_current"]
+                for device, kind in TAIL_STACK.items():
+                    control += [f"let stack_{device} = abs({device_vector(device, kind, 'vds')}) - abs({device_vector(device, kind, 'vdss')})",
+                                f"meas tran margin_{device} avg stack_{device} {window}", f"print margin_{device}"]
             control.append("destroy all")
         values = printed(self.run(name, deck(self.setup, f"points {name}", body, "\n".join(control))))
         readings = {key(band, vtune): last(values, f"point_{index}") for index, (band, vtune) in enumerate(points)}
         extras = {}
         if centre is not None:
-            extras = {name: last(values, name) for name in
-                      ("tank_peak", "tank_cm", "supply_current", "tail_voltage", "tail_vdsat")}
+            names = ["tank_peak", "tank_cm", "supply_current", "tail_voltage", "tail_vdsat", "tail_current"]
+            names += [f"margin_{device}" for device in TAIL_STACK]
+            extras = {label: last(values, label) for label in names}
         return readings, extras
 
     def tail_step(self, name, start, band, vtune):
@@ -688,13 +787,16 @@ def own_figures(bench, own):
     vlock, gain = lock_point(vlow, vmid, vhigh, low[centre], mids[centre], high[centre])
     vdd = bench.own.vdd
     vsd = vdd - extras["tail_voltage"]
+    margins = {"xm2": vsd - extras["tail_vdsat"]} | {name: extras[f"margin_{name}"] for name in TAIL_STACK}
+    _, margin = least_margin(margins)
     return {
         "fmin_ghz": fmin / 1e9,
         "fmax_ghz": fmax / 1e9,
         "overlap_mhz": overlap / 1e6,
-        "tail_margin_mv": (vsd - extras["tail_vdsat"]) * 1e3,
+        "tail_margin_mv": margin * 1e3,
         "tail_vsd_mv": vsd * 1e3,
         "tail_vdsat_mv": extras["tail_vdsat"] * 1e3,
+        "tail_current_ma": extras["tail_current"] * 1e3,
         "centre_band": centre,
         "band_step_mhz": step / 1e6,
         "kvco_mhz_per_v": (high[centre] - low[centre]) / (vhigh - vlow) / 1e6,
@@ -704,7 +806,7 @@ def own_figures(bench, own):
         "tank_cm_v": extras["tank_cm"],
         "vco_power_mw": -extras["supply_current"] * vdd * 1e3,
         "settle_ns": own["first"]["length"] * 1e9,
-    }
+    } | {f"stack_margin_{name}_mv": value * 1e3 for name, value in margins.items()}
 
 
 def drift_states(own):
@@ -727,6 +829,12 @@ def other_state(bench, own, state, centre, bands, pushing):
     return {"settle": settle, "readings": readings}
 
 
+def moved_reference(bench, name, state, band, vtune, root):
+    """The reference at another state, from the corner's own reference at the same point."""
+    start = bench.predicted(f"vco_ref_{name}", root.result(), state, band, vtune)
+    return bench.approach(f"vco_ref_{name}", state, band, vtune, start, REFERENCE_MOVED, state.temp != bench.own.temp)
+
+
 def full(bench, own, figures):
     vlow, vmid, vhigh = bench.vlow, bench.vmid, bench.vhigh
     readings, centre = own["readings"], own["centre"]
@@ -747,30 +855,50 @@ def full(bench, own, figures):
         value = f"{state.vdd:.2f}".replace(".", "p") if kind == "supply" else f"{state.temp:.0f}".replace("-", "m")
         checks[f"{kind}_{value}"] = (state, binding)
 
-    jobs = {name: (lambda state=state, vtune=vtune, name=name:
-                   bench.reference(f"vco_ref_{name}", state, centre, vtune)) for name, (state, vtune) in checks.items()}
-    jobs |= {state: (lambda state=state: other_state(bench, own, state, centre, bands, state in supplies))
-             for state in others}
-    jobs["tail"] = lambda: bench.tail_step("vco_tail", own["start"], centre, vmid)
-    done = pool_map(jobs)
+    roots = {"window_low", "window_high"}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(bench.approach, f"vco_ref_{name}", state, centre, vtune)
+                   for name, (state, vtune) in checks.items() if name in roots}
+        futures |= {state: pool.submit(other_state, bench, own, state, centre, bands, state in supplies)
+                    for state in others}
+        futures["tail"] = pool.submit(bench.tail_step, "vco_tail", own["start"], centre, vmid)
+        futures |= {("gate", state): pool.submit(bench.gate_point, f"vco_gate_{state.label}", state, centre, vmid)
+                    for state in [bench.own] + others}
+        # submitted last, so that the root each one waits for is already running
+        root_of = {vtune: futures[name] for name, (_, vtune) in checks.items() if name in roots}
+        futures |= {name: pool.submit(moved_reference, bench, name, state, centre, vtune, root_of[vtune])
+                    for name, (state, vtune) in checks.items() if name not in roots}
+        done = {name: future.result() for name, future in futures.items()}
 
     by_state = {bench.own: readings} | {state: done[state]["readings"] for state in others}
     pushing = neighbour_slope([(state.vdd, by_state[state][key(centre, vmid)]) for state in supplies])
-    temperature = [({b: by_state[s][key(b, vlow)] for b in bands}, {b: by_state[s][key(b, vhigh)] for b in bands})
-                   for s in temperatures if s != bench.own]
-    supply = [({b: by_state[s][key(b, vlow)] for b in bands}, {b: by_state[s][key(b, vhigh)] for b in bands})
-              for s in supplies if s != bench.own]
-    margin, drift = tune_margin(candidates, low, high, temperature, supply)
 
-    errors = {name: by_state[state][key(centre, vtune)] - done[name][0] for name, (state, vtune) in checks.items()}
+    # Every reading holds the bypass closed, so VG sits on TD there. Each state's readings are
+    # moved by the offset that the gate takes with the bypass open, through the tail's gm at the
+    # operating point and the own state's tail_fm. One point at the centre band and mid-window
+    # serves every reading of a state, and tail_fm is read at the own state only.
+    shifts, largest_shift = gate_shifts({state: done[("gate", state)] for state in by_state}, done["tail"])
+    gated = {state: shifted(by_state[state], shifts[state]) for state in by_state}
+    temperature = [({b: gated[s][key(b, vlow)] for b in bands}, {b: gated[s][key(b, vhigh)] for b in bands})
+                   for s in temperatures if s != bench.own]
+    supply = [({b: gated[s][key(b, vlow)] for b in bands}, {b: gated[s][key(b, vhigh)] for b in bands})
+              for s in supplies if s != bench.own]
+    own_low = {band: gated[bench.own][key(band, vlow)] for band in range(16)}
+    own_high = {band: gated[bench.own][key(band, vhigh)] for band in range(16)}
+    margin, drift = tune_margin(candidates, own_low, own_high, temperature, supply)
+
+    errors = {name: by_state[state][key(centre, vtune)] - done[name]["frequency"]
+              for name, (state, vtune) in checks.items()}
     figures |= {
         "tune_margin_mhz": margin / 1e6,
         "pushing_mhz_per_v": pushing / 1e6,
         "supply_drift_mhz": drift / 1e6,
         "settle_err_mhz": largest_magnitude(errors.values()) / 1e6,
         "tail_fm_khz_per_ua": done["tail"],
+        "gate_offset_mv": done[("gate", bench.own)][0],
+        "gate_drift_mhz": largest_shift / 1e6,
         "candidates": len(candidates),
-        "reference_ns_max": max(done[name][1] for name in checks) * 1e9,
+        "reference_ns_max": max(done[name]["length"] for name in checks) * 1e9,
         "state_settle_ns_max": max(done[state]["settle"]["length"] for state in others) * 1e9,
     }
     figures |= {f"settle_err_{name}_mhz": error / 1e6 for name, error in errors.items()}
@@ -814,6 +942,8 @@ def shared_own_state(bench):
 def measure_corner(setup, complete=True):
     """Runs the bench at one corner; without complete, only the corner's own state, for the fit."""
     bench = Bench(setup)
+    if complete:
+        bench.check_gate_nodes()
     own = shared_own_state(bench)
     running.write_state(bench.folder / running.STATE_FILE, started_state(own["start"], bench.started))
     figures = own_figures(bench, own)

@@ -47,6 +47,7 @@ let fghz = vector(2)
 let runns = vector(2)
 let relns = vector(2)
 let stepmhz = vector(2)
+let offmv = vector(2)
 
 let j = 0
 while j < 2
@@ -59,7 +60,7 @@ while j < 2
   let tcheck = tfirst
   * delete all also drops a save, so the saves follow it
   delete all
-  save v(clk) v(xvco.bypb)
+  save v(clk) v(xvco.bypb) v(xvco.vg) v(xvco.td)
   stop when time > $&tcheck
   tran 6.25p $&tstop
   let done = 0
@@ -239,6 +240,16 @@ while j < 2
     end
   end
 
+  * tail gate less its diode over 30 ns that end 30 ns before the release, where the bypass still holds
+  let offmv[j] = 1e6
+  if trel > tedge + 60e-9
+    let toff = trel - 60e-9
+    let toff_end = trel - 30e-9
+    let gate_offset = v(xvco.vg) - v(xvco.td)
+    meas tran vgoff avg gate_offset from=$&toff to=$&toff_end
+    let offmv[j] = vgoff*1e3
+  end
+
   * last six-period window from the edge that misses 0.1 %, searched backwards
   let tsettle = tnow
   let k = floor((tnow - 3e-9 - tedge)/2e-9) - 1
@@ -303,6 +314,12 @@ let cold_rel_ns = relns[0]
 let hot_rel_ns = relns[1]
 let cold_step_mhz = stepmhz[0]
 let hot_step_mhz = stepmhz[1]
+let bypass_offset_mv = offmv[0]
+if abs(offmv[1]) > abs(bypass_offset_mv)
+  let bypass_offset_mv = offmv[1]
+end
+let cold_offset_mv = offmv[0]
+let hot_offset_mv = offmv[1]
 echo "vco_start_ns = $&vco_start_ns"
 echo "start_cold_ns = $&cold_ns"
 echo "start_hot_ns = $&hot_ns"
@@ -316,6 +333,9 @@ echo "release_hot_ns = $&hot_rel_ns"
 echo "release_step_mhz = $&release_step_mhz"
 echo "release_step_cold_mhz = $&cold_step_mhz"
 echo "release_step_hot_mhz = $&hot_step_mhz"
+echo "bypass_offset_mv = $&bypass_offset_mv"
+echo "bypass_offset_cold_mv = $&cold_offset_mv"
+echo "bypass_offset_hot_mv = $&hot_offset_mv"
 .endc
 
 .end

@@ -29,18 +29,23 @@ LABELS = {
 
 
 def shares(table):
-    found = {name: noise.jitter_from_ssb(table["frequency"], table[name], noise.F_CK) * 1e12
-             for name in LABELS if name in table}
-    missing = [name for name in LABELS if name not in table]
+    missing = [name for name in (*LABELS, "supply") if name not in table]
     if missing:
         raise noise.NoiseError(f"the budget has no column {' '.join(missing)}")
-    return found
+    return {name: noise.jitter_from_ssb(table["frequency"], table[name], noise.F_CK) * 1e12
+            for name in (*LABELS, "supply")}
+
+
+def in_total(jitter):
+    return noise.total(jitter[name] for name in LABELS)
 
 
 def plot(table, jitter, out):
     figure, axes = plt.subplots(figsize=(5.6, 3.8), dpi=80)
     frequency = table["frequency"]
     axes.semilogx(frequency, table["vco_free"], color="0.6", linestyle="--", linewidth=1, label="VCO free-running")
+    axes.semilogx(frequency, table["supply"], color="0.3", linestyle=":", linewidth=1.1,
+                  label=f"supply (assumed), {jitter['supply']:.2f} ps, not in the total")
     for k, (name, label) in enumerate(LABELS.items()):
         axes.semilogx(frequency, table[name], linewidth=1.1, color=plt.cm.tab10(k),
                       label=f"{label}, {jitter[name]:.2f} ps")
@@ -48,7 +53,7 @@ def plot(table, jitter, out):
     axes.set_ylim(-180, -80)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at CK (dBc/Hz)")
-    axes.set_title(f"Phase noise at CK by source, tt, estimate from .noise and ISF: {noise.total(jitter.values()):.2f} ps rms",
+    axes.set_title(f"Phase noise at CK by source, tt, estimate from .noise and ISF: {in_total(jitter):.2f} ps rms",
                    fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6, loc="lower left", ncol=2)
@@ -65,7 +70,7 @@ def main():
     jitter = shares(table)
     for name, value in jitter.items():
         print(f"jitter_{name}_ps = {value:.4g}")
-    print(f"jitter_ps = {noise.total(jitter.values()):.4g}")
+    print(f"jitter_ps = {in_total(jitter):.4g}")
     plot(table, jitter, arguments.out)
 
 

@@ -1,6 +1,7 @@
 """Random jitter at CK estimated from .noise at the circuit's bias points and the VCO's impulse sensitivity function."""
 
 import math
+import numbers
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,8 @@ from .spectra import BAND, BOLTZMANN, F_CK, F_REF, F_VCO, GRID, NoiseError, at
 # falling 20 dB a decade to a -155 dBc/Hz floor.
 REF_DBC_10K = -140.0
 REF_FLOOR_DBC = -155.0
+# The VCO's supply is assumed to come from a quiet on-chip regulator, white over the band.
+SUPPLY_NOISE = 100e-9
 
 
 def reference_phase_noise(f):
@@ -21,6 +24,15 @@ def reference_phase_noise(f):
     f = np.asarray(f, dtype=float)
     ssb = 10 ** (REF_DBC_10K / 10) * (1e4 / f) ** 2 + 10 ** (REF_FLOOR_DBC / 10)
     return 2 * ssb
+
+
+def supply_phase_noise(pushing, f, density=SUPPLY_NOISE):
+    """Free-running VCO phase noise (rad^2/Hz) of a supply noise density (V/sqrt(Hz)) through the pushing (Hz/V)."""
+    if isinstance(pushing, bool) or not isinstance(pushing, numbers.Real) or not math.isfinite(pushing):
+        raise NoiseError(f"the VCO's fast pushing must be a finite number of Hz/V, not {pushing!r}")
+    if not density >= 0 or not math.isfinite(density):
+        raise NoiseError(f"the supply noise density must be finite and not negative, not {density!r}")
+    return (pushing * density) ** 2 / np.asarray(f, dtype=float) ** 2
 
 
 def vco_transfer(loop, f):
@@ -93,8 +105,18 @@ def at_ck(parts, loop):
     return result
 
 
-def budget(setup, fitted, loop):
-    """Jitter at CK (ps) from 10 kHz to 50 MHz with spread off, and each source's share."""
+def supply_at_ck(pushing, loop, density=SUPPLY_NOISE):
+    """Timing noise density at CK (s^2/Hz on GRID) of the supply noise, high-passed as the VCO's own."""
+    phase = supply_phase_noise(pushing, GRID, density) * np.abs(vco_transfer(loop, GRID)) ** 2
+    return timing_from_phase(phase, F_VCO)
+
+
+def budget(setup, fitted, loop, pushing):
+    """Jitter at CK (ps) from 10 kHz to 50 MHz with spread off, and each source's share.
+
+    The supply's share, through the VCO's fast pushing (Hz/V), is reported on its own and left
+    out of the total because its density is assumed.
+    """
     folder = Path(setup["folder"])
     temp = setup.get("temp", fitted.get("temp"))
     if temp is None:
@@ -107,6 +129,7 @@ def budget(setup, fitted, loop):
     r1 = 4 * BOLTZMANN * (temp + 273.15) * loop.r1 * np.ones_like(GRID)
     parts = {"vco": vco, "pump": pump, "pfd": pfd, "r1": r1, "div": div, "out": out}
     densities = at_ck(parts, loop)
+    supply = supply_at_ck(pushing, loop)
 
     shares = {name: integrated_jitter(GRID, density) * 1e12 for name, density in densities.items()}
     figures = {"jitter_ps": total(shares.values())}
@@ -114,6 +137,7 @@ def budget(setup, fitted, loop):
     for name, value in shares.items():
         figures[f"jitter_{name}_ps"] = value
     free = sum(vco.values())
+    figures["jitter_supply_ps"] = integrated_jitter(GRID, supply) * 1e12
     figures["vco_pn_1mhz_dbc"] = float(10 * math.log10(at(GRID, free, 1e6) / 2))
     figures["isf_tank_rms_rad_fc"] = isf["tank"].rms * 1e-15
     figures["isf_tank_mean_rad_fc"] = isf["tank"].mean * 1e-15
@@ -126,7 +150,7 @@ def budget(setup, fitted, loop):
         figures[f"{name}_path_ps"] = (crossings[0][1] - crossings[-1][1]) * 1e12
     figures["tank_amp_v"] = isf["means"]["amplitude"]
     figures["reset_ps"] = reset * 1e12
-    save(folder / "noise_budget.txt", densities, free)
+    save(folder / "noise_budget.txt", {**densities, "supply": supply}, free)
     return figures
 
 

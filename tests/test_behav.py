@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import behav, measure
+from model import behav, closes, measure
 
 CASES = Path(__file__).parent / "cases"
 T_REF = behav.T_REF
@@ -34,10 +34,10 @@ def mash_counts(code, length):
 def test_phase_errors_pair_each_edge_with_its_reference_and_keep_the_sign():
     edges = np.arange(10) * T_REF + 25e-12
     ref_edges, errors = behav.phase_errors(edges, 0.0)
-    assert np.allclose(ref_edges, np.arange(10) * T_REF)
-    assert np.allclose(errors, 25e-12)
+    assert np.allclose(ref_edges, np.arange(10) * T_REF, rtol=0, atol=1e-15)
+    assert np.allclose(errors, 25e-12, rtol=0, atol=1e-15)
     _, early = behav.phase_errors(np.arange(10) * T_REF - 25e-12, 0.0)
-    assert np.allclose(early, -25e-12)
+    assert np.allclose(early, -25e-12, rtol=0, atol=1e-15)
 
 
 def test_divider_steps_remove_the_mash_and_leave_the_vco_phase():
@@ -58,7 +58,7 @@ def test_divider_steps_are_zero_in_integer_mode():
     ref_edges, errors = behav.phase_errors(edges, 0.0)
     counts, steps = behav.divider_steps(ref_edges, errors, mode)
     assert set(counts) == {6}
-    assert np.allclose(steps, 0)
+    assert np.allclose(steps, 0, rtol=0, atol=1e-15)
 
 
 def test_cycle_means_average_each_reference_cycle():
@@ -126,7 +126,7 @@ def test_phase_errors_skip_the_divider_edge_before_the_release():
     edges = np.concatenate(([behav.FIRST_EDGE], REF_START + np.arange(10) * T_REF + 1e-9))
     ref_edges, errors = behav.phase_errors(edges, REF_START)
     assert len(errors) == 10 and ref_edges[0] == REF_START
-    assert np.allclose(errors, 1e-9)
+    assert np.allclose(errors, 1e-9, rtol=0, atol=1e-15)
 
 
 def test_reference_starts_on_the_closing_edge_a_period_before_the_first_compared_one():
@@ -135,8 +135,8 @@ def test_reference_starts_on_the_closing_edge_a_period_before_the_first_compared
     rising = measure.crossings(times, values, 0.6)
     falling = measure.crossings(times, values, 0.6, "fall")
     assert abs(rising[0] - (REF_START - T_REF)) < 1e-15 and abs(rising[1] - REF_START) < 1e-15
-    assert np.allclose(np.diff(rising), T_REF)
-    assert np.allclose(falling - rising[:len(falling)], T_REF / 2)
+    assert np.allclose(np.diff(rising), T_REF, rtol=0, atol=1e-15)
+    assert np.allclose(falling - rising[:len(falling)], T_REF / 2, rtol=0, atol=1e-15)
 
 
 def test_close_times_follow_the_logic_edges():
@@ -238,16 +238,17 @@ RELEASE = behav.close_times(REF_START)[1]
 
 def test_matched_errors_pair_from_the_release_and_keep_the_sign():
     late = REF_START + np.arange(12) * T_REF + 1e-9
-    ref_edges, errors = behav.matched_errors(np.concatenate(([RELEASE - 0.1e-9], late)), REF_START, RELEASE)
-    assert np.allclose(ref_edges, REF_START + np.arange(12) * T_REF) and np.allclose(errors, 1e-9)
-    _, early = behav.matched_errors(REF_START + np.arange(12) * T_REF - 3e-9, REF_START, RELEASE)
-    assert np.allclose(early, -3e-9)
+    ref_edges, errors = closes.matched_errors(np.concatenate(([RELEASE - 0.1e-9], late)), REF_START, RELEASE)
+    assert np.allclose(ref_edges, REF_START + np.arange(12) * T_REF, rtol=0, atol=1e-15)
+    assert np.allclose(errors, 1e-9, rtol=0, atol=1e-15)
+    _, early = closes.matched_errors(REF_START + np.arange(12) * T_REF - 3e-9, REF_START, RELEASE)
+    assert np.allclose(early, -3e-9, rtol=0, atol=1e-15)
 
 
 def test_matched_errors_keep_the_pairing_through_a_slip():
     # FDIV 0.6 ns a cycle slow: the error passes a period, where nearest pairing would wrap it
     edges = REF_START + np.arange(20) * (T_REF + 0.6e-9) + 1e-9
-    _, errors = behav.matched_errors(edges, REF_START, RELEASE)
+    _, errors = closes.matched_errors(edges, REF_START, RELEASE)
     assert errors[-1] == pytest.approx(1e-9 + 19 * 0.6e-9)
 
 
@@ -255,7 +256,7 @@ def test_matched_errors_keep_the_pairing_through_a_slip():
                                    [REF_START + 1e-9, REF_START + 1e-9], [REF_START, float("nan")]])
 def test_matched_errors_refuse_too_few_or_garbled_edges(edges):
     with pytest.raises(measure.MeasureError):
-        behav.matched_errors(edges, REF_START, RELEASE)
+        closes.matched_errors(edges, REF_START, RELEASE)
 
 
 def pulse_train(times, starts, ends):
@@ -272,7 +273,7 @@ REF_EDGES = np.arange(1, 7) * T_REF
 def test_swallowed_edges_count_nothing_in_a_clean_lag():
     up = pulse_train(GRID, REF_EDGES, REF_EDGES + 1.3e-9)
     down = pulse_train(GRID, REF_EDGES + 1e-9, REF_EDGES + 1.3e-9)
-    assert behav.swallowed_edges(GRID, up, down, REF_EDGES, REF_EDGES + 1e-9, 0.5) == 0
+    assert closes.swallowed_edges(GRID, up, down, REF_EDGES, REF_EDGES + 1e-9, 0.5) == 0
 
 
 def test_swallowed_edges_count_each_dropped_edge_on_either_side():
@@ -280,9 +281,9 @@ def test_swallowed_edges_count_each_dropped_edge_on_either_side():
     up = pulse_train(GRID, [REF_EDGES[1]], [REF_EDGES[2] + 2e-9])
     fdiv = np.array([REF_EDGES[2] + 1.8e-9, REF_EDGES[3] + 7e-9, REF_EDGES[4] + 6.5e-9, REF_EDGES[5] + 6e-9])
     down = pulse_train(GRID, [fdiv[1]], [fdiv[3] + 0.5e-9])
-    assert behav.swallowed_edges(GRID, up, np.zeros_like(GRID), REF_EDGES, fdiv, 0.5) == 1
-    assert behav.swallowed_edges(GRID, np.zeros_like(GRID), down, REF_EDGES, fdiv, 0.5) == 2
-    assert behav.swallowed_edges(GRID, up, down, REF_EDGES, fdiv, 0.5) == 3
+    assert closes.swallowed_edges(GRID, up, np.zeros_like(GRID), REF_EDGES, fdiv, 0.5) == 1
+    assert closes.swallowed_edges(GRID, np.zeros_like(GRID), down, REF_EDGES, fdiv, 0.5) == 2
+    assert closes.swallowed_edges(GRID, up, down, REF_EDGES, fdiv, 0.5) == 3
 
 
 @pytest.mark.parametrize("bad", ["nan", "short", "no_edges", "time_back"])
@@ -297,18 +298,18 @@ def test_swallowed_edges_refuse_garbled_waveforms(bad):
     else:
         times[5] = times[3]
     with pytest.raises(measure.MeasureError):
-        behav.swallowed_edges(times, up, down, edges, edges, 0.5)
+        closes.swallowed_edges(times, up, down, edges, edges, 0.5)
 
 
 def test_window_excursion_reads_the_extremes_after_the_start():
     times = np.linspace(0, 1e-6, 1001)
     vtune = 0.6 + 0.2 * np.sin(2 * np.pi * times / 0.5e-6)
     vtune[:10] = 0.1
-    lowest, highest, inside = behav.window_excursion(times, vtune, 20e-9, 0.3, 0.84)
+    lowest, highest, inside = closes.window_excursion(times, vtune, 20e-9, 0.3, 0.84)
     assert lowest == pytest.approx(0.4, abs=1e-3) and highest == pytest.approx(0.8, abs=1e-3) and inside == 1
-    assert behav.window_excursion(times, vtune, 0.0, 0.3, 0.84)[2] == 0
-    assert behav.window_excursion(times, vtune, 20e-9, 0.3, 0.79)[2] == 0
-    assert behav.window_excursion(times, vtune, 20e-9, 0.41, 0.84)[2] == 0
+    assert closes.window_excursion(times, vtune, 0.0, 0.3, 0.84)[2] == 0
+    assert closes.window_excursion(times, vtune, 20e-9, 0.3, 0.79)[2] == 0
+    assert closes.window_excursion(times, vtune, 20e-9, 0.41, 0.84)[2] == 0
 
 
 @pytest.mark.parametrize("bad", ["nan", "short", "late"])
@@ -321,54 +322,54 @@ def test_window_excursion_refuses_garbled_or_missing_samples(bad):
     else:
         start = 2e-6
     with pytest.raises(measure.MeasureError):
-        behav.window_excursion(times, vtune, start, 0.3, 0.84)
+        closes.window_excursion(times, vtune, start, 0.3, 0.84)
 
 
 def test_close_settle_finds_the_known_settling_edge():
     ref_edges = np.arange(300) * T_REF
     errors = 3e-9 * np.exp(-ref_edges / 0.2e-6) + 5e-12
-    settled_at, settled = behav.close_settle(ref_edges, errors)
-    expected = 0.2e-6 * np.log(3e-9 / behav.CLOSE_BAND)
+    settled_at, settled = closes.close_settle(ref_edges, errors)
+    expected = 0.2e-6 * np.log(3e-9 / closes.CLOSE_BAND)
     assert settled == 1 and abs(settled_at - expected) <= T_REF
     # the same settling from below and twice as slow, its tail still 30 ps from the end value
     shorter = np.arange(200) * T_REF
     slow = -3e-9 * np.exp(-shorter / 0.4e-6) + 5e-12
-    assert abs(slow[-1] - 5e-12) > behav.CLOSE_BAND
-    settled_at, settled = behav.close_settle(shorter, slow)
+    assert abs(slow[-1] - 5e-12) > closes.CLOSE_BAND
+    settled_at, settled = closes.close_settle(shorter, slow)
     assert settled == 0 and settled_at == shorter[-1]
     longer = np.arange(600) * T_REF
-    settled_at, settled = behav.close_settle(longer, -3e-9 * np.exp(-longer / 0.4e-6) + 5e-12)
+    settled_at, settled = closes.close_settle(longer, -3e-9 * np.exp(-longer / 0.4e-6) + 5e-12)
     assert settled == 1 and abs(settled_at - 2 * expected) <= T_REF
 
 
 def test_final_value_extrapolates_an_exponential_tail():
     errors = 40e-12 * np.exp(-np.arange(100) / 60) - 3e-12
-    assert behav.final_value(errors, 16) == pytest.approx(-3e-12, abs=1e-16)
-    assert behav.final_value(np.full(60, 7e-12), 16) == pytest.approx(7e-12)
+    assert closes.final_value(errors, 16) == pytest.approx(-3e-12, abs=1e-16)
+    assert closes.final_value(np.full(60, 7e-12), 16) == pytest.approx(7e-12, abs=1e-16)
 
 
 def test_final_value_caps_a_ratio_slower_than_the_loop():
     # means of -32, -22 and -13 ps shrink by 0.9 a tail, slower than the 0.5 us pole allows (0.787)
     errors = np.repeat([-32e-12, -22e-12, -13e-12], 16)
-    ratio = np.exp(-16 * T_REF / behav.SLOWEST_POLE)
-    assert behav.final_value(errors, 16) == pytest.approx(-13e-12 + 9e-12 * ratio / (1 - ratio), abs=1e-16)
-    assert behav.final_value(-errors, 16) == pytest.approx(13e-12 - 9e-12 * ratio / (1 - ratio), abs=1e-16)
+    ratio = np.exp(-16 * T_REF / closes.SLOWEST_POLE)
+    assert closes.final_value(errors, 16) == pytest.approx(-13e-12 + 9e-12 * ratio / (1 - ratio), abs=1e-16)
+    assert closes.final_value(-errors, 16) == pytest.approx(13e-12 - 9e-12 * ratio / (1 - ratio), abs=1e-16)
     # uncapped, Aitken's step would put the end value at +68 ps
-    assert abs(behav.final_value(errors, 16) + 13e-12) < behav.CLOSE_BAND
+    assert abs(closes.final_value(errors, 16) + 13e-12) < closes.CLOSE_BAND
 
 
 def test_close_settle_reports_a_run_that_has_not_settled():
     ref_edges = np.arange(100) * T_REF
     ringing = 0.2e-9 * np.cos(np.pi * np.arange(100))
-    assert behav.close_settle(ref_edges, ringing)[1] == 0
-    assert behav.close_settle(ref_edges, 1e-9 * np.exp(-ref_edges / 0.3e-6))[1] == 0
-    assert behav.close_settle(ref_edges, 1e-9 * np.exp(ref_edges / 0.3e-6))[1] == 0
+    assert closes.close_settle(ref_edges, ringing)[1] == 0
+    assert closes.close_settle(ref_edges, 1e-9 * np.exp(-ref_edges / 0.3e-6))[1] == 0
+    assert closes.close_settle(ref_edges, 1e-9 * np.exp(ref_edges / 0.3e-6))[1] == 0
 
 
 @pytest.mark.parametrize("errors", [np.zeros(40), np.full(100, np.nan)])
 def test_close_settle_refuses_short_or_garbled_errors(errors):
     with pytest.raises(measure.MeasureError):
-        behav.close_settle(np.arange(len(errors)) * T_REF, errors)
+        closes.close_settle(np.arange(len(errors)) * T_REF, errors)
 
 
 def test_updn_differences_keep_sign_and_size_in_both_orders():
@@ -395,10 +396,10 @@ def test_updn_differences_refuse_a_missing_pulse():
 
 
 def test_close_phases_cover_the_period_and_both_sides_of_the_falling_reference_edge():
-    phases = behav.close_phases(10)
+    phases = closes.close_phases(10)
     assert len(phases) == 10
     even = np.sort(phases[:8])
-    assert np.allclose(np.diff(even), T_REF / 8) and even[0] == pytest.approx(-T_REF / 2 + T_REF / 16)
+    assert np.allclose(np.diff(even), T_REF / 8, rtol=0, atol=1e-15) and even[0] == pytest.approx(-T_REF / 2 + T_REF / 16)
     assert sorted(phases[8:]) == pytest.approx([-T_REF / 2 + 20e-12, T_REF / 2 - 20e-12])
 
 
@@ -409,33 +410,33 @@ Q = T_REF / 6
                                           (0.6e-9, 0.6e-9 - Q), (-0.6e-9, -0.6e-9 + Q),
                                           (3.7e-9, 3.7e-9 - 3 * Q), (-3.7e-9, -3.7e-9 + 3 * Q)])
 def test_aligned_lag_steps_a_q_period_until_fdiv_crosses_the_rising_reference_edge(lag, aligned):
-    assert behav.aligned_lag(lag, Q, 0.0) == pytest.approx(aligned)
+    assert closes.aligned_lag(lag, Q, 0.0) == pytest.approx(aligned)
 
 
 def test_aligned_lag_carries_the_drift_of_every_period():
     drift = 20e-12
-    looked = 0.5e-9 + behav.ALIGN_LOOK * drift
-    stepped = looked - Q + (behav.ALIGN_WAIT + 1) * drift
+    looked = 0.5e-9 + closes.ALIGN_LOOK * drift
+    stepped = looked - Q + (closes.ALIGN_WAIT + 1) * drift
     assert stepped < 0
-    assert behav.aligned_lag(0.5e-9, Q, drift) == pytest.approx(stepped + behav.ALIGN_RELEASE * drift)
+    assert closes.aligned_lag(0.5e-9, Q, drift) == pytest.approx(stepped + closes.ALIGN_RELEASE * drift)
     # a lag that the drift keeps on its side after one step takes a second
-    twice = 1.0e-9 + behav.ALIGN_LOOK * drift - 2 * (Q - (behav.ALIGN_WAIT + 1) * drift)
-    assert behav.aligned_lag(1.0e-9, Q, drift) == pytest.approx(twice + behav.ALIGN_RELEASE * drift)
+    twice = 1.0e-9 + closes.ALIGN_LOOK * drift - 2 * (Q - (closes.ALIGN_WAIT + 1) * drift)
+    assert closes.aligned_lag(1.0e-9, Q, drift) == pytest.approx(twice + closes.ALIGN_RELEASE * drift)
     # 0.15 ns a period: 2.5 ns at the first look, 0.35 ns after one step, -1.8 ns after the second
-    assert behav.aligned_lag(3.7e-9, Q, -0.15e-9) == pytest.approx(-1.8e-9 - behav.ALIGN_RELEASE * 0.15e-9)
+    assert closes.aligned_lag(3.7e-9, Q, -0.15e-9) == pytest.approx(-1.8e-9 - closes.ALIGN_RELEASE * 0.15e-9)
 
 
 def test_detector_start_skips_an_edge_that_the_release_swallowed():
     release = 5e-9
     up = pulse_train(GRID, [9.5e-9], [10.3e-9])
     down = pulse_train(GRID, [10e-9], [10.3e-9])
-    assert behav.detector_start(GRID, up, down, release, 0.5) == pytest.approx(9.5e-9 + 2e-12 - T_REF / 4, abs=5e-12)
+    assert closes.detector_start(GRID, up, down, release, 0.5) == pytest.approx(9.5e-9 + 2e-12 - T_REF / 4, abs=5e-12)
     late = pulse_train(GRID, [6e-9], [6.3e-9])
-    assert behav.detector_start(GRID, late, late, release, 0.5) == release
+    assert closes.detector_start(GRID, late, late, release, 0.5) == release
     down_first = pulse_train(GRID, [8e-9], [10.3e-9])
-    assert behav.detector_start(GRID, up, down_first, release, 0.5) == pytest.approx(8e-9 + 2e-12 - T_REF / 4, abs=5e-12)
+    assert closes.detector_start(GRID, up, down_first, release, 0.5) == pytest.approx(8e-9 + 2e-12 - T_REF / 4, abs=5e-12)
     with pytest.raises(measure.MeasureError):
-        behav.detector_start(GRID, np.zeros_like(GRID), np.zeros_like(GRID), release, 0.5)
+        closes.detector_start(GRID, np.zeros_like(GRID), np.zeros_like(GRID), release, 0.5)
 
 
 def test_close_sweep_counts_every_kind_of_failure(monkeypatch, tmp_path):
@@ -448,9 +449,9 @@ def test_close_sweep_counts_every_kind_of_failure(monkeypatch, tmp_path):
                 "slipped": slipped, "vtune_min_v": 0.5 - 0.01 * int(name), "vtune_max_v": 0.7, "inside": inside,
                 "settle_us": 1.0 + 0.1 * int(name), "settled": settled}
 
-    monkeypatch.setattr(behav, "close_run", close_run)
+    monkeypatch.setattr(closes, "close_run", close_run)
     setup = {"folder": tmp_path, "vdd": 1.2, "name": "ss"}
-    figures = behav.close_sweep(setup, {"temp": 27.0, "fits": {"off": TUNING}}, PUMP_BENCH, 0.5e-9)
+    figures = closes.close_sweep(setup, {"temp": 27.0, "fits": {"off": TUNING}}, PUMP_BENCH, 0.5e-9)
     assert figures["close_count"] == 20 and figures["close_failures"] == 3
     assert figures["close_slips"] == 1 and figures["close_outside"] == 1 and figures["close_unsettled"] == 1
     assert figures["close_settle_us_max"] == pytest.approx(2.9)
@@ -460,6 +461,6 @@ def test_close_sweep_counts_every_kind_of_failure(monkeypatch, tmp_path):
 
 def test_band_offsets_take_the_corner_band_error_or_the_preset_offset():
     # 3.19 GHz at 0.6 V and 250 MHz/V lock 3.2 GHz at 0.64 V, 40 mV above the mid-supply preset
-    assert behav.band_offsets(TUNING, 1.2) == pytest.approx((0.040, -0.040))
-    assert behav.band_offsets({**TUNING, "f0": 3.21e9}, 1.2) == pytest.approx((0.040, -0.040))
-    assert behav.band_offsets({**TUNING, "f0": 3.2e9}, 1.2) == pytest.approx((behav.PRESET_OFFSET, -behav.PRESET_OFFSET))
+    assert closes.band_offsets(TUNING, 1.2) == pytest.approx((0.040, -0.040))
+    assert closes.band_offsets({**TUNING, "f0": 3.21e9}, 1.2) == pytest.approx((0.040, -0.040))
+    assert closes.band_offsets({**TUNING, "f0": 3.2e9}, 1.2) == pytest.approx((behav.PRESET_OFFSET, -behav.PRESET_OFFSET))

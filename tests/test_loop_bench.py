@@ -30,13 +30,13 @@ def test_reference_plan_places_the_steps_after_the_preroll():
     assert all(len(edges) == count for edges in plan.values())
     plain = plan["none"]
     assert plain[0] == pytest.approx(12e-9 - 20e-12)
-    assert np.allclose(np.diff(plain), T_REF)
+    assert np.allclose(np.diff(plain), T_REF, rtol=0, atol=1e-15)
     shift = plan["phase"] - plain
-    assert np.allclose(shift[: bench.PREROLL_CYCLES], 0)
-    assert np.allclose(shift[bench.PREROLL_CYCLES:], bench.PHASE_STEP)
+    assert np.allclose(shift[: bench.PREROLL_CYCLES], 0, rtol=0, atol=1e-15)
+    assert np.allclose(shift[bench.PREROLL_CYCLES:], bench.PHASE_STEP, rtol=0, atol=1e-15)
     faster = np.diff(plan["frequency"][bench.PREROLL_CYCLES - 1:])
-    assert np.allclose(faster, T_REF / (1 + bench.FREQ_STEP))
-    assert np.allclose(plan["frequency"][: bench.PREROLL_CYCLES], plain[: bench.PREROLL_CYCLES])
+    assert np.allclose(faster, T_REF / (1 + bench.FREQ_STEP), rtol=0, atol=1e-15)
+    assert np.allclose(plan["frequency"][: bench.PREROLL_CYCLES], plain[: bench.PREROLL_CYCLES], rtol=0, atol=1e-15)
 
 
 def pump_figures(low, mid, high, up=250.0, down=280.0):
@@ -46,16 +46,16 @@ def pump_figures(low, mid, high, up=250.0, down=280.0):
 
 def test_static_offset_is_interpolated_to_the_locked_vtune():
     pump = pump_figures(-15.0, 0.0, 10.0, up=280.0, down=280.0)
-    assert bench.static_offset(pump, 0.6, 1.2, 0.0) == pytest.approx(0.0)
-    assert bench.static_offset(pump, 0.45, 1.2, 0.0) == pytest.approx(-7.5e-12)
-    assert bench.static_offset(pump, 0.75, 1.2, 0.0) == pytest.approx(5e-12)
-    assert bench.static_offset(pump_figures(10.0, 0.0, -15.0, 280.0, 280.0), 0.75, 1.2, 0.0) == pytest.approx(-7.5e-12)
+    assert bench.static_offset(pump, 0.6, 1.2, 0.0) == pytest.approx(0.0, abs=1e-15)
+    assert bench.static_offset(pump, 0.45, 1.2, 0.0) == pytest.approx(-7.5e-12, abs=1e-15)
+    assert bench.static_offset(pump, 0.75, 1.2, 0.0) == pytest.approx(5e-12, abs=1e-15)
+    assert bench.static_offset(pump_figures(10.0, 0.0, -15.0, 280.0, 280.0), 0.75, 1.2, 0.0) == pytest.approx(-7.5e-12, abs=1e-15)
 
 
 def test_static_offset_moves_by_the_detector_skew_against_the_bench():
     pump = pump_figures(0.0, 0.0, 0.0, up=246.0, down=282.0)
-    assert bench.static_offset(pump, 0.6, 1.2, -22e-12) == pytest.approx(-14e-12)
-    assert bench.static_offset(pump, 0.6, 1.2, -50e-12) == pytest.approx(14e-12)
+    assert bench.static_offset(pump, 0.6, 1.2, -22e-12) == pytest.approx(-14e-12, abs=1e-15)
+    assert bench.static_offset(pump, 0.6, 1.2, -50e-12) == pytest.approx(14e-12, abs=1e-15)
     with pytest.raises(RuntimeError):
         bench.static_offset({"spur_offset_ps_mid": 0.0}, 0.6, 1.2, 0.0)
     del pump["reset_dn_ps"]
@@ -72,15 +72,15 @@ def open_run(reference, divider_delay, up_width, down_width):
 
 def test_detector_skew_is_the_width_difference_less_the_divider_delay():
     edges = 12e-9 + np.arange(3) * T_REF
-    assert bench.detector_skew(open_run(edges, 2e-12, 255e-12, 277e-12)) == pytest.approx(-24e-12)
-    assert bench.detector_skew(open_run(edges, -3e-12, 277e-12, 255e-12)) == pytest.approx(25e-12)
+    assert bench.detector_skew(open_run(edges, 2e-12, 255e-12, 277e-12)) == pytest.approx(-24e-12, abs=1e-15)
+    assert bench.detector_skew(open_run(edges, -3e-12, 277e-12, 255e-12)) == pytest.approx(25e-12, abs=1e-15)
 
 
 def test_detector_skew_leaves_out_cut_pulses_and_refuses_a_run_without_pairs():
     edges = 12e-9 + np.arange(3) * T_REF
     run = open_run(edges, 0.0, 255e-12, 277e-12)
     run["dn"] = (np.array([4e-9, edges[1] + 0.35e-9, edges[2] + 0.35e-9]), np.array([8.2e-9, 277e-12, 277e-12]))
-    assert bench.detector_skew(run) == pytest.approx(-22e-12)
+    assert bench.detector_skew(run) == pytest.approx(-22e-12, abs=1e-15)
     run["up"] = (np.array([]), np.array([]))
     with pytest.raises(measure.MeasureError):
         bench.detector_skew(run)
@@ -92,8 +92,8 @@ def test_loop_model_takes_the_detector_gain_the_filter_and_the_fit():
     loop = bench.loop_model(pump, fitted, 122e-6)
     assert loop.icp == pytest.approx(122e-6)
     assert loop.r1 == pytest.approx(9.4e3)
-    assert loop.c1 == pytest.approx(67e-12)
-    assert loop.c2 == pytest.approx(6.85e-12)
+    assert loop.c1 == pytest.approx(67e-12, rel=1e-9, abs=0)
+    assert loop.c2 == pytest.approx(6.85e-12, rel=1e-9, abs=0)
     assert (loop.kvco, loop.n, loop.tref) == (250e6, 24, T_REF)
     with pytest.raises(RuntimeError):
         bench.loop_model(pump, fitted, -122e-6)
@@ -139,6 +139,13 @@ def model_parts(calls, fail=None):
     return parts.__getitem__
 
 
+def push_bench(pushing):
+    def load(path):
+        assert path == bench.ROOT / bench.PUSH_BENCH
+        return SimpleNamespace(fast_pushing=lambda setup: pushing)
+    return load
+
+
 def fitted_corner():
     return {"fits": {"off": {"cvtune": 0.75e-12, "kvco": 250e6}}, "vtune": 0.6,
             "benches": {"vco": {}, "div4": {}, "div47": {"count_errors": 0.0}}}
@@ -147,6 +154,7 @@ def fitted_corner():
 def test_model_mode_calls_each_part_once_and_prints_its_figures(monkeypatch, capsys):
     calls = {}
     monkeypatch.setattr(bench, "project_module", model_parts(calls))
+    monkeypatch.setattr(bench, "script", push_bench(-94e6))
     setup, fitted = {"vdd": 1.2}, fitted_corner()
     bench.run_model(setup, fitted)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -156,13 +164,24 @@ def test_model_mode_calls_each_part_once_and_prints_its_figures(monkeypatch, cap
     assert calls["ssc"][3] is fitted["benches"]["div47"]
     assert calls["lock"][3] == 2000.0
     assert calls["noise"][2].icp == pytest.approx(122e-6)
+    assert calls["noise"][3] == -94e6
 
 
 @pytest.mark.parametrize("fail", ["spur", "noise", "ssc", "lock"])
 def test_model_mode_stops_on_a_failing_part(monkeypatch, fail):
     monkeypatch.setattr(bench, "project_module", model_parts({}, fail))
+    monkeypatch.setattr(bench, "script", push_bench(-94e6))
     with pytest.raises(RuntimeError):
         bench.run_model({"vdd": 1.2}, fitted_corner())
+
+
+def test_model_mode_fails_without_the_supply_pushing_bench(monkeypatch, tmp_path):
+    calls = {}
+    monkeypatch.setattr(bench, "project_module", model_parts(calls))
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(FileNotFoundError):
+        bench.run_model({"vdd": 1.2}, fitted_corner())
+    assert "noise" not in calls
 
 
 def test_model_mode_runs_no_second_bench(monkeypatch):
@@ -170,6 +189,7 @@ def test_model_mode_runs_no_second_bench(monkeypatch):
         raise AssertionError("the model mode ran a bench deck of its own")
 
     monkeypatch.setattr(bench, "project_module", model_parts({}))
+    monkeypatch.setattr(bench, "script", push_bench(-94e6))
     monkeypatch.setattr(bench.spice, "run_bench", refuse)
     monkeypatch.setattr(bench.spice, "run", refuse)
     bench.run_model({"vdd": 1.2}, fitted_corner())
@@ -231,9 +251,9 @@ def test_probe_plan_brackets_the_estimate_then_moves_ref_for_wide():
     plan = bench.probe_plan(12e-9, 10e-12)
     fdiv = 12e-9 + np.arange(len(plan)) * T_REF
     offsets = fdiv - plan
-    assert offsets[list(bench.PROBE_CYCLES)] == pytest.approx([-30e-12, 50e-12])
+    assert offsets[list(bench.PROBE_CYCLES)] == pytest.approx([-30e-12, 50e-12], abs=1e-15)
     assert offsets[bench.WIDE_CYCLE] == pytest.approx(2.51e-9)
-    assert offsets[-1] == pytest.approx(10e-12)
+    assert offsets[-1] == pytest.approx(10e-12, abs=1e-15)
 
 
 def test_the_clear_is_released_a_quarter_period_before_the_first_reference_edge():
@@ -274,7 +294,7 @@ def test_static_phase_is_the_null_of_the_pump_charge(null):
     phase, slope, offsets = bench.static_phase(run, plan)
     assert phase == pytest.approx(null, abs=0.3e-12)
     assert slope == pytest.approx(122e-6, rel=0.02)
-    assert offsets == pytest.approx([-30e-12, 50e-12])
+    assert offsets == pytest.approx([-30e-12, 50e-12], abs=1e-15)
 
 
 @pytest.mark.parametrize("fault", [{"stuck": True}, {"drop_fdiv": True}, {"gain": -122e-6}])

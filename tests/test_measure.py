@@ -81,9 +81,9 @@ def test_phase_errors_keep_their_sign():
     reference = np.arange(10) * T_REF
     late_divider = reference + 30e-12
     errors = measure.phase_errors(reference, late_divider, 0, 10)
-    assert np.allclose(errors, 30e-12)
+    assert np.allclose(errors, 30e-12, rtol=0, atol=1e-15)
     early_divider = reference - 30e-12
-    assert np.allclose(measure.phase_errors(reference, early_divider, 0, 10), -30e-12)
+    assert np.allclose(measure.phase_errors(reference, early_divider, 0, 10), -30e-12, rtol=0, atol=1e-15)
 
 
 def test_phase_errors_refuse_a_slipped_loop():
@@ -153,8 +153,8 @@ def test_window_charge_of_a_pulse_inside_a_ripple_of_whole_periods():
     pulse = np.where((time >= 2e-9) & (time < 2.05e-9), 100e-6, 0.0)
     period = 1 / 3.2e9
     charge = measure.window_charge(time, ripple + pulse, 1e-9, 1e-9 + 24 * period)
-    assert charge == pytest.approx(5e-15, rel=0.01)
-    assert measure.window_charge(time, -pulse, 1e-9, 1e-9 + 24 * period) == pytest.approx(-5e-15, rel=0.01)
+    assert charge == pytest.approx(5e-15, rel=0.01, abs=0)
+    assert measure.window_charge(time, -pulse, 1e-9, 1e-9 + 24 * period) == pytest.approx(-5e-15, rel=0.01, abs=0)
 
 
 def test_window_charge_interpolates_the_window_ends():

@@ -1,5 +1,6 @@
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -166,7 +167,7 @@ def test_pump_noise_refers_to_the_output_through_two_pi_over_icp():
     parts = {"vco": {"core": zero}, "pump": flat, "pfd": zero, "r1": zero, "div": zero, "out": zero}
     density = noise.at_ck(parts, model)["pump"]
     low = density[0] * (2 * math.pi * 3.2e9) ** 2
-    assert low == pytest.approx(1e-24 * (2 * math.pi / 100e-6) ** 2 * 24 ** 2, rel=0.02)
+    assert low == pytest.approx(1e-24 * (2 * math.pi / 100e-6) ** 2 * 24 ** 2, rel=0.02, abs=0)
 
 
 def test_edge_noise_outside_the_loop_adds_at_ck():
@@ -176,7 +177,66 @@ def test_edge_noise_outside_the_loop_adds_at_ck():
     parts = {"vco": {"core": zero}, "pump": zero, "pfd": zero, "r1": zero, "div": zero,
              "out": np.full_like(spectra.GRID, 2 * sigma ** 2 / 800e6)}
     jitter = noise.integrated_jitter(spectra.GRID, noise.at_ck(parts, model)["out"])
-    assert jitter == pytest.approx(sigma * math.sqrt(2 * (50e6 - 1e4) / 800e6), rel=1e-3)
+    assert jitter == pytest.approx(sigma * math.sqrt(2 * (50e6 - 1e4) / 800e6), rel=1e-3, abs=0)
+
+
+# supply noise through the pushing
+
+def first_order_loop(corner):
+    """A loop whose VCO path is f^2 / (f^2 + corner^2)."""
+    return SimpleNamespace(open_loop_gain=lambda f: corner / (1j * np.asarray(f, dtype=float)))
+
+
+def test_supply_noise_at_1mhz_is_the_sideband_of_its_frequency_noise():
+    # 94 MHz/V of 100 nV/sqrt(Hz) is 9.4 Hz/sqrt(Hz), so L(1 MHz) = 9.4^2 / (2 * 1e12)
+    phase = noise.supply_phase_noise(-94e6, 1e6, 100e-9)
+    assert 10 * math.log10(phase / 2) == pytest.approx(-103.55, abs=0.02)
+
+
+def test_supply_jitter_through_a_first_order_high_pass_has_its_known_answer():
+    corner, pushing, density = 1e6, -94e6, 100e-9
+    timing = noise.supply_at_ck(pushing, first_order_loop(corner), density)
+    jitter = noise.integrated_jitter(spectra.GRID, timing) * 1e12
+    arc = math.atan(50e6 / corner) - math.atan(1e4 / corner)
+    expected = abs(pushing) * density * math.sqrt(arc / corner) / (2 * math.pi * spectra.F_VCO) * 1e12
+    assert expected == pytest.approx(0.580, abs=0.001)
+    assert jitter == pytest.approx(expected, rel=0.01, abs=0)
+
+
+def test_supply_jitter_follows_the_pushing_linearly_and_not_its_sign():
+    model = loop()
+    jitter = [noise.integrated_jitter(spectra.GRID, noise.supply_at_ck(pushing, model)) * 1e12
+              for pushing in (-94e6, 94e6, -188e6)]
+    assert jitter[0] == pytest.approx(jitter[1], rel=1e-12, abs=0)
+    assert jitter[2] == pytest.approx(2 * jitter[0], rel=1e-9, abs=0)
+    assert jitter[0] > 0
+
+
+@pytest.mark.parametrize("pushing", [None, float("nan"), float("inf"), -float("inf"), "-94e6", True])
+def test_supply_jitter_refuses_a_missing_or_garbled_pushing(pushing):
+    with pytest.raises(spectra.NoiseError):
+        noise.supply_at_ck(pushing, loop())
+
+
+def test_supply_share_is_reported_and_left_out_of_the_total(monkeypatch, tmp_path):
+    grid = spectra.GRID
+    isf_parts = {"means": {"amplitude": 0.8, "outp": 0.6}, "tank": SimpleNamespace(rms=1e12, mean=0.1e12),
+                 "kicked_mean": 0.1e12, "tails": {}, "pairs": {}}
+    monkeypatch.setattr(noise, "vco_phase_noise", lambda setup, fitted: ({"core": 1e-11 * (1e6 / grid) ** 2}, isf_parts))
+    monkeypatch.setattr(noise, "forward_noise", lambda setup, amplitude, common:
+                        (np.full_like(grid, 1e-34), np.full_like(grid, 1e-36), {}))
+    monkeypatch.setattr(noise, "pump_noise", lambda setup, vtune, cvtune:
+                        (np.full_like(grid, 1e-24), np.full_like(grid, 1e-36), 250e-12))
+    fitted = {"temp": 27.0, "vtune": 0.6, "fits": {"off": {"cvtune": 0.8e-12}}}
+    figures = [noise.budget({"folder": tmp_path}, fitted, loop(), pushing) for pushing in (-94e6, -940e6)]
+    assert figures[1]["jitter_supply_ps"] == pytest.approx(10 * figures[0]["jitter_supply_ps"], rel=1e-9, abs=0)
+    assert figures[1]["jitter_ps"] == figures[0]["jitter_ps"]
+    shares = [value for name, value in figures[0].items()
+              if name.startswith("jitter_") and name not in ("jitter_ps", "jitter_vco_ps", "jitter_supply_ps")]
+    assert figures[0]["jitter_ps"] == pytest.approx(noise.total(shares), rel=1e-12, abs=0)
+    table = noise.read_budget(tmp_path / "noise_budget.txt")
+    saved = noise.jitter_from_ssb(table["frequency"], table["supply"], spectra.F_CK) * 1e12
+    assert saved == pytest.approx(figures[1]["jitter_supply_ps"], rel=1e-3, abs=0)
 
 
 # netlists
@@ -227,7 +287,7 @@ def test_edge_crossings_skip_small_swings_and_give_the_slew():
 
 def test_echoed_rows_refuse_garbage():
     rows = spectra.read_rows('"spectrum 3 1e-12 2e-12"\nspectrum low 5e-12\n', "spectrum")
-    assert np.allclose(rows["3"], [1e-12, 2e-12]) and np.allclose(rows["low"], [5e-12])
+    assert np.allclose(rows["3"], [1e-12, 2e-12], atol=0) and np.allclose(rows["low"], [5e-12], atol=0)
     with pytest.raises(spectra.NoiseError):
         spectra.read_rows("spectrum 3 1e-12 nan-ish\n", "spectrum")
 
@@ -258,8 +318,8 @@ def test_pump_white_noise_scales_with_the_share_and_flicker_with_its_square():
     spectrum = 1e-24 + 1e-20 * 1e3 / f
     density = sources.gated(f, spectrum, 0.05)
     white = 1e-24 + 1e-20 * 1e3 / 1e9
-    assert density[0] == pytest.approx(white * 0.05 + (1e-20 * 1e3 / 1e4 - 1e-20 * 1e3 / 1e9) * 0.05 ** 2, rel=1e-3)
-    assert density[-1] == pytest.approx(white * 0.05 + (1e-20 * 1e3 / 50e6 - 1e-20 * 1e3 / 1e9) * 0.05 ** 2, rel=1e-3)
+    assert density[0] == pytest.approx(white * 0.05 + (1e-20 * 1e3 / 1e4 - 1e-20 * 1e3 / 1e9) * 0.05 ** 2, rel=1e-3, abs=0)
+    assert density[-1] == pytest.approx(white * 0.05 + (1e-20 * 1e3 / 50e6 - 1e-20 * 1e3 / 1e9) * 0.05 ** 2, rel=1e-3, abs=0)
     with pytest.raises(spectra.NoiseError):
         sources.gated(f, spectrum, 1.2)
 
@@ -277,7 +337,7 @@ def test_detector_is_read_over_its_second_reference_cycle_and_the_run_stops_just
 def test_spectra_from_a_log_are_squared_and_a_missing_or_bad_one_fails():
     log = '"spectrum low 1e-9 1e-10"\n"frequency low 1000 10000"\n'
     frequency, density = spectra.read_spectra(log, ["low"], "case")["low"]
-    assert np.allclose(frequency, [1e3, 1e4]) and np.allclose(density, [1e-18, 1e-20])
+    assert np.allclose(frequency, [1e3, 1e4]) and np.allclose(density, [1e-18, 1e-20], atol=0)
     with pytest.raises(spectra.NoiseError):
         spectra.read_spectra(log, ["low", "high0"], "case")
     with pytest.raises(spectra.NoiseError):
@@ -292,7 +352,7 @@ def test_vco_noise_far_outside_the_loop_reaches_ck_as_timing_unchanged():
     parts = {"vco": {"core": np.full_like(spectra.GRID, 1e-14)}, "pump": zero, "pfd": zero, "r1": zero,
              "div": zero, "out": zero}
     density = noise.at_ck(parts, model)["vco_core"]
-    assert density[-1] == pytest.approx(1e-14 / (2 * math.pi * 3.2e9) ** 2, rel=0.01)
+    assert density[-1] == pytest.approx(1e-14 / (2 * math.pi * 3.2e9) ** 2, rel=0.01, abs=0)
     assert density[0] < 1e-3 * density[-1]
 
 
@@ -372,7 +432,7 @@ def test_pulses_follow_the_kicks_tail_then_tank_then_pair_with_both_signs():
     assert [(step.source, step.node) for step in steps] == [("0", "xvco.tail"), ("0", "outp"), ("0", "outp"),
                                                           ("xvco.tail", "outp"), ("xvco.tail", "outp")]
     assert [step.current for step in steps] == [20e-6, 20e-6, -20e-6, 20e-6, -20e-6]
-    assert np.allclose(np.diff([step.start for step in steps]), 12e-9) and steps[0].start == 40e-9
+    assert np.allclose(np.diff([step.start for step in steps]), 12e-9, rtol=0, atol=1e-15) and steps[0].start == 40e-9
     # the current leaves the first node and enters the second
     line = isf.step_source("istep3", steps[3])
     assert line.startswith("istep3 xvco.tail outp pwl(0 0 7.600000e-08 0 7.610000e-08 2.000e-05 ")
@@ -504,9 +564,10 @@ def test_the_chain_gives_its_known_edge_jitter():
     path = edges.edge_path(devices, NETS, "z", time, volts, rising, 1.2)
     # 1e-24 A^2/Hz of white current on each net, 100 uA of drive, 40 ps ramps: sigma^2 = S * 20 ps / 2 / I^2 an edge
     variance = sum(1e-24 * edges.edge_weights(slew, 100e-6, 1.2)[0] ** 2 for _, _, slew in path)
-    assert variance == pytest.approx(5 * 1e-24 * 20e-12 / 2 / 100e-6 ** 2, rel=0.01)
-    assert math.sqrt(variance) == pytest.approx(0.1118e-12, rel=0.01)
+    assert variance == pytest.approx(5 * 1e-24 * 20e-12 / 2 / 100e-6 ** 2, rel=0.01, abs=0)
+    # five edges of 1e-24 * 20e-12 / 2 / 1e-8 = 1e-27 s^2 each, so sqrt(5e-27) s = 70.7 fs
+    assert math.sqrt(variance) == pytest.approx(70.71e-15, rel=0.01, abs=0)
     # a slow current of 1 uA moves each edge by 20 ps * 1 uA / 100 uA
-    assert edges.edge_weights(path[0][2], 100e-6, 1.2)[1] * 1e-6 == pytest.approx(0.2e-12, rel=0.01)
+    assert edges.edge_weights(path[0][2], 100e-6, 1.2)[1] * 1e-6 == pytest.approx(0.2e-12, rel=0.01, abs=0)
     with pytest.raises(spectra.NoiseError):
         edges.edge_weights(0.0, 100e-6, 1.2)

@@ -97,8 +97,8 @@ def test_worst_of_three_in_both_orders():
 # nulling
 
 def test_net_up_charge_needs_an_earlier_div_edge():
-    assert spur.null_offset(2e-15, 100e-6) == pytest.approx(-20e-12)
-    assert spur.null_offset(-1e-15, 100e-6) == pytest.approx(10e-12)
+    assert spur.null_offset(2e-15, 100e-6) == pytest.approx(-20e-12, abs=1e-15)
+    assert spur.null_offset(-1e-15, 100e-6) == pytest.approx(10e-12, abs=1e-15)
 
 
 def test_null_offset_refuses_a_slope_of_the_wrong_sign():

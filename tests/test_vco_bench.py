@@ -233,6 +233,20 @@ def test_tail_fm_is_per_ua_into_the_pair():
         bench.tail_fm(3.2e9, 3.2e9, -20e-6)
 
 
+@pytest.mark.parametrize("margins, least", [({"xm2": 0.12, "xm63": 0.06}, ("xm63", 0.06)),
+                                              ({"xm63": 0.06, "xm2": 0.12}, ("xm63", 0.06)),
+                                              ({"xm2": 0.05, "xm39": 0.11, "xm61": 0.3}, ("xm2", 0.05)),
+                                              ({"xm61": 0.3, "xm39": -0.02, "xm2": 0.05}, ("xm39", -0.02))])
+def test_tail_margin_is_the_least_of_the_stack_in_either_order(margins, least):
+    assert bench.least_margin(margins) == least
+
+
+@pytest.mark.parametrize("margins", [{}, {"xm2": 0.1, "xm39": math.nan}, {"xm63": math.inf}])
+def test_tail_margin_refuses_a_missing_or_bad_margin(margins):
+    with pytest.raises(ValueError):
+        bench.least_margin(margins)
+
+
 def test_a_timer_in_the_vco_holds_the_bypass_and_is_not_started():
     setup = {"netlist": CASES / "vco_timer.sp", "folder": "/nonexistent", "vdd": 1.2, "temp": 27.0, "header": "h"}
     timed = bench.Bench(setup)
@@ -301,3 +315,152 @@ def test_bank_order_refuses_a_missing_or_bad_band(drop):
         low[3] = math.nan
     with pytest.raises(ValueError):
         bench.bank_order_errors(low, high)
+
+
+MOVED = bench.ApproachRule(least=250e-9, chunk=25e-9, most=1000e-9, tolerance=50e3, quiet=2, group=3,
+                           floor=20e3, ratio=0.85, reach=2e6, cycles=64, window=22e-9)
+
+
+@pytest.mark.parametrize("step", [0.4e6, -0.4e6])
+def test_a_moved_reference_stops_once_nine_chunks_and_two_more_agree(step):
+    assert bench.REFERENCE_MOVED == MOVED
+    trace = approach(3.24e9, step)
+    stops = [length for length in range(1, 41) if bench.approach_settled(trace[:length], MOVED) is not None]
+    assert stops[0] == 11
+    assert bench.approach_settled(trace[:11], MOVED) == pytest.approx(3.24e9, abs=2e3)
+    assert abs(3.24e9 - trace[10][1]) > 0.02e6
+
+
+def test_a_reference_deck_records_its_state_only_when_asked():
+    state = bench.State(1.2, 27.0)
+    assert "find v(xvco.vb) at=$&crossing" in bench.reference_control(state, APPROACH, ["xvco.vb"])
+    assert "find v(" not in bench.reference_control(state, APPROACH)
+
+
+def timer_bench(tmp_path, text=None):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(text if text is not None else (CASES / "vco_timer.sp").read_text())
+    setup = {"netlist": netlist, "folder": tmp_path, "vdd": 1.2, "temp": 27.0, "header": tmp_path / "header.sp"}
+    return bench.Bench(setup)
+
+
+class Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+@pytest.mark.parametrize("state, lead_in", [(bench.State(1.14, 27.0), False), (bench.State(1.2, -40.0), True)])
+def test_a_moved_reference_starts_from_the_own_reference_and_not_from_a_reading_state(tmp_path, monkeypatch,
+                                                                                      state, lead_in):
+    timed = timer_bench(tmp_path)
+    root = {"xvco.vg": 0.8, "outp": 0.4, "outn": 0.4, "amplitude": 0.77, "frequency": 3.11e9}
+    calls = []
+    monkeypatch.setattr(timed, "predicted", lambda name, start, moved, band, vtune:
+                        calls.append(("predicted", start, moved, band, vtune)) or {"xvco.vg": 0.81})
+    monkeypatch.setattr(timed, "approach", lambda *args: calls.append(("approach", *args)) or "done")
+    assert bench.moved_reference(timed, "supply", state, 11, 0.3, Done(root)) == "done"
+    assert calls[0] == ("predicted", root, state, 11, 0.3)
+    assert calls[1] == ("approach", "vco_ref_supply", state, 11, 0.3, {"xvco.vg": 0.81}, bench.REFERENCE_MOVED, lead_in)
+
+
+def test_the_own_operating_point_is_run_once_for_every_moved_state(tmp_path, monkeypatch):
+    timed = timer_bench(tmp_path)
+    runs = []
+
+    def operating_point(name, state, band, vtune):
+        runs.append((name, state))
+        return {"xvco.vg": 0.80 if state == timed.own else 0.79}
+
+    monkeypatch.setattr(timed, "operating_point", operating_point)
+    start = {"xvco.vg": 0.805, "amplitude": 0.77}
+    for vdd in (1.14, 1.26):
+        moved = timed.predicted(f"vco_{vdd}", start, bench.State(vdd, 27.0), 11, 0.6)
+        assert moved == {"xvco.vg": pytest.approx(0.795), "amplitude": 0.77}
+    assert [name for name, state in runs if state == timed.own] == ["vco_1.14_op_own"]
+
+
+@pytest.mark.parametrize("gate, diode, offset", [(0.80642, 0.80452, 1.9), (0.80452, 0.80642, -1.9)])
+def test_gate_offset_is_gate_less_diode_in_mv(gate, diode, offset):
+    text = f"gate = {gate}\ndiode = {diode}\n"
+    assert bench.gate_offset_mv(bench.printed(text)) == pytest.approx(offset, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", ["gate = 0.80642\n", "diode = 0.80452\n", "gate = nan\ndiode = 0.8\n", ""])
+def test_gate_offset_refuses_a_missing_or_garbled_voltage(text):
+    with pytest.raises(spice.SimulationError):
+        bench.gate_offset_mv(bench.printed(text))
+
+
+def test_gate_point_runs_with_the_bypass_open_at_the_state(tmp_path, monkeypatch):
+    timed = timer_bench(tmp_path)
+    decks = []
+    log = "gate = 0.8066\ndiode = 0.8047\ntail_gm = 0.0131\n"
+    monkeypatch.setattr(timed, "run", lambda name, text: decks.append(text) or log)
+    offset, gm = timed.gate_point("vco_gate", bench.State(1.14, 125.0), 11, 0.6)
+    assert offset == pytest.approx(1.9, abs=1e-9) and gm == pytest.approx(0.0131)
+    assert "rhold" not in decks[0] and "vtune vtune 0 0.600000" in decks[0] and "vdd vdd 0 1.14" in decks[0]
+    assert "option temp = 125.0" in decks[0] and "\nop\n" in decks[0]
+    assert "let gate = v(xvco.vg)" in decks[0] and "let diode = v(xvco.td)" in decks[0]
+    assert "let tail_gm = @n.xvco.xm2.nsg13_lv_pmos[gm]" in decks[0]
+
+
+def test_gate_point_fails_without_the_tail_gm(tmp_path, monkeypatch):
+    timed = timer_bench(tmp_path)
+    monkeypatch.setattr(timed, "run", lambda name, text: "gate = 0.8066\ndiode = 0.8047\n")
+    with pytest.raises(spice.SimulationError, match="tail_gm"):
+        timed.gate_point("vco_gate", timed.own, 11, 0.6)
+
+
+@pytest.mark.parametrize("node", ["TD", "VG"])
+def test_gate_point_fails_on_a_cell_without_its_nodes(tmp_path, monkeypatch, node):
+    text = (CASES / "vco_timer.sp").read_text().replace(f" {node} ", " TAIL ")
+    timed = timer_bench(tmp_path, text)
+    monkeypatch.setattr(timed, "run", lambda name, text: pytest.fail("no deck should run"))
+    with pytest.raises(spice.SimulationError, match=node.lower()):
+        timed.gate_point("vco_gate", timed.own, 11, 0.6)
+    with pytest.raises(spice.SimulationError):
+        timed.check_gate_nodes()
+
+
+def test_gate_above_the_diode_raises_the_frequency_through_a_negative_tail_fm():
+    # 0.3 mV on 20 mS takes 6 uA from the tail, which at -100 kHz/uA is 600 kHz up
+    assert bench.gate_shift(0.3, 0.02, -100.0) == pytest.approx(600e3, rel=1e-9)
+    assert bench.gate_shift(-0.3, 0.02, -100.0) == pytest.approx(-600e3, rel=1e-9)
+    assert bench.gate_shift(0.3, 0.02, 50.0) == pytest.approx(-300e3, rel=1e-9)
+    assert bench.gate_shift(0.0, 0.02, -100.0) == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_drift_is_the_largest_shift_with_its_sign_in_either_order(order):
+    points = [(bench.State(1.2, -40.0), (0.09, 0.016)), (bench.State(1.2, 125.0), (0.85, 0.013)),
+              (bench.State(1.14, -40.0), (-0.2, 0.015))]
+    shifts, largest = bench.gate_shifts(dict(points[::order]), -106.8)
+    assert largest == pytest.approx(106.8 * 0.013 * 0.85e3 * 1e3)
+    assert shifts[bench.State(1.14, -40.0)] == pytest.approx(-106.8 * 0.015 * 0.2e3 * 1e3)
+    falling = [(bench.State(1.2, -40.0), (0.3, 0.01)), (bench.State(1.2, 125.0), (-0.5, 0.01))]
+    assert bench.gate_shifts(dict(falling[::order]), -100.0)[1] == pytest.approx(-500e3)
+
+
+def test_a_shift_moves_every_reading_of_the_state_before_the_margin():
+    readings = {(9, 0.3): 3.150e9, (9, 0.9): 3.260e9}
+    moved = bench.shifted(readings, 0.6e6)
+    assert moved == {(9, 0.3): pytest.approx(3.1506e9), (9, 0.9): pytest.approx(3.2606e9)}
+    low, high = {9: moved[(9, 0.3)]}, {9: moved[(9, 0.9)]}
+    assert bench.tune_margin([9], low, high, [], [])[0] == pytest.approx(33.4e6)
+
+
+@pytest.mark.parametrize("offset, gm, fm", [(math.nan, 0.02, -100.0), (0.3, math.nan, -100.0), (0.3, 0.02, math.inf),
+                                            (0.3, 0.0, -100.0), (0.3, -0.02, -100.0)])
+def test_gate_shift_refuses_a_bad_offset_gm_or_tail_fm(offset, gm, fm):
+    with pytest.raises(ValueError):
+        bench.gate_shift(offset, gm, fm)
+    with pytest.raises(ValueError):
+        bench.gate_shifts({bench.State(1.2, 27.0): (offset, gm)}, fm)
+
+
+def test_gate_drift_needs_a_state():
+    with pytest.raises(ValueError):
+        bench.gate_shifts({}, -100.0)

@@ -30,7 +30,12 @@ def bypass(release):
     return f"(time > {release:g} ? 1.2 : 0)"
 
 
-def figures(folder, cold, hot, tstop=None, release_cold=RELEASE, release_hot=RELEASE):
+def gate(release, offset):
+    """VG less TD: 20 mV until 100 ns before the release, then offset, and 5 mV after it."""
+    return f"(time < {release - 100e-9:g} ? 20e-3 : time < {release:g} ? {offset:g} : 5e-3)"
+
+
+def figures(folder, cold, hot, tstop=None, release_cold=RELEASE, release_hot=RELEASE, offsets=(0.0, 0.0), gate_node=True):
     control = BENCH.read_text().split(".control", 1)[1]
     if tstop is not None:
         assert control.count("let tstop = 2e-6\n") == 1
@@ -40,6 +45,9 @@ def figures(folder, cold, hot, tstop=None, release_cold=RELEASE, release_hot=REL
         "vdd vdd 0 1.2",
         f"bclk clk 0 v = temper < 0 ? {cold} : {hot}",
         f"bbyp xvco.bypb 0 v = temper < 0 ? {bypass(release_cold)} : {bypass(release_hot)}",
+        "vtd xvco.td 0 0.6",
+        (f"bvg xvco.vg 0 v = 0.6 + (temper < 0 ? {gate(release_cold, offsets[0])} : {gate(release_hot, offsets[1])})"
+         if gate_node else ""),
         ".control" + control,
     ]) + "\n"
     folder.mkdir(parents=True, exist_ok=True)
@@ -139,3 +147,28 @@ def test_clock_missing_before_release_reads_no_step(tmp_path):
     result = figures(tmp_path, settling, late, tstop=1.2e-6)
     assert result["release_step_hot_mhz"] == 1e6 and result["release_step_mhz"] == 1e6
     assert result["release_step_cold_mhz"] == pytest.approx(0, abs=0.2)
+
+
+# the offset is read before the release, and the larger end keeps its sign
+@pytest.mark.parametrize("offsets, largest", [((0.4e-3, -1.1e-3), -1.1), ((-0.9e-3, 0.3e-3), -0.9),
+                                              ((1.5e-3, 0.2e-3), 1.5)])
+def test_bypass_offset_before_the_release_at_both_ends(tmp_path, offsets, largest):
+    settling = clock(onset=120e-9, depth=0.01, tau=40e-9, release=900e-9)
+    result = figures(tmp_path, settling, settling, tstop=1.2e-6, release_cold=900e-9, release_hot=1000e-9,
+                     offsets=offsets)
+    assert result["bypass_offset_cold_mv"] == pytest.approx(offsets[0] * 1e3, abs=1e-3)
+    assert result["bypass_offset_hot_mv"] == pytest.approx(offsets[1] * 1e3, abs=1e-3)
+    assert result["bypass_offset_mv"] == pytest.approx(largest, abs=1e-3)
+
+
+def test_missing_release_reads_no_offset(tmp_path):
+    settling = clock(onset=120e-9, depth=0.01, tau=40e-9)
+    result = figures(tmp_path, settling, settling, tstop=1e-6, release_hot=1.5e-6, offsets=(0.5e-3, 0.5e-3))
+    assert result["bypass_offset_cold_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert result["bypass_offset_hot_mv"] == 1e6 and result["bypass_offset_mv"] == 1e6
+
+
+def test_missing_gate_node_fails(tmp_path):
+    settling = clock(onset=120e-9, depth=0.01, tau=40e-9)
+    with pytest.raises(AssertionError):
+        figures(tmp_path, settling, settling, tstop=1e-6, gate_node=False)

@@ -88,11 +88,14 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 | behavioural closes that slipped, left the window or did not settle, of 20 | 0 at ss | | 0 | | loop bench, behavioural, FDIV phase over the period |
 
 The reference in the jitter budget is an assumed crystal oscillator of −140 dBc/Hz at 10 kHz
-with a −155 dBc/Hz floor. Of the 0.44 ps at tt the detector's edges give 0.24 ps and lead,
-ahead of the VCO (0.21 ps, with the tail gate and VB filtered near 5 and 9 kHz), the pump
-(0.18 ps) and the output path from s2c to CK (0.16 ps). The dividers in the loop give 0.04 ps.
-At ff the VCO leads (0.29 ps). The figures in this section are from the clean-clone CI run of
-commit 371b0ac. Every VCO
+with a −155 dBc/Hz floor. The VCO's supply is assumed to come from a quiet on-chip regulator
+with a white noise of 100 nV/√Hz, which reaches CK as frequency noise through the VCO's fast
+pushing and the same high-pass as the VCO's own noise. Its jitter is printed as
+`jitter_supply_ps` and is not part of the total. Of the 0.44 ps at tt the detector's edges
+give 0.24 ps and lead, ahead of the VCO (0.21 ps, with the tail gate and VB filtered near 5
+and 9 kHz), the pump (0.18 ps) and the output path from s2c to CK (0.16 ps). The dividers
+in the loop give 0.04 ps. At ff the VCO leads (0.29 ps). The figures in this section are
+from the clean-clone CI run of commit 371b0ac. Every VCO
 figure is read from the running state of its own supply and temperature, the noise model's
 included. The tail reference holds the tail current within about 3 % from −40 to 125 °C at tt
 and ff, which halved the bands' drift with temperature.
@@ -148,7 +151,7 @@ Leaf cells are in `cells/`, one subcircuit a file. The parents `div47`, `dcc` an
 | cell | ports | function |
 |---|---|---|
 | bias | VDD VSS EN ICP IVCO IDCC VBP4 | constant-gm reference on rppd with start-up. ICP sinks 20 µA set by a voltage over rppd, so ICP·R1 holds over corners. IVCO (100 µA), IDCC (10 µA) and the reference of VBP4, which biases the divide-by-four loads, are mirrored from that reference, so each holds over temperature. |
-| vco | VDD VSS EN VTUNE B3 B2 B1 B0 IBIAS OUTP OUTN | NMOS-PMOS cross-coupled core on an 11:1 tail referenced to a regulated VB, 4-bit cap_cmim bank (B = 1 adds capacitance), MOS varactor. The tail gate (150 kΩ against its own 210 pF) and VB (150 kΩ, 120 pF) are filtered near 5 and 9 kHz, and a timer from EN holds both filters shorted for about 1.3 µs after EN. Frequency rises with VTUNE. |
+| vco | VDD VSS EN VTUNE B3 B2 B1 B0 IBIAS OUTP OUTN | NMOS-PMOS cross-coupled core on a 10.4:1 tail (L 4 µm) with a folded reference, 4-bit cap_cmim bank (B = 1 adds capacitance), MOS varactor biased from a regulated VB. The tail gate (8.3 kΩ against 500 pF of cap_cmim to VDD and its own gate) and VB (150 kΩ, 120 pF) are filtered near 31 and 9 kHz. A timer from EN holds both filters shorted for about 1.3 µs after EN, while a fivefold copy of the tail's diode and sink drives the tail gate. Frequency rises with VTUNE. |
 | coil | P N VSS | pi model of the 2 nH tank coil, Q of 10 at 3.2 GHz, outside any drawn block |
 | s2c | VDD VSS INP INN OUT | self-biased sine-to-CMOS buffer |
 | skew | VDD VSS IN CLK CLKB | two minimum inverters to CLK, one longer and wider inverter to CLKB |
@@ -235,8 +238,9 @@ windows.
 
 | bench | holds | prints |
 |---|---|---|
-| vco | vco, coil, s2c, bias | `fmin_ghz`, `fmax_ghz`, `overlap_mhz`, `tune_margin_mhz` (spread, temperature and the three supplies), `tail_margin_mv`, `pushing_mhz_per_v`, `settle_err_mhz`, `tail_fm_khz_per_ua`, and `vco_points.txt` for the fit |
-| vco_start | bias, vco, coil, s2c | `vco_start_ns`, the slower of −40 and 125 °C, from EN low to a frequency within 0.1 % of its final value after the bypass releases, `release_ns` and `release_step_mhz` |
+| vco | vco, coil, s2c, bias | `fmin_ghz`, `fmax_ghz`, `overlap_mhz`, `tune_margin_mhz` (spread, temperature and the three supplies), `tail_margin_mv` (the least margin above saturation of the tail XM2 and of XM39, XM61 and XM63 in its reference), `pushing_mhz_per_v`, `settle_err_mhz`, `tail_fm_khz_per_ua`, `gate_offset_mv`, `gate_drift_mhz`, `tail_current_ma`, and `vco_points.txt` for the fit |
+| vco_push | bias, vco, coil, s2c | `pushing_fast_mhz_per_v`, the largest frequency change per volt of the cell's supply 50 to 200 ns after 20 mV steps inside 1.14 to 1.26 V, from the running state with the bypass open, at the lock VTUNE and at 3.184 GHz on the band chosen for 3.192 GHz, and each step's slope and VDD change |
+| vco_start | bias, vco, coil, s2c | `vco_start_ns`, the slower of −40 and 125 °C, from EN low to a frequency within 0.1 % of its final value after the bypass releases, `release_ns`, `release_step_mhz` and `bypass_offset_mv` (tail gate less its diode 60 to 30 ns before the release) |
 | vco_bank | vco, coil, s2c, bias | `bank_order_errors`, neighbouring bands that do not fall in frequency as the code rises, read 4 ns after a kick from the operating point |
 | bias_start | bias | `bias_start_ns` from EN low |
 | div4 | s2c, skew, div4, bias, the first div23 and dcc_trim on Q | `fmin_ghz` and `fmax_ghz` from every start state and after three dropped cycles, the worse of the corner's temperature and the other end of the range (each printed too), `skew_ps`, `duty_pct`, `q_delay_ps`, which the loop bench takes from the first run alone (`delay_only`) |
@@ -246,7 +250,7 @@ windows.
 | dcc | bias and the corrector's leaves, input at `duty_in` | `duty_err_pct` after the logic's seven-decision search, `duty_raw_pct` at code 64 |
 | dcc_trim | bias, dcc_trim, ckbuf, dcc_det | `trim_range_ps` and `trim_step_ps`, the worse of both ends of the temperature range, `duty_err_held_pct` with the code held at the other temperature end |
 | logic | the RTL in Icarus under cocotb, against `model/plant.py` on each corner's VCO bands | `failures`, `cases` |
-| model | every leaf | the block figures, then `bw_mhz`, `pm_deg`, `spur_dbc`, `jitter_ps`, `ssc_depth_pct`, `ssc_rate_khz`, `lock_us` |
+| model | every leaf | the block figures, then `bw_mhz`, `pm_deg`, `spur_dbc`, `jitter_ps`, `jitter_supply_ps`, `ssc_depth_pct`, `ssc_rate_khz`, `lock_us` |
 | loop | every leaf | the fit, the behavioural settle and the transistor runs below |
 
 The vco bench (`python3 benches/vco.py`) reads every point from the running state of its own
@@ -262,14 +266,29 @@ and bias node at the tank's last falling zero crossing. Each point starts there 
 bank's nodes and the bypass timer `tmr` from the operating point) and is read from 4 ns on.
 `pushing_mhz_per_v` is the steeper of the two slopes between neighbouring supplies at
 mid-window. `settle_err_mhz` is the largest difference between a reading and a reference run of
-the same point that settles from the operating point on its own, at both window ends of the
-chosen band and, for every other state, at the window end with less tuning. A reference is read
-as the end of its approach. The frequency over 64 cycles at the end of each 25 ns chunk is
-averaged in groups of three chunks, and the last three groups give the final frequency of a
-geometric approach, which counts once it lies within 2 MHz of the last group. The run stops
-from 350 ns on, once that estimate has stayed within 50 kHz for two chunks.
+the same point that settles on its own, at both window ends of the chosen band and, for every
+other state, at the window end with less tuning. The two references of the corner's state settle
+from the operating point and the kick. Every other state's reference starts from the corner's
+reference at the same window end, moved by the change in the operating point and, at the other
+temperatures, with the tail carried on from a 75 ns lead-in, so no reference starts from a state
+that a reading starts from. A reference is read as the end of its approach. The frequency over
+64 cycles at the end of each 25 ns chunk is averaged in groups of three chunks, and the last
+three groups give the final frequency of a geometric approach, which counts once it lies within
+2 MHz of the last group. The run stops once that estimate has stayed within 50 kHz for two
+chunks, from 350 ns on for a reference from the operating point.
 `tail_fm_khz_per_ua` is the frequency change for 20 µA taken out of the tail node. While a vco
 with a node `tmr` settles, 5 Ω holds `tmr` low, so its bias filters' bypass stays closed.
+`gate_offset_mv` is the tail gate `xvco.vg` less the diode node `xvco.td` in an operating point
+of the corner's state at the chosen band and mid-window, with `tmr` left free, so the bypass is
+open and the gate's leakage flows through R_T. The bench stops if the vco has no node of either
+name. Because every reading holds the bypass closed, VG sits on TD there. The same operating
+point at the chosen band and mid-window is run at every state of `tune_margin_mhz` and gives the
+offset and XM2's `gm`, and each state's readings are moved by `gm` times the offset times
+`tail_fm_khz_per_ua` before the margin is taken. A gate above TD lowers the tail current and, with
+a negative `tail_fm_khz_per_ua`, raises the frequency. `tail_fm_khz_per_ua` is read at the
+corner's own state only and serves every state. `gate_drift_mhz` is the largest of these moves,
+with its sign. `tail_current_ma` is XM2's drain current averaged over the centre point's reading,
+with the bypass held.
 
 The vco, loop and model benches of a corner settle the same own state of the vco, so the first
 of them to reach it makes it and the others wait and read it back (`model/shared.py`). The loop
@@ -285,9 +304,10 @@ spur runs of `model/spur.py`. The loop model `model/loop.py` takes the pump's ch
 C1, C2 and the varactor's capacitance, and gives the bandwidth and phase margin. The noise
 budget (`model/noise.py`) weights `.noise` of each source (`model/sources.py`,
 `model/edges.py`) with the VCO's impulse sensitivity function (`model/isf.py`), and shapes each
-through the loop. The ISF's shape comes from charge kicks in one transient, and the mean
-sensitivity of the tail and of the tank node, which sets the upconversion of their slow noise,
-from ±20 µA current pulses at the end of the same run. A pulse from TAIL into OUTP checks the
+through the loop. The supply's share takes the VCO's fast pushing from `benches/vco_push.py`,
+and the model bench fails without it. The ISF's shape comes from charge kicks in one
+transient, and the mean sensitivity of the tail and of the tank node, which sets the
+upconversion of their slow noise, from ±20 µA current pulses at the end of the same run. A pulse from TAIL into OUTP checks the
 pair's difference (`isf_pair0_*`). The transient starts from the running state that the vco
 bench leaves in its folder (`vco_state.txt`), with the bypass held, at the fit's lock VTUNE. The
 edge noise of the output path and of the feedback divider counts only the crossings on the path

@@ -52,7 +52,7 @@ then moves VTUNE about 200 mV to make up half a reference period of phase.
 
 ## Behavioural closes
 
-`model/behav.py` runs each close on the loop bench's behavioural deck (OpenVAF oscillator, MASH
+`model/closes.py` runs each close on the loop bench's behavioural deck (OpenVAF oscillator, MASH
 counter, detector and pump fitted to the pump bench). Its detector flip-flops are reset by their
 own AND or by `CLR`, and the pump follows `cp_en`. The pump is enabled and the preset released
 0.3 ns after a rising REF edge, and `CLR` falls 0.3 ns after the next falling edge, as the logic

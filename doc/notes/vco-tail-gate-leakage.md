@@ -28,6 +28,8 @@ bypass closed, so none of their figures contains it.
 
 ## Fix
 
-Not done. The offset falls with a higher corner (the noise of R_T then rises as √fc), with a
-leak-free cap_cmim beside the gate and a lower R_T for the same corner, or with a shorter tail
-of less gate area and its own cap_cmim. It stays on the pending list as `vco_gate_leak`.
+The tail gate node was redesigned (VCO tail gate node with a folded reference and a boosted
+bypass). R_T is 8.3 kΩ against 500 pF of cap_cmim returned to VDD, so VG settles 0.85 mV above
+TD at ff 125 °C and 1.26 V and 0.87 mV at 1.14 V, against 5.9 mV here. The vco bench prints
+the offset at its own state (`gate_offset_mv`) and counts its drift at every state in
+`tune_margin_mhz`.
