@@ -433,26 +433,30 @@ from off, at tt, at ss −40 °C 1.14 V and at ff 125 °C 1.26 V. Its cases cont
        row reads only settled states. About 5 pF of the tail gate's Cgd returns to TAIL, so VG
        follows VDD by 97 % and VSG moves 2 mV.
      - major
-     - VG must follow VDD within about 1 % at MHz with the filters kept. A tail plan (a tail
-       eight times narrower, 250 pF from VG to VDD, a folded reference) was reviewed before its
-       design (cases TR below); it is not designed yet.
-     - Not covered yet: a fast pushing row on 20 mV steps from the running state with the
-       bypass open comes with the new tail.
+     - A tail of 3328 µm at L 4 µm on a 320 µm diode, so its Cgd is small against 500 pF of
+       cap_cmim from VG to VDD and its output conductance is low, and a folded reference for
+       the lower diode voltage. VG follows a supply step within about 0.5 %.
+     - Row ``pushing_fast`` (vco_push bench) at tt, ss and ff, −21.9, −21.7 and −23.3 MHz/V in the clean-clone CI
+       run of 0ba8112. At the ss −40 °C 1.14 V crossing a hand deck read −32.2 MHz/V with the
+       bank bits stepped (pending ``push_cold_crossing``).
    * - RV-18
      - The tail gate's thin oxide leaks 13 nA at tt and 39 nA at ff 125 °C through R_T, so VG
        settles up to 5.9 mV above TD after the bypass opens, about +14 MHz at ff 125 °C, and
        about +8.7 MHz of it arrives after lock.
      - major
-     - R_T and C changed together for an offset of at most 1 mV at ff 125 °C, in the tail
-       plan (R_T 36 kΩ, C to VDD), not designed yet.
-     - Pending row ``vco_gate_leak``.
+     - R_T of 8.3 kΩ against the 500 pF to VDD (fc 31 kHz, fc/C 5.1e13 Hz/F), and the
+       hold-off device on TD.
+     - ``gate_offset_mv`` at every corner (0.23, 0.40 and 0.29 mV in the clean-clone CI run of 0ba8112),
+       0.850 and 0.867 mV at ff 125 °C at 1.26 and 1.14 V from the bench's operating point,
+       and its drift counted in row ``tune_margin`` (``gate_drift_mhz``).
    * - RV-19
      - At ss −40 °C 1.14 V the bypass switch of R_T has 61 mV of overdrive, so VG stays
        3.0 mV above TD during the bypass and relaxes over about 44 µs after the release.
      - minor
-     - A switch that conducts at every crossing. The tail plan's replica-diode bypass does
-       not meet its release target yet (TR-3).
-     - Not covered yet.
+     - A transmission gate of 480 µm each side across R_T, whose NMOS half conducts where TD
+       sits at 0.51 V, and a fivefold diode-and-sink boost that slews VG within the timer.
+     - ``bypass_offset_mv`` of the vco_start bench at both temperature ends (within
+       0.003 mV in the clean-clone CI run of 0ba8112), and row ``vco_start``.
    * - RV-20
      - The noise model took the tank node's ISF mean from the kicks (−0.70e−4 rad/fC at tt),
        while ±20 µA steps into the tank give −1.66e−4 and −1.85e−4. The core's flicker
@@ -481,6 +485,10 @@ only the requirements and the plan, with own reduced decks of the kit's devices 
 reproduced the plan's figures. Its cases are entered under TR. The plan's short decks give
 0.35 to 0.39 % of VG error against VDD at 1 MHz, an estimated −12 to −22 MHz/V for the supply
 step and 0.87 mV of leakage offset at ff 125 °C, before the bypass devices are added.
+The design that was built departs from the plan where the review found it short: the tail is
+3328 µm at L 4 µm, C_T is 500 pF, R_T 8.3 kΩ, and the bypass is a transmission gate across R_T
+with a boost that meets TD through one switch ("VCO tail gate node with a folded reference and
+a boosted bypass").
 
 .. list-table::
    :header-rows: 1
@@ -495,37 +503,42 @@ step and 0.87 mV of leakage offset at ff 125 °C, before the bypass devices are 
      - The released bypass's off switches leak into VG and return through R_T: at ff 125 °C
        the offset rises from 0.84 to 8.1 mV against 1 mV, about 9 MHz.
      - major
-     - Clamp the switches' middle nodes to TD after the release (1.6 mV in the reviewer's
-       deck), and shrink the large bypass devices or take R_T near 20 kΩ (+0.3 dB of tail
-       noise).
-     - The offset printed at ff 125 °C at both supply ends with the whole bypass in place,
-       and the fs and sf processes at 125 °C.
+     - No replica legs on VG. The bypass is a transmission gate across R_T, the boost meets
+       TD through one switch, and R_T is 8.3 kΩ.
+     - VG less TD with every bypass device in place: 0.850 and 0.867 mV at ff 125 °C at 1.26
+       and 1.14 V (vco bench operating point), 0.43 and 0.64 mV at fs and sf 125 °C (reduced
+       decks), and ``gate_offset_mv`` at every corner.
    * - TR-2
      - The bypass's 800 µm sink drain on VG loads it toward VSS, so the VG error at 1 MHz
        rises from 0.31 to 0.46 % and the ff supply step reads −30.6 to −35.6 MHz/V.
      - major
-     - Keep every large bypass device off VG. Find the 7 to 13 MHz/V that the plan's decks
-       leave unexplained first; if it is near 13, C grows to 350 to 550 pF.
-     - The supply step from the running state with the bypass released and its devices in
-       the netlist, at ff and ff 125 °C at both supply ends.
+     - Only the transmission gate sits on VG. The remainder with the tail held at its
+       running current is −6.1 MHz/V at ff and −14.9 MHz/V at ss −40 °C 1.14 V, most of it
+       from the closed bank switches' gates, so C_T was taken to 500 pF at L 4 µm.
+     - Row ``pushing_fast`` at ff (−23.3 MHz/V in the clean-clone CI run of 0ba8112), and a
+       hand deck at ff 125 °C 1.26 V (−14.1 MHz/V).
    * - TR-3
      - The bypass's release moves VG by 2.7 to 5.5 mV even with both legs opened on one
        edge, 9 to 18 times the plan's 0.3 mV; at ff 125 °C about 2.1 MHz is left at lock.
      - major
-     - Both legs from one edge through matched drivers, then a staged release through a
-       replica scaled to about a tenth. Not shown yet.
-     - A release transient at ss −40 °C and ff 125 °C at 1.14 V, VG 0.3 µs after the
-       release against its settled value, and the vco_start bench at both temperature ends.
+     - The boost's diode and sink meet on one node that one switch ties to TD, so the switch
+       carries only their difference and the order of the edges does not matter. BYP is
+       sharpened by two more inverters.
+     - Reduced start decks: the release moves VG by +0.09 mV at ss −40 °C and −0.03 mV at
+       ff 125 °C. The vco_start bench's ``release_step_mhz`` and ``bypass_offset_mv`` at
+       both temperature ends.
    * - TR-4
      - The release near 1.1 µs comes before the folded reference settles at ss −40 °C
        (about 1.5 µs), which freezes about 60 µA of tail shortfall, 4.4 MHz.
      - minor
-     - Release on a settled reference, or a faster reference, within the 2 µs wait.
-     - vco_start from EN at ss −40 °C and ff 125 °C, printing the tail current at the
-       release and at 2 µs.
+     - The boost brings the tail to 98 % of its value by 1 µs at ss −40 °C 1.14 V, before
+       the release at 1.54 µs (reduced start decks).
+     - Row ``vco_start`` at both temperature ends. The tail current at the release was read
+       in the reduced decks only.
    * - TR-5
      - The plan gives two settled tail currents at ss −40 °C, 1.63 and 1.38 mA.
      - minor
      - One settled tail current a corner from one netlist, used for the tuning margin, the
        headroom and the start.
-     - The tail current printed by the vco bench at every corner.
+     - ``tail_current_ma`` of the vco bench at every corner (2.09, 1.85 and 2.37 mA in the clean-clone CI
+       run of 0ba8112).

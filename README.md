@@ -37,17 +37,21 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| VCO lowest band at the window bottom (GHz) | ≤ 3.14 | 2.986 | 2.943 | 3.021 | vco bench |
-| VCO highest band at the window top (GHz) | ≥ 3.26 | 3.725 | 3.728 | 3.677 | vco bench |
-| least overlap of adjacent bands (MHz) | ≥ 1 | 93.9 | 87.0 | 86.0 | vco bench |
-| tuning margin for 3.192 GHz with spread, temperature and supply drift (MHz) | ≥ 0 | 39.5 | 22.0 | 20.2 | vco bench |
-| VCO tail above saturation (mV) | ≥ 50 | 277.3 | 195.8 | 363.9 | vco bench |
-| VCO pushing (MHz/V) | −30 to 30 | −5.8 | −12.3 | 7.3 | vco bench |
-| VCO bench reading less its own settled reference (MHz) | ±2 | 0.87 | 0.47 | −1.14 | vco bench, references settled on their own and read at the end of their approach |
+| VCO lowest band at the window bottom (GHz) | ≤ 3.14 | 2.990 | 2.945 | 3.024 | vco bench |
+| VCO highest band at the window top (GHz) | ≥ 3.26 | 3.728 | 3.734 | 3.673 | vco bench |
+| least overlap of adjacent bands (MHz) | ≥ 1 | 94.4 | 88.9 | 84.6 | vco bench |
+| tuning margin for 3.192 GHz with spread, temperature and supply drift, tail gate offset counted (MHz) | ≥ 0 | 43.8 | 18.7 | 21.9 | vco bench |
+| VCO tail and its reference stack above saturation, least device (mV) | ≥ 50 | 183.7 | 83.7 | 267.5 | vco bench |
+| VCO pushing, settled states (MHz/V) | −30 to 30 | −15.4 | −18.1 | −16.1 | vco bench |
+| VCO pushing, 20 mV supply steps read 50 to 200 ns after (MHz/V) | −30 to 30 | −21.9 | −21.7 | −23.3 | vco_push bench, bypass open |
+| tail gate less its diode, bypass open (mV) | reported | 0.23 | 0.40 | 0.29 | vco bench, operating point |
+| tail current (mA) | reported | 2.09 | 1.85 | 2.37 | vco bench, bypass held |
+| VCO bench reading less its own settled reference (MHz) | ±2 | 0.23 | −0.12 | −0.33 | vco bench, references settled on their own and read at the end of their approach |
 | VCO bands out of order in the bank code | 0 | 0 | 0 | 0 | vco_bank bench, from the operating point |
 | bias start from EN (ns) | ≤ 2000 | 47.4 | 60.0 | 38.8 | bias_start bench |
-| bias and VCO start from EN, slower of −40 and 125 °C (ns) | ≤ 2000 | 588 | 1028 | 516 | vco_start bench |
-| bypass release, frequency step (MHz) | reported | 0.33 | 0.19 | 0.55 | vco_start bench |
+| bias and VCO start from EN, slower of −40 and 125 °C (ns) | ≤ 2000 | 798 | 1000 | 628 | vco_start bench |
+| bypass release, frequency step (MHz) | reported | −0.47 | −0.19 | −1.12 | vco_start bench |
+| tail gate less its diode before the release, larger of −40 and 125 °C (mV) | reported | 0.002 | 0.003 | 0.001 | vco_start bench |
 | divide-by-four lower edge, worse of both temperature ends (GHz) | ≤ 3.0 | ≤ 2.8 (≤ 2.8) | ≤ 2.8 (≤ 2.8) | ≤ 2.8 (≤ 2.8) | div4 bench, extracted, grid end |
 | divide-by-four upper edge, worse of both temperature ends (GHz) | ≥ 3.4 | ≥ 3.8 (≥ 3.8) | 3.4 (3.4) | ≥ 3.8 (≥ 3.8) | div4 bench, extracted, grid end at 3.8 |
 | Q duty at 3.2 GHz (%) | 45 to 55 | 50.56 (50.83) | 51.84 (51.99) | 50.53 (50.82) | div4 bench, extracted |
@@ -58,11 +62,12 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 | lock detector width threshold (ns) | 1.25 to 2.5 | 1.85 | 2.34 | 1.47 | lockdet bench |
 | detector reset, UP pulse in lock (ps) | ≤ 400 | 202 | 284 | 146 | pump bench |
 | pump charge per ps of offset at ±10 ps (%) | ≥ 90 | 105 | 104 | 107 | pump bench |
-| reference spur at the VCO (dBc) | ≤ −40 | −79.4 | −86.0 | −79.1 | model bench |
-| loop bandwidth (MHz) | 0.75 to 1.25, stretch | 1.03 | 1.12 | 0.79 | model bench |
-| phase margin (deg) | ≥ 45 | 59.8 | 58.5 | 56.9 | model bench |
-| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 0.44 | 0.60 | 0.38 | model bench, noise budget |
-| free-running VCO phase noise at 1 MHz, estimate (dBc/Hz) | ≤ −110 | −113.9 | −114.1 | −112.8 | model bench, noise budget |
+| reference spur at the VCO (dBc) | ≤ −40 | −79.3 | −86.9 | −79.0 | model bench |
+| loop bandwidth (MHz) | 0.75 to 1.25, stretch | 1.07 | 1.17 | 0.79 | model bench |
+| phase margin (deg) | ≥ 45 | 59.8 | 58.1 | 56.9 | model bench |
+| random jitter at CK, 10 kHz to 50 MHz, spread off, estimate (ps) | ≤ 1.5, 1.2 stretch | 0.44 | 0.60 | 0.40 | model bench, noise budget |
+| jitter at CK from an assumed 100 nV/√Hz supply, not in the total, estimate (ps) | reported | 0.15 | 0.15 | 0.19 | model bench, noise budget, fast pushing |
+| free-running VCO phase noise at 1 MHz, estimate (dBc/Hz) | ≤ −110 | −113.8 | −114.1 | −112.5 | model bench, noise budget |
 | spread depth (%) | 0.45 to 0.55 | 0.500 | 0.501 | 0.500 | model bench |
 | spread rate (kHz) | 31.7 to 32.3 | 32.05 | 32.06 | 32.05 | model bench |
 | lock from reset, band search included (µs) | ≤ 40 | 13.3 | 13.3 | 13.3 | model bench, the RTL against the corner's bands |
@@ -74,17 +79,17 @@ are silent in an ngspice transient. Rows marked pending stand in `signoff/pendin
 | largest trim step, both temperature ends (ps) | ≤ 3 | 1.76 | 2.26 | 1.51 | dcc_trim bench |
 | duty error with the code held at the other temperature end (%) | reported | 0.79 | 1.28 | 0.57 | dcc_trim bench |
 | transistor loop holds lock (tx_locked) | 1 | 1 | 1 | 1 | loop bench, transistors |
-| run without a step, largest less smallest error over 20 cycles (ps) | < 10 | 3.8 | 5.8 | 2.4 | loop bench, transistors |
-| static phase, FDIV less REF, from the pump's charge (ps) | reported | −16.4 | −27.4 | −5.7 | loop bench, transistors, probe run |
-| open pre-roll drift (ps a cycle) | < 1 | −0.10 | 0.04 | −0.08 | loop bench, transistors |
+| run without a step, largest less smallest error over 20 cycles (ps) | < 10 | 3.2 | 2.9 | 2.5 | loop bench, transistors |
+| static phase, FDIV less REF, from the pump's charge (ps) | reported | −15.4 | −28.1 | −5.7 | loop bench, transistors, probe run |
+| open pre-roll drift (ps a cycle) | < 1 | −0.17 | −0.24 | −0.15 | loop bench, transistors |
 | WIDE seen after REF 2.5 ns early (tx_wide_seen) | 1 | 1 | 1 | 1 | loop bench, transistors, probe run |
-| phase-step loop-gain error, model against transistors (%) | ≤ 20 | 5.3 | 5.3 | 0.1 | loop bench, transistors and model |
-| frequency-step loop-gain error, model against transistors (%) | ≤ 20 | 2.8 | 6.6 | 8.5 | loop bench, transistors and model |
-| fit lock VTUNE less the transistor loop's (mV) | ±20 | 3.8 | 2.0 | 7.1 | loop bench, fit against transistors |
-| supply power, corrector included (mW) | ≤ 90 at tt | 5.92 | 5.01 | 6.88 | loop bench, transistors |
+| phase-step loop-gain error, model against transistors (%) | ≤ 20 | 4.3 | 4.8 | 1.5 | loop bench, transistors and model |
+| frequency-step loop-gain error, model against transistors (%) | ≤ 20 | 1.9 | 5.2 | 8.0 | loop bench, transistors and model |
+| fit lock VTUNE less the transistor loop's (mV) | ±20 | 3.1 | 1.8 | 2.9 | loop bench, fit against transistors |
+| supply power, corrector included (mW) | ≤ 90 at tt | 6.35 | 5.34 | 7.47 | loop bench, transistors |
 | behavioural loop settles, spread off and f = 0.97 | 1 | 1 | 1 | 1 | loop bench, behavioural |
-| behavioural settle, thirds of the last 2 µs, spread off / f = 0.97 (ps) | < 10 | 0.32 / 2.00 | 2.51 / 2.86 | 2.30 / 1.19 | loop bench, behavioural, detector and pump fitted to the pump bench |
-| largest UP to DN difference with spread, whole run / last 2 µs (ns) | reported | 1.50 / 1.23 | 1.50 / 1.23 | 1.55 / 1.23 | loop bench, behavioural |
+| behavioural settle, thirds of the last 2 µs, spread off / f = 0.97 (ps) | < 10 | 0.47 / 1.74 | 3.05 / 2.39 | 2.07 / 0.96 | loop bench, behavioural, detector and pump fitted to the pump bench |
+| largest UP to DN difference with spread, whole run / last 2 µs (ns) | reported | 1.47 / 1.23 | 1.48 / 1.23 | 1.55 / 1.23 | loop bench, behavioural |
 | behavioural closes that slipped, left the window or did not settle, of 20 | 0 at ss | | 0 | | loop bench, behavioural, FDIV phase over the period |
 
 The reference in the jitter budget is an assumed crystal oscillator of −140 dBc/Hz at 10 kHz
@@ -92,10 +97,10 @@ with a −155 dBc/Hz floor. The VCO's supply is assumed to come from a quiet on-
 with a white noise of 100 nV/√Hz, which reaches CK as frequency noise through the VCO's fast
 pushing and the same high-pass as the VCO's own noise. Its jitter is printed as
 `jitter_supply_ps` and is not part of the total. Of the 0.44 ps at tt the detector's edges
-give 0.24 ps and lead, ahead of the VCO (0.21 ps, with the tail gate and VB filtered near 5
-and 9 kHz), the pump (0.18 ps) and the output path from s2c to CK (0.16 ps). The dividers
-in the loop give 0.04 ps. At ff the VCO leads (0.29 ps). The figures in this section are
-from the clean-clone CI run of commit 371b0ac. Every VCO
+give 0.24 ps and lead, ahead of the VCO (0.22 ps, with the tail gate filtered near 31 kHz and
+VB near 9 kHz), the pump (0.18 ps) and the output path from s2c to CK (0.16 ps). The dividers
+in the loop give 0.04 ps. At ff the VCO leads (0.32 ps). The figures in this section are
+from the clean-clone CI run of commit 0ba8112. Every VCO
 figure is read from the running state of its own supply and temperature, the noise model's
 included. The tail reference holds the tail current within about 3 % from −40 to 125 °C at tt
 and ff, which halved the bands' drift with temperature.
@@ -127,8 +132,8 @@ make test       # builds the Verilog-A and the behavioural counter, then runs th
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list, `signoff/pending`, which CI prints. CI
 prints its own CPU time at its end, against a budget of 200 CPU-minutes. The clean-clone run of
-commit 371b0ac ended in SIGNOFF OPEN with only the flow's five rows open, and took 36 minutes on
-8 cores and 187.8 CPU-minutes.
+commit 0ba8112 ended in SIGNOFF OPEN with only the flow's five rows open, and took 47 minutes on
+8 cores and 234.9 CPU-minutes, over the budget (pending `ci_budget`).
 
 | target | runs |
 |---|---|

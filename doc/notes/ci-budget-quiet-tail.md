@@ -1,0 +1,28 @@
+# CI over budget with the quiet tail
+
+## Failure
+
+The clean-clone CI run of 0ba8112, which brought the narrow tail with its fold and boost, the
+vco_push bench and the gate points of the vco bench, was green (SIGNOFF OPEN with only the
+flow's five rows open) but took 234.9 CPU-minutes and 47 minutes on 8 cores, against the
+budget of 200. The run of 371b0ac took 187.8.
+
+| bench | CPU in the run of 0ba8112 |
+|---|---|
+| vco, tt / ss / ff | 1309 / 940 / 1218 s, against 1146 / 1004 / 1046 |
+| loop, tt / ss / ff | 1210 / 1182 / 1264 s |
+| model, tt / ss / ff, with the fast supply steps | 622 / 483 / 471 s, of which the steps 391 / 267 / 269 |
+| vco_start, tt / ss / ff | 13, 15 and 11 minutes of wall time |
+| faults | 428 s of wall time at two at a time |
+
+## Cause
+
+The fast supply steps are new, about 16 CPU-minutes over the three corners (six runs of
+210 ns at tt and four at ss and ff, at the 6.25 ps step). The fold and the boost add about 25
+transistor and resistor instances to the VCO, which every bench that holds the VCO evaluates at
+each time point. The vco bench also runs one operating point with the bypass open for every
+state. The share of each cause in the rest of the rise was not measured.
+
+## Fix
+
+Not made yet. The row stands in `signoff/pending` as `ci_budget`, beside `vco_bench_cost`.
