@@ -21,7 +21,12 @@ The fast supply steps are new, about 16 CPU-minutes over the three corners (six 
 210 ns at tt and four at ss and ff, at the 6.25 ps step). The fold and the boost add about 25
 transistor and resistor instances to the VCO, which every bench that holds the VCO evaluates at
 each time point. The vco bench also runs one operating point with the bypass open for every
-state. The share of each cause in the rest of the rise was not measured.
+state. Run side by side at tt on this machine (four `signoff sim` runs at once, `build/shared`
+emptied first), vco_start took 738 CPU-s on 0ba8112 against 660 on 67070db (+12 %), and the vco
+bench 1121 against 1073 (+4.5 %, the cheaper references of the other states included). Those
+and the fast steps explain about 30 of the 47 CPU-minutes. The rest was not apportioned: the same
+vco bench took 1309 CPU-s at tt in the CI run, so the load of a full CI run moves a bench's CPU
+time by 15 % or more.
 
 ## Fix
 
