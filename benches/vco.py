@@ -359,10 +359,16 @@ def bit_levels(band, vdd):
     return [vdd * (band >> bit & 1) for bit in (3, 2, 1, 0)]
 
 
-def fixture(vdd, band, vtune, hold):
+def fixture(vdd, band, vtune, hold, supply=None):
+    """The vco and its loads at one point; a supply source line, when given, drives VDD instead,
+    and EN and the bank's high bits follow it, as the logic on the same supply does."""
     levels = bit_levels(band, vdd)
-    lines = [f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}", f"vtune vtune 0 {vtune:.6f}"]
-    lines += [f"v{bit} {bit} 0 {level}" for bit, level in zip(BANK, levels)]
+    if supply is None:
+        lines = [f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}"]
+        lines += [f"vtune vtune 0 {vtune:.6f}"] + [f"v{bit} {bit} 0 {level}" for bit, level in zip(BANK, levels)]
+    else:
+        lines = [supply, "ven en vdd 0", f"vtune vtune 0 {vtune:.6f}"]
+        lines += [f"v{bit} {bit} vdd 0" if level else f"v{bit} {bit} 0 {level}" for bit, level in zip(BANK, levels)]
     lines += ["",
               "* bias, pump and corrector sinks returned to vdd",
               "xbias vdd 0 en vdd ibias vdd vbp4 bias",
@@ -633,11 +639,6 @@ class Bench:
             raise spice.SimulationError(f"{name}: the frequency still moved after {trace[-1][0] * 1e9:.0f} ns")
         length = trace[-1][0] + (LEAD_IN if lead_in else 0.0)
         return read_state(text, self.nodes) | {"frequency": trace[-1][1], "length": length}
-
-    def reference(self, name, state, band, vtune):
-        """A point settled on its own from the operating point and the kick, read as the end of its approach."""
-        settled_point = self.approach(name, state, band, vtune)
-        return settled_point["frequency"], settled_point["length"]
 
     def approach(self, name, state, band, vtune, start=None, rule=REFERENCE, lead_in=False):
         """A reference from the operating point and the kick (start None) or from a state, after a

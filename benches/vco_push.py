@@ -89,27 +89,13 @@ def supply_line(vdd, step):
     return f"vdd vdd 0 pwl(0 {vdd} {STEP_AT:.4e} {vdd} {STEP_AT + EDGE:.4e} {vdd + step:.4f})"
 
 
-# EN and the bank's high bits come from logic on the same supply, so they follow the step. With
-# them held at their levels, tt read -92 against -103 MHz/V.
-def stepped_fixture(fixture, vdd, step):
-    """The vco fixture with its supply stepped and every source at the supply's level tied to it."""
-    lines, supplies = [], 0
-    for line in fixture.splitlines():
-        words = line.split()
-        if words == ["vdd", "vdd", "0", f"{vdd}"]:
-            line = supply_line(vdd, step)
-            supplies += 1
-        elif len(words) == 4 and words[0].startswith("v") and words[2:] == ["0", f"{vdd}"]:
-            line = f"{words[0]} {words[1]} vdd 0"
-        lines.append(line)
-    if supplies != 1:
-        raise RuntimeError(f"the vco fixture has {supplies} supply lines vdd vdd 0 {vdd}")
-    return "\n".join(lines)
+# EN and the bank's high bits follow the step (vco.fixture's supply), because the logic that
+# drives them shares the supply. With them held at their levels, tt read -92 against -103 MHz/V.
 
 
 def step_deck(bench, name, start, nodes, band, vtune, step):
     state = bench.own
-    fixture = stepped_fixture(vco.fixture(state.vdd, band, vtune, hold=False), state.vdd, step)
+    fixture = vco.fixture(state.vdd, band, vtune, hold=False, supply=supply_line(state.vdd, step))
     body = fixture + "\n\n" + vco.start_lines(start, nodes)
     control = f"""option temp = {state.temp}
 tran {vco.T_STEP:.4e} {STOP:.4e} {SAVE_FROM:.4e} {vco.T_STEP:.4e}

@@ -145,11 +145,11 @@ def test_vtune_for_a_frequency_is_read_between_neighbours(order):
 
 
 def test_step_moves_the_supply_and_every_level_tied_to_it():
-    fixture = bench.vco.fixture(1.2, 11, 0.6, hold=False)
-    lines = bench.stepped_fixture(fixture, 1.2, 0.02).splitlines()
+    lines = bench.vco.fixture(1.2, 11, 0.6, hold=False, supply=bench.supply_line(1.2, 0.02)).splitlines()
     assert "vdd vdd 0 pwl(0 1.2 1.0000e-08 1.2 1.1000e-08 1.2200)" in lines
     assert {"ven en vdd 0", "vb3 b3 vdd 0", "vb1 b1 vdd 0", "vb0 b0 vdd 0", "vb2 b2 0 0.0"} <= set(lines)
     assert "vtune vtune 0 0.600000" in lines
     assert "rhold" not in "\n".join(lines)
-    with pytest.raises(RuntimeError):
-        bench.stepped_fixture(fixture, 1.14, 0.02)
+    held = bench.vco.fixture(1.2, 11, 0.6, hold=False).splitlines()
+    assert {"vdd vdd 0 1.2", "ven en 0 1.2", "vb3 b3 0 1.2", "vb2 b2 0 0.0"} <= set(held)
+    assert not any(line.split()[2:3] == ["vdd"] for line in held if line.startswith("v"))
