@@ -132,8 +132,8 @@ make test       # builds the Verilog-A and the behavioural counter, then runs th
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list, `signoff/pending`, which CI prints. CI
 prints its own CPU time at its end, against a budget of 200 CPU-minutes. The clean-clone run of
-commit 0ba8112 ended in SIGNOFF OPEN with only the flow's five rows open, and took 47 minutes on
-8 cores and 234.9 CPU-minutes, over the budget (pending `ci_budget`).
+commit ae204ee ended in SIGNOFF OPEN with only the flow's five rows open, and took 42 minutes on
+8 cores and 213.3 CPU-minutes, over the budget (pending `ci_budget`).
 
 | target | runs |
 |---|---|

@@ -5,7 +5,8 @@
 The clean-clone CI run of 0ba8112, which brought the narrow tail with its fold and boost, the
 vco_push bench and the gate points of the vco bench, was green (SIGNOFF OPEN with only the
 flow's five rows open) but took 234.9 CPU-minutes and 47 minutes on 8 cores, against the
-budget of 200. The run of 371b0ac took 187.8.
+budget of 200. The run of 371b0ac took 187.8. A second clean-clone run, of ae204ee, printed the same figures
+and took 213.3 CPU-minutes and 42 minutes.
 
 | bench | CPU in the run of 0ba8112 |
 |---|---|
