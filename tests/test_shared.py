@@ -112,8 +112,12 @@ def test_a_bench_that_arrives_during_the_measurement_waits_for_it(tmp_path):
         time.sleep(0.3)
         return 7.0
 
-    threads = [threading.Thread(target=lambda bench=bench: results.append(
-        shared.once(corner(tmp_path, bench), "vco_own", lambda: ["x"], [], slow))) for bench in ("vco", "loop", "model")]
+    # The corners and their header are written before the threads start, as sign-off writes a
+    # bench's header before the bench runs: a header rewritten while another thread reads it
+    # for the key would give that thread a key of its own.
+    setups = [corner(tmp_path, bench) for bench in ("vco", "loop", "model")]
+    threads = [threading.Thread(target=lambda setup=setup: results.append(
+        shared.once(setup, "vco_own", lambda: ["x"], [], slow))) for setup in setups]
     for thread in threads:
         thread.start()
     for thread in threads:
